@@ -15,7 +15,8 @@
 // FORCE, FDH and FDL change only at CLK rise; stage 1 latches them at its strobe, after CLK
 // falls, so they apply to the sample taken in that same cycle. D then carries the raw backend
 // code B = 254 + sum(k=2..8) d_k * 2^(9-k) + f, and DSEL tells which digit that code used
-// (0: d, 1: d + 1), read from stage 1's reported digit.
+// (0: d, 1: d + 1), read from stage 1's reported digit. Each sample carries its own test flag
+// down the pipeline, so D's format follows the sample and the mode may change at any rise.
 `timescale 1ns / 1ps
 
 module adc_logic (
@@ -38,6 +39,8 @@ module adc_logic (
   logic [1:0] odd_now [1:4];   // {DH, DL} of stages 1, 3, 5, 7 as read at this rise
   logic [1:0] even_now[1:4];   // {DH, DL} of stages 2, 4, 6, 8 as read at the last fall
   logic [2:0] t_now;
+  logic [1:0] tm_now;          // {FORCE, TEST_SEL} that applied to the sample stage 1 just decided
+  logic       sel_q;           // TEST_SEL as set beside FORCE at the last rise
 
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -50,10 +53,12 @@ module adc_logic (
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       for (int k = 1; k <= 4; k++) odd_now[k] <= 2'b01;
-      t_now <= 3'b000;
+      t_now  <= 3'b000;
+      tm_now <= 2'b00;
     end else begin
       for (int k = 1; k <= 4; k++) odd_now[k] <= {DH[2*k-1], DL[2*k-1]};
-      t_now <= T;
+      t_now  <= T;
+      tm_now <= {FORCE, sel_q};   // still the values set at the previous rise, for that sample
     end
   end
 
@@ -62,6 +67,7 @@ module adc_logic (
   // 5-k rises ago (odd_now then held it) and stage 2k's at the fall 5-k cycles ago.
   logic [1:0] odd_dly [1:4][0:3];
   logic [1:0] even_dly[1:4][0:3];
+  logic [1:0] tm_dly[0:3];     // travels with stage 1's digit
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -70,7 +76,10 @@ module adc_logic (
           odd_dly[k][j]  <= 2'b01;
           even_dly[k][j] <= 2'b01;
         end
+      for (int j = 0; j <= 3; j++) tm_dly[j] <= 2'b00;
     end else begin
+      tm_dly[0] <= tm_now;
+      for (int j = 1; j <= 3; j++) tm_dly[j] <= tm_dly[j-1];
       for (int k = 1; k <= 4; k++) begin
         odd_dly[k][0]  <= odd_now[k];
         even_dly[k][0] <= even_now[k];
@@ -117,10 +126,11 @@ module adc_logic (
       VALID <= 1'b0;
       fill  <= 3'd0;
     end else begin
-      if (TEST_EN) D <= sum_raw < 0 ? 10'd0 : sum_raw > 1023 ? 10'd1023 : sum_raw[9:0];
-      else         D <= sum < 0 ? 10'd0 : sum > 1023 ? 10'd1023 : sum[9:0];
+      // the sample's own test-mode flag picks the format, so modes may change at any conversion
+      if (tm_dly[3][1]) D <= sum_raw < 0 ? 10'd0 : sum_raw > 1023 ? 10'd1023 : sum_raw[9:0];
+      else              D <= sum < 0 ? 10'd0 : sum > 1023 ? 10'd1023 : sum[9:0];
       // stage 1 reports the digit it used; the higher of the pair is d + 1
-      DSEL  <= TEST_SEL ? odd_dly[1][3][1] : odd_dly[1][3][0];
+      DSEL  <= tm_dly[3][1] & (tm_dly[3][0] ? odd_dly[1][3][1] : odd_dly[1][3][0]);
       if (fill != 3'd6) fill <= fill + 3'd1;
       VALID <= fill == 3'd6;
     end
@@ -131,11 +141,13 @@ module adc_logic (
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       phase <= 1'b0;
+      sel_q <= 1'b0;
       FORCE <= 1'b0;
       FDH   <= 1'b0;
       FDL   <= 1'b0;
     end else begin
       phase <= TEST_EN ? ~phase : 1'b0;
+      sel_q <= TEST_SEL;
       FORCE <= TEST_EN;
       // d = -1: {DH, DL} = 00; d = 0: 01; d = +1: 11
       if (!TEST_SEL) {FDH, FDL} <= phase ? 2'b01 : 2'b00;   // -1 then 0
