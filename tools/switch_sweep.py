@@ -50,7 +50,7 @@ def device(name, kind, d, g, s, b, w, l=0.15):
 
 def deck(process, vdd, temp, kinds):
     lines = [f"* switch sweep {process} {vdd} V {temp} C",
-             f".lib {LIB} {process}", f".temp {temp}",
+             f".lib {LIB} {process}", f".temp {temp}", ".options method=gear",
              f".include {ROOT}/cells/switches.spice",
              f"vdd vdd 0 {vdd}",
              f"ven en 0 pulse(0 {vdd} 10n 0.2n 0.2n 60n 100n)",
