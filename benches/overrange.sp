@@ -28,8 +28,8 @@ vtsel test_sel 0 0
 xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc
 
-.options method=gear
-.tran 10n {25*per+40n} 0 0.5n
+.options method=gear klu xtrtol=7
+.tran 10n {25*per+40n} 0 2n
 .control
 run
 linearize v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)

@@ -24,8 +24,8 @@ vtsel test_sel 0 0
 xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc
 
-.options method=gear
-.tran 10n {(first+count+latency)*per+40n} 0 0.5n
+.options method=gear klu xtrtol=7
+.tran 10n {(first+count+latency)*per+40n} 0 2n
 .meas tran iavg avg i(vdd) from={first*per} to={(first+count)*per}
 .meas tran power_mw param='-iavg*vdd*1e3'
 .control

@@ -4,7 +4,7 @@ Run by signoff as a command bench (architecture section 7): it writes its decks 
 each including $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the cells), runs ngspice on
 them one after the other, and prints its figures as 'name = number'.
 
-1. Search. Stage 1's two comparators, as stage 1 connects them ((VREFP, VCM) and (VREFN, VCM)),
+1. Search. Stage 1's two comparators, as stage 1 connects them ((VREFP, VREFN) and (VREFN, VREFP)),
    strobed every 50 ns while the input climbs in 0.25 mV steps over +/-25 mV about each
    nominal threshold (+/-VR/4 = +/-150 mV): the first level that reads "above" is the trip point.
 2. The whole ADC, one conversion per level (levels change while CLK is low):
@@ -97,12 +97,12 @@ def search():
     count = int(round(2 * SEARCH_SPAN / SEARCH_STEP)) + 1
     offsets = [-SEARCH_SPAN + k * SEARCH_STEP for k in range(count)]
     text = head("steps: stage-1 comparator trip points")
-    for name, nominal, ref in (("hi", VR / 4, "vrefp"), ("lo", -VR / 4, "vrefn")):
+    for name, nominal, ref in (("hi", VR / 4, "vrefp vrefn"), ("lo", -VR / 4, "vrefn vrefp")):
         levels = [nominal + offset for offset in offsets]
         # strobe rises at k*T + T/2 and the level changes at k*T + 2 ns, while the strobe is low
-        text += f"vx_{name} x_{name} 0 pwl({levels_pwl(levels, 0.0, SEARCH_PERIOD, -2e-9)})\n"
-        text += f"bp_{name} inp_{name} 0 v=v(vcm)+v(x_{name})/2\nbn_{name} inn_{name} 0 v=v(vcm)-v(x_{name})/2\n"
-        text += f"x_{name} inp_{name} inn_{name} {ref} vcm s op_{name} on_{name} vdd 0 comparator\n"
+        text += f"vx_{name} lev_{name} 0 pwl({levels_pwl(levels, 0.0, SEARCH_PERIOD, -2e-9)})\n"
+        text += f"bp_{name} inp_{name} 0 v=v(vcm)+v(lev_{name})/2\nbn_{name} inn_{name} 0 v=v(vcm)-v(lev_{name})/2\n"
+        text += f"x_{name} inp_{name} inn_{name} {ref} s op_{name} on_{name} vdd 0 comparator\n"
     text += f"vs s 0 pulse(0 {{vdd}} {SEARCH_PERIOD / 2:.4e} 0.2n 0.2n {SEARCH_PERIOD / 2 - 0.4e-9:.4e} {SEARCH_PERIOD:.4e})\n"
     text += f".tran 1n {count * SEARCH_PERIOD:.4e} 0 0.5n\n.control\nrun\nlinearize v(op_hi) v(op_lo)\n"
     text += "wrdata search.txt v(op_hi) v(op_lo)\n.endc\n.end\n"
@@ -146,7 +146,7 @@ def main():
         text += "vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n {100n-0.2n} 200n)\nvrst rst_n 0 pwl(0 0 50n 0 50.2n {vdd})\n"
         text += "xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel\n"
         text += "+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc\n"
-        text += f".options method=gear\n.tran 10n {stop:.4e} 0 0.5n\n.control\nrun\n"
+        text += f".options method=gear klu xtrtol=7\n.tran 10n {stop:.4e} 0 2n\n.control\nrun\n"
         text += "linearize v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(dsel) v(xadc.dh1) v(xadc.dl1)\n"
         text += "wrdata codes.txt v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(dsel) v(xadc.dh1) v(xadc.dl1)\n"
         text += ".endc\n.end\n"

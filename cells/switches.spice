@@ -35,8 +35,10 @@ xmzb Z G B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 * B: to VSS while off, to A while on (gate G: passes any level)
 xmb  B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin B G A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G discharge into the EN driver; gate at VDD, so it is off (Vgs = 0) while EN is high
-xmgd G VDD EN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* G discharge into the EN driver; gate at VDD, so it is off (Vgs = 0) while EN is high. 2 um:
+* at turn-off it empties G and, through MTG, T; twice the minimum cuts its drain-source peak
+* (G still high, EN already low) from 1.91 to 1.75 V at ss 1.62 V -20 C (notes/switch-stress.md)
+xmgd G VDD EN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the transmission gate
 xmn  A G Y VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp  A ENB Y VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -52,9 +54,52 @@ xmza Z EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xmzb Z G B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmb  B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin B G A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgd G VDD EN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgd G VDD EN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 A G Y1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp1 A ENB Y1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmn2 A G Y2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp2 A ENB Y2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends bsw2
+
+* ---- switch control of a CFCS stage: amplify phase AND digit ----
+* d = DH + DL - 1, decoded one-hot so that exactly one level reaches each Cb for any DH, DL:
+*   p = DH (+1), z = DL & !DH (0), m = !DL & !DH (-1).
+* Outputs (each with its complement for the TG pfets and the boosts):
+*   FA = PA & !z   Ca feeds back (d = +1, -1)
+*   ZZ = PA & z    Cb feeds back, Ca to VCM (d = 0)
+*   PP = PA & p    P side Cb to VREFP, N side Cb to VREFN
+*   MM = PA & m    P side Cb to VREFN, N side Cb to VREFP
+* With PA low all four are low: nothing connects before PA, whatever the digit does.
+.subckt swctl DH DL DLN PA FA FAB ZZ ZZB PP PPB MM MMB VDD VSS
+xz   DH DLN ZD VDD VSS sw_nor2
+xm   DH DL MD VDD VSS sw_nor2
+xzn  ZD ZDN VDD VSS sw_inv wn=0.42 wp=0.84
+xfa  PA ZDN FAB VDD VSS sw_nand2
+xzz  PA ZD ZZB VDD VSS sw_nand2
+xpp  PA DH PPB VDD VSS sw_nand2
+xmm  PA MD MMB VDD VSS sw_nand2
+* drivers: each output loads two or four boosts (EN) or TG pfets and reference switches (ENB)
+xfa2 FAB FA VDD VSS sw_inv wn=1 wp=2
+xzz2 ZZB ZZ VDD VSS sw_inv wn=1 wp=2
+xpp2 PPB PP VDD VSS sw_inv wn=1 wp=2
+xmm2 MMB MM VDD VSS sw_inv wn=1 wp=2
+.ends swctl
+
+* ---- gates of the switch control (L = 0.15) ----
+.subckt sw_inv A Y VDD VSS wn=0.42 wp=0.84
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends sw_inv
+* NAND2: drives ENB-type nets (TG pfets, reference pfet gates) low; 0.84/1 um gives < 1 ns edges
+.subckt sw_nand2 A B Y VDD VSS
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sw_nand2
+.subckt sw_nor2 A B Y VDD VSS
+xpa p1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb Y B p1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends sw_nor2

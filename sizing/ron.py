@@ -1,10 +1,11 @@
 """On-resistance tables of nfet_01v8 and pfet_01v8 switches, built by ngspice.
 
 A device of W = 1 um, L = 0.15 um with 10 mV across it, source at the passed level V, gate at
-the on level (nfet: V + VDD for a bootstrapped gate, or VDD; pfet: 0), bulk at its rail. For each
-corner (tt, ss, ff at its supply and temperature) and level 0.2..1.4 V the table holds the
-conductance per um of width, so a switch of width W has Ron = 1 / (W * g).
-Written to build/sizing/ron_<corner>.json, never committed.
+the on level (nfet: V + VDD for a bootstrapped gate, or VDD; pfet: 0), bulk at its rail (and a
+pfet with its n-well on its source). For each
+slow corner at 1.62 V (ss and the skewed sf and fs, at -20 and 85 C: where switches are weakest)
+and level 0.2..1.4 V the table holds the conductance per um of width, so a switch of width W
+has Ron = 1 / (W * g). Written to build/sizing/ron_<corner>.json, never committed.
 """
 
 import json
@@ -17,20 +18,22 @@ from pathlib import Path
 import numpy as np
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": (1.8, 27), "ss": (1.62, -20), "ff": (1.98, 85)}
+CORNERS = {"ss_cold": ("ss", 1.62, -20), "ss_hot": ("ss", 1.62, 85), "sf_cold": ("sf", 1.62, -20),
+           "sf_hot": ("sf", 1.62, 85), "fs_cold": ("fs", 1.62, -20), "fs_hot": ("fs", 1.62, 85)}
 OUT = Path("build/sizing")
-KINDS = ("nboot", "nplain", "pplain")
+KINDS = ("nboot", "nplain", "pplain", "pwell")   # pwell: a pfet whose n-well is on its source
 
 
 def build(corner):
-    vdd, temp = CORNERS[corner]
-    deck = [f"* switch conductance at {corner}", f".lib {KIT} {corner}", f".temp {temp}", "vlev s 0 0.2",
+    process, vdd, temp = CORNERS[corner]
+    deck = [f"* switch conductance at {corner}", f".lib {KIT} {process}", f".temp {temp}", "vlev s 0 0.2",
             "vds1 d1 s 0.01", f"vboot gb s {vdd}", f"vg gvdd 0 {vdd}", f"vvdd vdd 0 {vdd}",
             "xnb d1 gb s 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
             "vds2 d2 s 0.01", "xnp d2 gvdd s 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
             "vds3 d3 s 0.01", "xpp d3 0 s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+            "vds4 d4 s 0.01", "xpb d4 0 s s sky130_fd_pr__pfet_01v8 w=1 l=0.15",
             ".control", "dc vlev 0.2 1.4 0.01",
-            "wrdata ron.txt abs(i(vds1))/0.01 abs(i(vds2))/0.01 abs(i(vds3))/0.01", ".endc", ".end"]
+            "wrdata ron.txt abs(i(vds1))/0.01 abs(i(vds2))/0.01 abs(i(vds3))/0.01 abs(i(vds4))/0.01", ".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, "ron.sp").write_text("\n".join(deck) + "\n")
         Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -51,12 +54,20 @@ def load(corner):
     return json.loads(path.read_text()) if path.exists() else build(corner)
 
 
-def siemens_per_um(table, kinds, low, high):
-    """The least conductance per um over the levels low..high of the kinds in parallel (a TG adds both)."""
-    level = np.array(table["level"])
-    total = sum(np.array(table[kind]) for kind in kinds)
-    window = (level >= low - 1e-9) & (level <= high + 1e-9)
-    return float(total[window].min())
+def siemens_per_um(tables, kinds, low, high):
+    """The least conductance per um, over the corners' tables and the levels low..high, of the
+    kinds in parallel (a transmission gate adds both devices, of equal width)."""
+    least = []
+    for table in tables:
+        level = np.array(table["level"])
+        total = sum(np.array(table[kind]) for kind in kinds)
+        window = (level >= low - 1e-9) & (level <= high + 1e-9)
+        least.append(float(total[window].min()))
+    return min(least)
+
+
+def load_all():
+    return [load(name) for name in CORNERS]
 
 
 if __name__ == "__main__":

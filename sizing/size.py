@@ -6,7 +6,8 @@ fails where a netlist in cells/ carries another W or L than this prints. The rul
   GmId(I, gm/ID)   W = I / (ID/W at that gm/ID and L), tt table; the transistor's current I is
                    the budget's (architecture, section 5)
   Ron(R, levels)   W = 1 / (R * g) with g the least conductance per um over the levels it passes
-                   at the worst corner (ss, -20 C, 1.62 V), for a budget R = tau / C
+                   at the worst slow corner at 1.62 V (ss, sf, fs at -20 and 85 C), for a
+                   budget R = tau / C, rounded up to 0.5 um
   Like(other, k)   W = k * W(other): mirrors, cascodes and the halves of matched pairs
   Fixed(W)         logic and helper devices whose size is set by drive or by the kit's minimum
 
@@ -14,7 +15,7 @@ W is rounded to 0.01 um. The tables come from sizing/gmid.py and sizing/ron.py (
 """
 
 import dataclasses
-import re
+import math
 import sys
 from pathlib import Path
 
@@ -65,7 +66,7 @@ from plan import PLAN  # noqa: E402  (the project's devices, in sizing/plan.py)
 def widths(plan=PLAN):
     """{(cell, name): (W, L)} for every device of the plan."""
     tables = {"tt": gmid.load("tt")}
-    switch = ron.load("ss")
+    switch = ron.load_all()
     found = {}
     pending = list(plan)
     for _ in range(len(plan) + 1):
@@ -76,7 +77,7 @@ def widths(plan=PLAN):
                 id_w, _, _ = gmid.lookup(tables["tt"], device.kind, device.length, rule.gm_id)
                 width = rule.current / id_w
             elif isinstance(rule, Ron):
-                width = 1 / (rule.ohms * ron.siemens_per_um(switch, rule.kinds, rule.low, rule.high))
+                width = math.ceil(2 / (rule.ohms * ron.siemens_per_um(switch, rule.kinds, rule.low, rule.high))) / 2
             elif isinstance(rule, Like):
                 key = tuple(rule.other.split("/", 1)) if "/" in rule.other else (device.cell, rule.other)
                 if key not in found:

@@ -1,0 +1,251 @@
+comparator bench: thresholds, 1 mV decision time, start state, supply current, kickback
+* Stage comparator (cells/comparator.spice) as the stages connect it: DH with (VRP, VRN) =
+* (VREFP, VREFN), threshold +VR/4 = +150 mV; DL with (VREFN, VREFP), -150 mV. The flash's
+* comparators (cells/flash2.spice) as flash2 connects them: -300, 0, +300 mV.
+* Prints:
+*   thr_h_mv, thr_l_mv          threshold error of DH, DL from +150 / -150 mV (bisection)
+*   thr_f0_mv .. thr_f2_mv      threshold error of T0, T1, T2 from -300, 0, +300 mV
+*   thr_h_cm_mv                 shift of DH's threshold when the input common mode is 20 mV
+*                               above VCM (the references stay put)
+*   t_decide_ns                 CLK rise to OP rise at 1 mV above threshold, worse of DH, DL
+*   start_ok                    1 if, after a cycle that read "above" everywhere, a 0 V input
+*                               gives a defined digit 3 ns after the strobe: DH 0, DL 1, T0 1,
+*                               T2 0, and the balanced (metastable) comparator and T1 at one
+*                               rail with their complement at the other
+*   i_comp_ua, i_flash_ua       supply current of one stage comparator and of the whole
+*                               flash, strobed at 5 MHz
+*   q_kick_fc, q_kick_cm_fc     charge the DH comparator draws from its inputs during a
+*                               1 mV decision (differential, common mode), first 3 ns
+* Each bisection starts the comparators from a precharged state with CLK low and strobes
+* once (CLK rises at 1 ns, 0.3 ns edges); 15 steps over +/-100 mV resolve 6 uV.
+
+.include ../cells/comparator.spice
+.include ../cells/flash2.spice
+
+.csparam pvdd={vdd}
+
+vdd vdd 0 {vdd}
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
+vcm vcm 0 {vcm}
+* +20 mV input common mode for the DH copy xc
+vc20 cm20 vcm 0.02
+* CLK: strobes at 1 ns and 21 ns (the start-state run), 9.7 ns high
+vclk clk 0 pulse(0 {vdd} 1n 0.3n 0.3n 9.7n 20n)
+
+* start-state input: +0.45 V (above every threshold) for the first strobe, 0 V for the second;
+* set to 0 for the bisections
+vs vs 0 pwl(0 0.45 10n 0.45 10.5n 0)
+
+* differential inputs: each device under test gets v(vd_x) + v(vs); v(vd_x) = 0 for the start
+* state, set by the bisections after it
+vdh dh 0 0
+vdl dl 0 0
+vdc dc 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+bh hd 0 v=v(dh)+v(vs)
+bl ld 0 v=v(dl)+v(vs)
+bc cd 0 v=v(dc)+v(vs)
+b0 f0d 0 v=v(d0)+v(vs)
+b1 f1d 0 v=v(d1)+v(vs)
+b2 f2d 0 v=v(d2)+v(vs)
+ehp hp vcm hd 0 0.5
+ehn hn vcm hd 0 -0.5
+elp lp vcm ld 0 0.5
+eln ln vcm ld 0 -0.5
+ecp cp cm20 cd 0 0.5
+ecn cn cm20 cd 0 -0.5
+emp mp vcm vs 0 0.5
+emn mn vcm vs 0 -0.5
+e0p f0p vcm f0d 0 0.5
+e0n f0n vcm f0d 0 -0.5
+e1p f1p vcm f1d 0 0.5
+e1n f1n vcm f1d 0 -0.5
+e2p f2p vcm f2d 0 0.5
+e2n f2n vcm f2d 0 -0.5
+efp fp vcm vs 0 0.5
+efn fn vcm vs 0 -0.5
+
+* ---- devices under test; each on its own supply ammeter ----
+* DH, with ammeters on its inputs for the kickback charge
+vkhp hp hpi 0
+vkhn hn hni 0
+vsh vdd vddh 0
+xh hpi hni vrefp vrefn clk oph onh vddh 0 comparator
+* DL
+vsl vdd vddl 0
+xl lp ln vrefn vrefp clk opl onl vddl 0 comparator
+* DH with its input common mode 20 mV high
+vsc vdd vddc 0
+xc cp cn vrefp vrefn clk opc onc vddc 0 comparator
+* balanced: references equal, input 0 V in the second strobe (metastable)
+vsm vdd vddm 0
+xm mp mn vcm vcm clk opm onm vddm 0 comparator
+* the flash's three comparators, one input each, for the bisections
+x0 f0p f0n vrefn vrefp clk o0 o0n vdd 0 comparator_f
+x1 f1p f1n vcm vcm clk o1 o1n vdd 0 comparator_f
+x2 f2p f2n vrefp vrefn clk o2 o2n vdd 0 comparator_f
+* flash2 as the ADC uses it, for the start state and its current
+vsf vdd vddf 0
+xf fp fn vrefp vrefn vcm clk t0 t1 t2 vddf 0 flash2
+
+* every output drives about 10 fF of gates
+coph oph 0 10f
+conh onh 0 10f
+copl opl 0 10f
+conl onl 0 10f
+copc opc 0 10f
+conc onc 0 10f
+copm opm 0 10f
+conm onm 0 10f
+co0 o0 0 10f
+co1 o1 0 10f
+co2 o2 0 10f
+ct0 t0 0 10f
+ct1 t1 0 10f
+ct2 t2 0 10f
+
+.control
+set noaskquit
+let vh = pvdd/2
+let vlo = pvdd*0.1
+let vhi = pvdd*0.9
+
+* ---- start state: first strobe reads "above" everywhere, second strobe at 0 V ----
+tran 10p 25n 0 20p
+meas tran s_oph find v(oph) at=24.15n
+meas tran s_onh find v(onh) at=24.15n
+meas tran s_opl find v(opl) at=24.15n
+meas tran s_onl find v(onl) at=24.15n
+meas tran s_opm find v(opm) at=24.15n
+meas tran s_onm find v(onm) at=24.15n
+meas tran s_t0 find v(t0) at=24.15n
+meas tran s_t1 find v(t1) at=24.15n
+meas tran s_t1n find v(xf.t1n) at=24.15n
+meas tran s_t2 find v(t2) at=24.15n
+meas tran a_oph find v(oph) at=9n
+meas tran a_opl find v(opl) at=9n
+meas tran a_opm find v(opm) at=9n
+meas tran a_t0 find v(t0) at=9n
+meas tran a_t1 find v(t1) at=9n
+meas tran a_t2 find v(t2) at=9n
+let first_above = (a_oph gt vhi) and (a_opl gt vhi) and (a_opm gt vhi) and (a_t0 gt vhi) and (a_t1 gt vhi) and (a_t2 gt vhi)
+let dh_ok = (s_oph lt vlo) and (s_onh gt vhi)
+let dl_ok = (s_opl gt vhi) and (s_onl lt vlo)
+let m_ok = ((s_opm lt vlo) and (s_onm gt vhi)) or ((s_opm gt vhi) and (s_onm lt vlo))
+let f_ok = (s_t0 gt vhi) and (s_t2 lt vlo) and (((s_t1 lt vlo) and (s_t1n gt vhi)) or ((s_t1 gt vhi) and (s_t1n lt vlo)))
+let start_ok = first_above and dh_ok and dl_ok and m_ok and f_ok
+echo "start_ok = $&start_ok"
+echo "start_metastable_op = $&s_opm"
+destroy all
+
+* ---- bisections, all six comparators at once ----
+alter @vs[pwl] = [ 0 0 1n 0 ]
+let lh = 0.05
+let hh = 0.25
+let ll = -0.25
+let hl = -0.05
+let lc = 0.05
+let hc = 0.25
+let l0 = -0.4
+let h0 = -0.2
+let l1 = -0.1
+let h1 = 0.1
+let l2 = 0.2
+let h2 = 0.4
+repeat 15
+  let mh = (lh+hh)/2
+  let ml = (ll+hl)/2
+  let mc = (lc+hc)/2
+  let m0 = (l0+h0)/2
+  let m1 = (l1+h1)/2
+  let m2 = (l2+h2)/2
+  alter vdh dc = $&mh
+  alter vdl dc = $&ml
+  alter vdc dc = $&mc
+  alter vd0 dc = $&m0
+  alter vd1 dc = $&m1
+  alter vd2 dc = $&m2
+  tran 10p 5n 0 10p
+  let n = length(time)-1
+  if v(oph)[n] > vh
+    let hh = mh
+  else
+    let lh = mh
+  end
+  if v(opl)[n] > vh
+    let hl = ml
+  else
+    let ll = ml
+  end
+  if v(opc)[n] > vh
+    let hc = mc
+  else
+    let lc = mc
+  end
+  if v(o0)[n] > vh
+    let h0 = m0
+  else
+    let l0 = m0
+  end
+  if v(o1)[n] > vh
+    let h1 = m1
+  else
+    let l1 = m1
+  end
+  if v(o2)[n] > vh
+    let h2 = m2
+  else
+    let l2 = m2
+  end
+  destroy all
+end
+let thr_h_mv = 1000*(lh+hh)/2 - 150
+let thr_l_mv = 1000*(ll+hl)/2 + 150
+let thr_h_cm_mv = 1000*((lc+hc)/2 - (lh+hh)/2)
+let thr_f0_mv = 1000*(l0+h0)/2 + 300
+let thr_f1_mv = 1000*(l1+h1)/2
+let thr_f2_mv = 1000*(l2+h2)/2 - 300
+echo "thr_h_mv = $&thr_h_mv"
+echo "thr_l_mv = $&thr_l_mv"
+echo "thr_h_cm_mv = $&thr_h_cm_mv"
+echo "thr_f0_mv = $&thr_f0_mv"
+echo "thr_f1_mv = $&thr_f1_mv"
+echo "thr_f2_mv = $&thr_f2_mv"
+
+* ---- decision time at 1 mV above the thresholds; kickback charge of DH ----
+let xh1 = hh + 0.001
+let xl1 = hl + 0.001
+alter vdh dc = $&xh1
+alter vdl dc = $&xl1
+tran 5p 5n 0 5p
+meas tran td_h trig v(clk) val=$&vh rise=1 targ v(oph) val=$&vh rise=1
+meas tran td_l trig v(clk) val=$&vh rise=1 targ v(opl) val=$&vh rise=1
+let t_decide_ns = 1e9*td_h
+if td_l > td_h
+  let t_decide_ns = 1e9*td_l
+end
+echo "t_decide_ns = $&t_decide_ns"
+let ikd = i(vkhp) - i(vkhn)
+let ikc = (i(vkhp) + i(vkhn))/2
+meas tran qd integ ikd from=1n to=4n
+meas tran qc integ ikc from=1n to=4n
+let q_kick_fc = 1e15*qd
+let q_kick_cm_fc = 1e15*qc
+echo "q_kick_fc = $&q_kick_fc"
+echo "q_kick_cm_fc = $&q_kick_cm_fc"
+destroy all
+
+* ---- supply current strobed at 5 MHz: average over one 200 ns period ----
+alter @vclk[pulse] = [ 0 $&pvdd 1n 0.3n 0.3n 99.7n 200n ]
+tran 0.1n 401n 0 1n
+meas tran ih avg i(vsh) from=200n to=400n
+meas tran ifl avg i(vsf) from=200n to=400n
+let i_comp_ua = 1e6*ih
+let i_flash_ua = 1e6*ifl
+echo "i_comp_ua = $&i_comp_ua"
+echo "i_flash_ua = $&i_flash_ua"
+.endc
+.end

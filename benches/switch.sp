@@ -1,0 +1,321 @@
+megaron-pipe switch bench: Ron of every stage switch against level, at one corner
+* Each bootstrapped TG (cells/switches.spice) is clocked as in a stage: 10 ns off to charge its
+* boost capacitor, then on; Ron = 1 mV / I read 30 ns after turn-on, one side at the level and
+* the other 1 mV above it, at 0.45..1.25 V in 0.1 V steps (inputs, outputs, VCM). The reference
+* switches are read at this corner's VREFP and VREFN, the summing-node switches at 0.35 V (VCMX).
+* RC is Ron times the capacitance the switch charges: one capacitor of its stage (0.5, 0.25,
+* 0.125 pF) for the TGs and reference switches, both (1, 0.5, 0.25 pF) for the summing switch.
+* Budgets (architecture section 2): sampling path RC <= 0.3 ns and its variation over the
+* level range <= 0.1 ns; in-loop switches RC <= 0.8 ns.
+* A stress probe (a stage-1 feedback bsw passing VCM + 0.35 V, above any level it meets) prints
+* the largest voltage between two terminals of any of its devices, at rest on and off
+* (stress_v, to stay <= vdd) and including the switching edges (stress_peak_v).
+* Figures: ron_max_ohm, ron_var_ohm, rc_ns, rc_var_ns (stage-1 sampling TG); rc_samp_ns,
+* rc_var_samp_ns (worst sampling TG of the three stages), rc_loop_ns (worst in-loop switch),
+* rc_sum_ns (worst summing switch); per kind ron_<kind>_ohm; stress_v, stress_peak_v.
+.include ../cells/switches.spice
+.options method=gear
+
+vdd vdd 0 {vdd}
+ven en 0 pulse(0 {vdd} 10n 0.2n 0.2n 60n 100n)
+venb enb 0 pulse({vdd} 0 10n 0.2n 0.2n 60n 100n)
+
+* probes: the TG between A (held at the level) and Y (1 mV above)
+.subckt pbsw EN ENB VDD lv=0.9 wn=1 wp=1 cw=4
+va a 0 {lv}
+vy y 0 {lv+1m}
+x1 a y EN ENB VDD 0 bsw wn={wn} wp={wp} cw={cw}
+.ends pbsw
+.subckt pbsw2 EN ENB VDD lv=0.9 wn=1 wp=1 cw=4
+va a 0 {lv}
+vy y 0 {lv+1m}
+vz z 0 {lv+1m}
+x1 a y z EN ENB VDD 0 bsw2 wn={wn} wp={wp} cw={cw}
+.ends pbsw2
+* one device: nfet with gate at VDD; pfet with gate at VSS and its n-well on the level (VREFP)
+.subckt pn VDD lv=0.35 w=1
+va a 0 {lv}
+vy y 0 {lv+1m}
+xm a VDD y 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends pn
+.subckt pp lv=1.2 w=1
+va a 0 {lv}
+vy y 0 {lv+1m}
+xm a 0 y a sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends pp
+
+* stage 1 sampling TG (bsw2): wn=4 wp=4 cw=7
+xa1_1 en enb vdd pbsw2 lv=0.45 wn=4 wp=4 cw=7
+xa1_2 en enb vdd pbsw2 lv=0.55 wn=4 wp=4 cw=7
+xa1_3 en enb vdd pbsw2 lv=0.65 wn=4 wp=4 cw=7
+xa1_4 en enb vdd pbsw2 lv=0.75 wn=4 wp=4 cw=7
+xa1_5 en enb vdd pbsw2 lv=0.85 wn=4 wp=4 cw=7
+xa1_6 en enb vdd pbsw2 lv=0.95 wn=4 wp=4 cw=7
+xa1_7 en enb vdd pbsw2 lv=1.05 wn=4 wp=4 cw=7
+xa1_8 en enb vdd pbsw2 lv=1.15 wn=4 wp=4 cw=7
+xa1_9 en enb vdd pbsw2 lv=1.25 wn=4 wp=4 cw=7
+* stage 1 feedback / VCM TG (bsw): wn=3 wp=3 cw=6
+xb1_1 en enb vdd pbsw lv=0.45 wn=3 wp=3 cw=6
+xb1_2 en enb vdd pbsw lv=0.55 wn=3 wp=3 cw=6
+xb1_3 en enb vdd pbsw lv=0.65 wn=3 wp=3 cw=6
+xb1_4 en enb vdd pbsw lv=0.75 wn=3 wp=3 cw=6
+xb1_5 en enb vdd pbsw lv=0.85 wn=3 wp=3 cw=6
+xb1_6 en enb vdd pbsw lv=0.95 wn=3 wp=3 cw=6
+xb1_7 en enb vdd pbsw lv=1.05 wn=3 wp=3 cw=6
+xb1_8 en enb vdd pbsw lv=1.15 wn=3 wp=3 cw=6
+xb1_9 en enb vdd pbsw lv=1.25 wn=3 wp=3 cw=6
+* stage 2 sampling TG: wn=2 wp=2 cw=5
+xa2_1 en enb vdd pbsw2 lv=0.45 wn=2 wp=2 cw=5
+xa2_2 en enb vdd pbsw2 lv=0.55 wn=2 wp=2 cw=5
+xa2_3 en enb vdd pbsw2 lv=0.65 wn=2 wp=2 cw=5
+xa2_4 en enb vdd pbsw2 lv=0.75 wn=2 wp=2 cw=5
+xa2_5 en enb vdd pbsw2 lv=0.85 wn=2 wp=2 cw=5
+xa2_6 en enb vdd pbsw2 lv=0.95 wn=2 wp=2 cw=5
+xa2_7 en enb vdd pbsw2 lv=1.05 wn=2 wp=2 cw=5
+xa2_8 en enb vdd pbsw2 lv=1.15 wn=2 wp=2 cw=5
+xa2_9 en enb vdd pbsw2 lv=1.25 wn=2 wp=2 cw=5
+* stage 2 feedback / VCM TG: wn=1.5 wp=1.5 cw=4.5
+xb2_1 en enb vdd pbsw lv=0.45 wn=1.5 wp=1.5 cw=4.5
+xb2_2 en enb vdd pbsw lv=0.55 wn=1.5 wp=1.5 cw=4.5
+xb2_3 en enb vdd pbsw lv=0.65 wn=1.5 wp=1.5 cw=4.5
+xb2_4 en enb vdd pbsw lv=0.75 wn=1.5 wp=1.5 cw=4.5
+xb2_5 en enb vdd pbsw lv=0.85 wn=1.5 wp=1.5 cw=4.5
+xb2_6 en enb vdd pbsw lv=0.95 wn=1.5 wp=1.5 cw=4.5
+xb2_7 en enb vdd pbsw lv=1.05 wn=1.5 wp=1.5 cw=4.5
+xb2_8 en enb vdd pbsw lv=1.15 wn=1.5 wp=1.5 cw=4.5
+xb2_9 en enb vdd pbsw lv=1.25 wn=1.5 wp=1.5 cw=4.5
+* stage_lsb sampling TG, and the OTA output short: wn=1 wp=1 cw=4
+xa3_1 en enb vdd pbsw2 lv=0.45 wn=1 wp=1 cw=4
+xa3_2 en enb vdd pbsw2 lv=0.55 wn=1 wp=1 cw=4
+xa3_3 en enb vdd pbsw2 lv=0.65 wn=1 wp=1 cw=4
+xa3_4 en enb vdd pbsw2 lv=0.75 wn=1 wp=1 cw=4
+xa3_5 en enb vdd pbsw2 lv=0.85 wn=1 wp=1 cw=4
+xa3_6 en enb vdd pbsw2 lv=0.95 wn=1 wp=1 cw=4
+xa3_7 en enb vdd pbsw2 lv=1.05 wn=1 wp=1 cw=4
+xa3_8 en enb vdd pbsw2 lv=1.15 wn=1 wp=1 cw=4
+xa3_9 en enb vdd pbsw2 lv=1.25 wn=1 wp=1 cw=4
+* stage_lsb feedback / VCM TG: wn=1 wp=1 cw=4
+xb3_1 en enb vdd pbsw lv=0.45 wn=1 wp=1 cw=4
+xb3_2 en enb vdd pbsw lv=0.55 wn=1 wp=1 cw=4
+xb3_3 en enb vdd pbsw lv=0.65 wn=1 wp=1 cw=4
+xb3_4 en enb vdd pbsw lv=0.75 wn=1 wp=1 cw=4
+xb3_5 en enb vdd pbsw lv=0.85 wn=1 wp=1 cw=4
+xb3_6 en enb vdd pbsw lv=0.95 wn=1 wp=1 cw=4
+xb3_7 en enb vdd pbsw lv=1.05 wn=1 wp=1 cw=4
+xb3_8 en enb vdd pbsw lv=1.15 wn=1 wp=1 cw=4
+xb3_9 en enb vdd pbsw lv=1.25 wn=1 wp=1 cw=4
+* reference switches of stages 1, 2, lsb: VREFP pfet 24/12/6 um, VREFN nfet 4/2/1 um
+xp1 pp lv={vrefp} w=24
+xp2 pp lv={vrefp} w=12
+xp3 pp lv={vrefp} w=6
+xn1 vdd pn lv={vrefn} w=4
+xn2 vdd pn lv={vrefn} w=2
+xn3 vdd pn lv={vrefn} w=1
+* summing-node switches to VCMX: 8/4/2 um
+xs1 vdd pn lv=0.35 w=8
+xs2 vdd pn lv=0.35 w=4
+xs3 vdd pn lv=0.35 w=2
+* stress probe: stage-1 feedback bsw at VCM + 0.35 V, 40 ns on in a 100 ns cycle
+vsa sa 0 {vcm+0.35}
+vsy sy 0 {vcm+0.35}
+xst sa sy en enb vdd 0 bsw wn=3 wp=3 cw=6
+
+.control
+tran 0.01n 100n 0 0.05n
+meas tran ia1_1 find i(v.xa1_1.vy) at=40n
+meas tran ia1_2 find i(v.xa1_2.vy) at=40n
+meas tran ia1_3 find i(v.xa1_3.vy) at=40n
+meas tran ia1_4 find i(v.xa1_4.vy) at=40n
+meas tran ia1_5 find i(v.xa1_5.vy) at=40n
+meas tran ia1_6 find i(v.xa1_6.vy) at=40n
+meas tran ia1_7 find i(v.xa1_7.vy) at=40n
+meas tran ia1_8 find i(v.xa1_8.vy) at=40n
+meas tran ia1_9 find i(v.xa1_9.vy) at=40n
+meas tran ib1_1 find i(v.xb1_1.vy) at=40n
+meas tran ib1_2 find i(v.xb1_2.vy) at=40n
+meas tran ib1_3 find i(v.xb1_3.vy) at=40n
+meas tran ib1_4 find i(v.xb1_4.vy) at=40n
+meas tran ib1_5 find i(v.xb1_5.vy) at=40n
+meas tran ib1_6 find i(v.xb1_6.vy) at=40n
+meas tran ib1_7 find i(v.xb1_7.vy) at=40n
+meas tran ib1_8 find i(v.xb1_8.vy) at=40n
+meas tran ib1_9 find i(v.xb1_9.vy) at=40n
+meas tran ia2_1 find i(v.xa2_1.vy) at=40n
+meas tran ia2_2 find i(v.xa2_2.vy) at=40n
+meas tran ia2_3 find i(v.xa2_3.vy) at=40n
+meas tran ia2_4 find i(v.xa2_4.vy) at=40n
+meas tran ia2_5 find i(v.xa2_5.vy) at=40n
+meas tran ia2_6 find i(v.xa2_6.vy) at=40n
+meas tran ia2_7 find i(v.xa2_7.vy) at=40n
+meas tran ia2_8 find i(v.xa2_8.vy) at=40n
+meas tran ia2_9 find i(v.xa2_9.vy) at=40n
+meas tran ib2_1 find i(v.xb2_1.vy) at=40n
+meas tran ib2_2 find i(v.xb2_2.vy) at=40n
+meas tran ib2_3 find i(v.xb2_3.vy) at=40n
+meas tran ib2_4 find i(v.xb2_4.vy) at=40n
+meas tran ib2_5 find i(v.xb2_5.vy) at=40n
+meas tran ib2_6 find i(v.xb2_6.vy) at=40n
+meas tran ib2_7 find i(v.xb2_7.vy) at=40n
+meas tran ib2_8 find i(v.xb2_8.vy) at=40n
+meas tran ib2_9 find i(v.xb2_9.vy) at=40n
+meas tran ia3_1 find i(v.xa3_1.vy) at=40n
+meas tran ia3_2 find i(v.xa3_2.vy) at=40n
+meas tran ia3_3 find i(v.xa3_3.vy) at=40n
+meas tran ia3_4 find i(v.xa3_4.vy) at=40n
+meas tran ia3_5 find i(v.xa3_5.vy) at=40n
+meas tran ia3_6 find i(v.xa3_6.vy) at=40n
+meas tran ia3_7 find i(v.xa3_7.vy) at=40n
+meas tran ia3_8 find i(v.xa3_8.vy) at=40n
+meas tran ia3_9 find i(v.xa3_9.vy) at=40n
+meas tran ib3_1 find i(v.xb3_1.vy) at=40n
+meas tran ib3_2 find i(v.xb3_2.vy) at=40n
+meas tran ib3_3 find i(v.xb3_3.vy) at=40n
+meas tran ib3_4 find i(v.xb3_4.vy) at=40n
+meas tran ib3_5 find i(v.xb3_5.vy) at=40n
+meas tran ib3_6 find i(v.xb3_6.vy) at=40n
+meas tran ib3_7 find i(v.xb3_7.vy) at=40n
+meas tran ib3_8 find i(v.xb3_8.vy) at=40n
+meas tran ib3_9 find i(v.xb3_9.vy) at=40n
+meas tran ip1 find i(v.xp1.vy) at=40n
+meas tran ip2 find i(v.xp2.vy) at=40n
+meas tran ip3 find i(v.xp3.vy) at=40n
+meas tran in1 find i(v.xn1.vy) at=40n
+meas tran in2 find i(v.xn2.vy) at=40n
+meas tran in3 find i(v.xn3.vy) at=40n
+meas tran is1 find i(v.xs1.vy) at=40n
+meas tran is2 find i(v.xs2.vy) at=40n
+meas tran is3 find i(v.xs3.vy) at=40n
+compose ia1 values ( $&ia1_1 ) ( $&ia1_2 ) ( $&ia1_3 ) ( $&ia1_4 ) ( $&ia1_5 ) ( $&ia1_6 ) ( $&ia1_7 ) ( $&ia1_8 ) ( $&ia1_9 )
+let ra1 = 1m/abs(ia1)
+compose ib1 values ( $&ib1_1 ) ( $&ib1_2 ) ( $&ib1_3 ) ( $&ib1_4 ) ( $&ib1_5 ) ( $&ib1_6 ) ( $&ib1_7 ) ( $&ib1_8 ) ( $&ib1_9 )
+let rb1 = 1m/abs(ib1)
+compose ia2 values ( $&ia2_1 ) ( $&ia2_2 ) ( $&ia2_3 ) ( $&ia2_4 ) ( $&ia2_5 ) ( $&ia2_6 ) ( $&ia2_7 ) ( $&ia2_8 ) ( $&ia2_9 )
+let ra2 = 1m/abs(ia2)
+compose ib2 values ( $&ib2_1 ) ( $&ib2_2 ) ( $&ib2_3 ) ( $&ib2_4 ) ( $&ib2_5 ) ( $&ib2_6 ) ( $&ib2_7 ) ( $&ib2_8 ) ( $&ib2_9 )
+let rb2 = 1m/abs(ib2)
+compose ia3 values ( $&ia3_1 ) ( $&ia3_2 ) ( $&ia3_3 ) ( $&ia3_4 ) ( $&ia3_5 ) ( $&ia3_6 ) ( $&ia3_7 ) ( $&ia3_8 ) ( $&ia3_9 )
+let ra3 = 1m/abs(ia3)
+compose ib3 values ( $&ib3_1 ) ( $&ib3_2 ) ( $&ib3_3 ) ( $&ib3_4 ) ( $&ib3_5 ) ( $&ib3_6 ) ( $&ib3_7 ) ( $&ib3_8 ) ( $&ib3_9 )
+let rb3 = 1m/abs(ib3)
+* stress: every pair of terminals of every device of the probe bsw
+let s1 = abs(v(xst.g)-v(sa))
+let s2 = abs(v(xst.g)-v(sy))
+let s3 = abs(v(xst.t)-v(vdd))
+let s4 = abs(v(xst.t)-v(xst.g))
+let s5 = abs(v(xst.g)-v(vdd))
+let s6 = abs(v(xst.z)-v(xst.t))
+let s7 = abs(v(xst.z)-v(xst.g))
+let s8 = abs(v(en)-v(xst.z))
+let s9 = abs(v(xst.z)-v(vdd))
+let s10 = abs(v(en)-v(xst.b))
+let s11 = abs(v(xst.z)-v(xst.b))
+let s12 = abs(v(xst.g)-v(xst.b))
+let s13 = abs(v(enb)-v(xst.b))
+let s14 = abs(v(xst.b))
+let s15 = abs(v(xst.b)-v(sa))
+let s16 = abs(v(xst.g)-v(en))
+let s17 = abs(v(enb)-v(sa))
+let s18 = abs(v(enb)-v(sy))
+let s19 = abs(v(en))
+let speak = vecmax(s1)
+let son = 0
+let soff = 0
+foreach s s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19
+  meas tran pk max $s
+  meas tran on find $s at=45n
+  meas tran off find $s at=95n
+  if pk > speak
+    let speak = pk
+  end
+  if on > son
+    let son = on
+  end
+  if off > soff
+    let soff = off
+  end
+end
+let stress = son
+if soff > son
+  let stress = soff
+end
+
+let ron_max = vecmax(ra1)
+let ron_var = vecmax(ra1) - vecmin(ra1)
+echo "ron_max_ohm = $&ron_max"
+echo "ron_var_ohm = $&ron_var"
+let rc = ron_max*0.5e-12*1e9
+let rcv = ron_var*0.5e-12*1e9
+echo "rc_ns = $&rc"
+echo "rc_var_ns = $&rcv"
+let rcs = vecmax(ra1)*0.5e-3
+let rcvs = (vecmax(ra1)-vecmin(ra1))*0.5e-3
+if vecmax(ra2)*0.25e-3 > rcs
+  let rcs = vecmax(ra2)*0.25e-3
+end
+if vecmax(ra3)*0.125e-3 > rcs
+  let rcs = vecmax(ra3)*0.125e-3
+end
+if (vecmax(ra2)-vecmin(ra2))*0.25e-3 > rcvs
+  let rcvs = (vecmax(ra2)-vecmin(ra2))*0.25e-3
+end
+if (vecmax(ra3)-vecmin(ra3))*0.125e-3 > rcvs
+  let rcvs = (vecmax(ra3)-vecmin(ra3))*0.125e-3
+end
+echo "rc_samp_ns = $&rcs"
+echo "rc_var_samp_ns = $&rcvs"
+let rb1 = vecmax(rb1)
+let rb2 = vecmax(rb2)
+let rb3 = vecmax(rb3)
+let rp1 = 1m/abs(ip1)
+let rp2 = 1m/abs(ip2)
+let rp3 = 1m/abs(ip3)
+let rn1 = 1m/abs(in1)
+let rn2 = 1m/abs(in2)
+let rn3 = 1m/abs(in3)
+let rs1 = 1m/abs(is1)
+let rs2 = 1m/abs(is2)
+let rs3 = 1m/abs(is3)
+let rcl = rb1*0.5e-3
+let c2 = rb2*0.25e-3
+let c3 = rb3*0.125e-3
+let c4 = rp1*0.5e-3
+let c5 = rp2*0.25e-3
+let c6 = rp3*0.125e-3
+let c7 = rn1*0.5e-3
+let c8 = rn2*0.25e-3
+let c9 = rn3*0.125e-3
+foreach x c2 c3 c4 c5 c6 c7 c8 c9
+  if $x > rcl
+    let rcl = $x
+  end
+end
+echo "rc_loop_ns = $&rcl"
+let rcsum = rs1*1e-3
+if rs2*0.5e-3 > rcsum
+  let rcsum = rs2*0.5e-3
+end
+if rs3*0.25e-3 > rcsum
+  let rcsum = rs3*0.25e-3
+end
+echo "rc_sum_ns = $&rcsum"
+let ra2m = vecmax(ra2)
+let ra3m = vecmax(ra3)
+echo "ron_samp1_ohm = $&ron_max"
+echo "ron_samp2_ohm = $&ra2m"
+echo "ron_samp3_ohm = $&ra3m"
+echo "ron_loop1_ohm = $&rb1"
+echo "ron_loop2_ohm = $&rb2"
+echo "ron_loop3_ohm = $&rb3"
+echo "ron_vrefp1_ohm = $&rp1"
+echo "ron_vrefp2_ohm = $&rp2"
+echo "ron_vrefp3_ohm = $&rp3"
+echo "ron_vrefn1_ohm = $&rn1"
+echo "ron_vrefn2_ohm = $&rn2"
+echo "ron_vrefn3_ohm = $&rn3"
+echo "ron_sum1_ohm = $&rs1"
+echo "ron_sum2_ohm = $&rs2"
+echo "ron_sum3_ohm = $&rs3"
+echo "stress_v = $&stress"
+echo "stress_peak_v = $&speak"
+.endc
+.end

@@ -1,0 +1,58 @@
+* megaron-pipe bias: cascode-mirror gate voltages and VCMX for the eight OTAs, from 20 uA.
+*
+* IBIAS: 20 uA pushed into the pin. Every mirror device has its OTA role's length and finger
+* (cells/ota.spice): nfet sink L 2, 5 um at 5 uA; nfet cascode L 1, 5 um at 10 uA; pfet
+* load/tail/cascode L 1, 10 um at 5 uA. Same finger width, same current per finger: the OTA
+* currents copy IBIAS to mismatch only (the kit's models differ by a few % between 10 um and
+* 100 um single fingers). Low-voltage cascode diodes set the mirror devices' Vds as in the OTA.
+*   VBN   nfet sink gate: a copy of IBIAS (10 uA through a pfet mirror) into a cascoded diode;
+*         IBIAS's own node stays off the long, heavily loaded VBN line.
+*   VBNC  nfet cascode gate: 5 uA into a weak diode, W/L 0.42/2.5: sink Vds 0.32 V ss,
+*         0.33 V tt, 0.35 V ff (output stays linear to VCM - 0.35 V at ss -20 C).
+*   VBP   pfet load and tail gate: cascoded pfet diode at 10 uA.
+*   VBPC  pfet cascode gate: 10 uA out of a pfet diode, W/L 1.2/1: load Vsd 0.24 V ss,
+*         0.27 V tt, 0.29 V ff.
+*   VCMX  Vgs(strong-inversion diode) - Vgs(wide follower): 0.20 V +/- 0.01 V over the three
+*         corners. The input pair's tail then keeps 0.30 V at ss -20 C 1.62 V (input Vsg 1.12 V).
+*         2 pF MIM to VSS: VCMX is the reset level of 16 summing nodes (common-mode kicks).
+* Supply current 75 uA including IBIAS (A 20, B 5 + 5, C 10, N 10, D 10, E 5 + 10).
+* Start-up: no state without current. IBIAS is forced; if VBNC is low the cascodes are off, the
+* IBIAS node rises and the uncascoded path B' pulls a pfet diode that feeds the VBNC diode.
+* VBP and VBPC are pulled down by nfet sinks, so a pfet that is off only starts them.
+
+.subckt bias IBIAS VBN VBNC VBP VBPC VCMX VDD VSS
+* A: input, low-voltage cascode diode at IBIAS (20 uA)
+xna  na    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20  l=2   nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xnca IBIAS VBNC  na  VSS sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+* B': start-up path, uncascoded, 5 uA into a pfet diode
+xnb1 pb    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5   l=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpb1 pb    pb    VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+* B: VBNC diode, 5 uA; W/L 0.42/2.5 runs at Vgs = cascode Vgs + 0.32 V and tracks it (L near 1)
+xpb2 VBNC  pb    VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xnb2 VBNC  VBNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* C: VBP, cascoded pfet diode, 10 uA from an IBIAS copy
+xnc1 nc    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xncc VBP   VBNC  nc  VSS sky130_fd_pr__nfet_01v8 w=5   l=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpcc VBP   VBPC  pc  VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xpa  pc    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
+* N: VBN, cascoded nfet diode fed by a cascoded pfet copy, 10 uA
+xpn  pn    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xpnc VBN   VBPC  pn  VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xncn VBN   VBNC  nn  VSS sky130_fd_pr__nfet_01v8 w=5   l=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnn  nn    VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+* D: VBPC, 10 uA (cascoded sink) out of a pfet diode W/L 1.2/1 (Vsg = cascode Vsg + 0.27 V)
+xnd1 nd    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xndc VBPC  VBNC  nd  VSS sky130_fd_pr__nfet_01v8 w=5   l=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpd  VBPC  VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1   nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* E: VCMX = Vgs(xnea: 5 uA, W/L 1/2, Vov 0.3 V) - Vgs(xneb: 10 uA, W/L 20/1, weak inversion);
+* both nfets, same kind of Vt, so the difference is the overdrive and stays near 0.2 V
+xpe  pe    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xpec ea    VBPC  pe  VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xnea ea    ea    VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xneb VDD   ea   VCMX VSS sky130_fd_pr__nfet_01v8 w=20  l=1   nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xnes VCMX  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+* decoupling: VCMX 2 pF; the cascode gates 1 pF each against common-mode kicks through Cgd
+xcx  VCMX  VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcnc VBNC  VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcpc VBPC  VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+.ends bias

@@ -1,0 +1,100 @@
+* megaron-pipe OTA: fully differential folded cascode with switched-capacitor CMFB.
+*
+* VOP - VON = A (VIP - VIN). pfet input pair at VCMX (about 0.2 V, from `bias`), nfet folded
+* branch, pfet cascode loads; half of each pfet load is the CMFB device (gate CMC). Three sizes
+* share the bias lines VBN VBNC VBP VBPC, so every device of a role has the bias device's
+* length and current per finger (finger widths below); sizes differ only in finger count k:
+*   ota      k = 4   supply 320 uA (tail 160, cascode branches 2 x 80)    stage 1
+*   ota_s2   k = 2   supply 160 uA                                        stage 2
+*   ota_lsb  k = 1   supply  80 uA                                        stages 3 to 8
+* Per side at k = 1: tail/2 = 20 uA in the input device, 40 uA in the nfet sink, 20 uA in each
+* cascode (slew current tail/2 = 20 uA both ways), pfet load 2 x 10 uA (fixed + CMFB).
+* Roles and densities (what the bias block copies):
+*   nfet sink     L 2   5 um fingers at 5 uA   (gm/ID 14, Vds 0.32 V from VBNC)
+*   nfet cascode  L 1   5 um fingers at 10 uA  (gm/ID 14)
+*   pfet load     L 1  10 um fingers at 5 uA   (gm/ID 13, Vsd 0.24-0.29 V from VBPC)
+*   pfet cascode  L 1  10 um fingers at 5 uA
+*   pfet tail     L 1  10 um fingers at 5 uA   (gate VBP)
+*   pfet input    L 0.5 10 um fingers at 5 uA  (gm/ID 15-17, weak inversion; own n-well at
+*                                               the tail: no body effect, the kit's pfet
+*                                               |Vt| is 1.1 V at ss -20 C)
+* SC CMFB (ota_cmfb): per side Cc from the output to CMC, and Cs refreshed in CK1 (the stage's
+* sampling phase) between VCM and VBP, put across Cc in CK2 (amplify). Settled, the caps hold
+* VCM - VBP, so Vocm - VCM = V(CMC) - VBP: the output CM is off VCM only by the CMFB device's
+* gate offset from VBP (a few mV). Charge error shrinks by Cc/(Cc+Cs) = 1/3 a cycle.
+* Ports as docs/design.md; ota_fc and ota_cmfb are the two halves, also used by the loop bench.
+
+* ---- folded cascode, k = number of 80 uA units (1, 2, 4); VDDT feeds the tail (a separate
+* pin so benches can measure the tail current; tied to VDD in the OTAs) ----
+.subckt ota_fc VIP VIN VOP VON CMC VBN VBNC VBP VBPC VDDT VDD VSS k=1
+* tail: 40k uA, L 1 for ro; Vsd 0.30 V at ss -20 C 1.62 V (VCMX 0.20 + Vsg 1.12)
+xmt  tail VBP  VDDT VDD sky130_fd_pr__pfet_01v8 w={80*k} l=1 nf={8*k} ad={23.2*k} as={23.2*k} pd={160*k+0.58} ps={160*k+0.58}
+* input pair: 20k uA each, weak inversion for gm/ID (15 tt, 17 ss); L 0.5 keeps Cgs at 0.09k pF
+* (the summing node's share) and ro 4x the sink's
+xmi1 fn1  VIP  tail tail sky130_fd_pr__pfet_01v8 w={40*k} l=0.5 nf={4*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
+xmi2 fn2  VIN  tail tail sky130_fd_pr__pfet_01v8 w={40*k} l=0.5 nf={4*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
+* nfet sinks: 40k uA each (input + cascode current), L 2 at 1 uA/um: gm/ID 14, gm*ro 130 at
+* Vds 0.32 V; the folding node's resistance sets half the output resistance
+xmn1 fn1  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w={40*k} l=2 nf={8*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
+xmn2 fn2  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w={40*k} l=2 nf={8*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
+* nfet cascodes: 20k uA, L 1 at 2 uA/um (gm*ro 130); gm/C puts the folding-node pole near 1 GHz
+xmc1 VON  VBNC fn1  VSS  sky130_fd_pr__nfet_01v8 w={10*k} l=1 nf={2*k} ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
+xmc2 VOP  VBNC fn2  VSS  sky130_fd_pr__nfet_01v8 w={10*k} l=1 nf={2*k} ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
+* pfet loads: 10k uA fixed (VBP) + 10k uA CMFB (CMC) per side, L 1 at 0.5 uA/um (Vdsat 0.12 V)
+xmp1 pn1  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w={20*k} l=1 nf={2*k} ad={5.8*k} as={5.8*k} pd={40*k+0.58} ps={40*k+0.58}
+xmp2 pn2  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w={20*k} l=1 nf={2*k} ad={5.8*k} as={5.8*k} pd={40*k+0.58} ps={40*k+0.58}
+xmf1 pn1  CMC  VDD  VDD  sky130_fd_pr__pfet_01v8 w={20*k} l=1 nf={2*k} ad={5.8*k} as={5.8*k} pd={40*k+0.58} ps={40*k+0.58}
+xmf2 pn2  CMC  VDD  VDD  sky130_fd_pr__pfet_01v8 w={20*k} l=1 nf={2*k} ad={5.8*k} as={5.8*k} pd={40*k+0.58} ps={40*k+0.58}
+* pfet cascodes: 20k uA, L 1 (gm*ro 200-260); leaves VCM + 0.35 V at ss with Vsd 0.2 V
+xmq1 VON  VBPC pn1  VDD  sky130_fd_pr__pfet_01v8 w={40*k} l=1 nf={4*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
+xmq2 VOP  VBPC pn2  VDD  sky130_fd_pr__pfet_01v8 w={40*k} l=1 nf={4*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
+.ends ota_fc
+
+* ---- switched-capacitor CMFB. cc, cs: drawn side of the square MIM (um), 2 fF/um^2 with the
+* kit's 0.15 um edge growth. wv, wo: nfet width of the transmission gates to VCM and to the
+* outputs (pfet twice as wide); both pass mid-rail levels, where a plain TG is weakest (ss -20 C
+* 1.62 V: 85 kOhm at 0.9 V for 4/0.15 + 8/0.15, scaling as 1/W): Ron*Cs stays below 7 ns at
+* every size, so Cs refreshes in a 95 ns phase (14 time constants), and the output-side Ron*Cs
+* (<= 3.4 ns) keeps its pole above 45 MHz, four times the CMFB loop's crossover. The bottom
+* plates swing only between VBP and CMC (0.4 to 1.0 V): one nfet each, gate at VDD. ----
+.subckt ota_cmfb VOP VON CMC VCM VBP CK1 CK1B CK2 CK2B VDD VSS cc=4.32 cs=6.17 wv=4 wo=8
+xcc1 CMC VOP sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
+xcc2 CMC VON sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
+xcs1 b1  t1  sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
+xcs2 b2  t2  sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
+* CK1: Cs top plate to VCM (TG), bottom plate to VBP (nfet, 1 um: 0.4 fC of charge kick)
+xa1n t1 CK1  VCM VSS sky130_fd_pr__nfet_01v8 w={wv}   l=0.15 ad={0.29*wv} as={0.29*wv} pd={2*wv+0.58} ps={2*wv+0.58}
+xa1p t1 CK1B VCM VDD sky130_fd_pr__pfet_01v8 w={2*wv} l=0.15 ad={0.58*wv} as={0.58*wv} pd={4*wv+0.58} ps={4*wv+0.58}
+xa2n t2 CK1  VCM VSS sky130_fd_pr__nfet_01v8 w={wv}   l=0.15 ad={0.29*wv} as={0.29*wv} pd={2*wv+0.58} ps={2*wv+0.58}
+xa2p t2 CK1B VCM VDD sky130_fd_pr__pfet_01v8 w={2*wv} l=0.15 ad={0.58*wv} as={0.58*wv} pd={4*wv+0.58} ps={4*wv+0.58}
+xb1  b1 CK1  VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2  b2 CK1  VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CK2: Cs across Cc, top plate to the output (TG), bottom plate to CMC (nfet)
+xc1n t1 CK2  VOP VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+xc1p t1 CK2B VOP VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
+xc2n t2 CK2  VON VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+xc2p t2 CK2B VON VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
+xd1  b1 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2  b2 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ota_cmfb
+
+* ---- stage 1: 320 uA. Cc 40 fF, Cs 80 fF per side (12 % of the 1 pF it drives in amplify).
+* Load in amplify: Ca 0.5 pF in feedback (beta 0.35 with Cin 0.36 pF), 0.58 pF next stage.
+* 75 dB at VCM +/- 0.15 V, tau 2.8 ns, phase margin 81 deg (loops bench).
+.subckt ota VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=4
+xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=4.32 cs=6.17 wv=4 wo=8
+.ends ota
+
+* ---- stage 2: 160 uA. Cc 20 fF, Cs 40 fF per side.
+.subckt ota_s2 VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=2
+xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=3.01 cs=4.32 wv=2 wo=4
+.ends ota_s2
+
+* ---- stages 3 to 8: 80 uA. Cc 10 fF, Cs 20 fF per side (2.09 um: above the MIM's 2 um
+* minimum). Stage 8 drives only the flash (65 fF): its loop is the fastest, 78 deg margin.
+.subckt ota_lsb VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=1
+xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=2.09 cs=3.01 wv=1 wo=2
+.ends ota_lsb

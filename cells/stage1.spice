@@ -1,0 +1,119 @@
+* megaron-pipe stage 1: 1.5-bit CFCS stage, Ca = Cb = 0.5 pF per side, with test-mode force.
+*
+* Residue Vres = 2 Vin - d VR, d = DH + DL - 1 (docs/design.md). Per side, during PS the
+* bottom plates of Ca and Cb track the input through bootstrapped TGs and the top plates (the
+* summing node, OTA input) sit at VCMX; PSE opens the summing node first (bottom-plate
+* sampling). During PA, by digit:
+*   d = +1: Ca feeds back, Cb to VREFP (P side) / VREFN (N side)
+*   d =  0: Cb feeds back, Ca to VCM
+*   d = -1: Ca feeds back, Cb to VREFN (P side) / VREFP (N side)
+* The OTA's outputs are shorted to VCM during PS. Comparators strobed by SS, on the stage
+* input: DH at +VR/4 with (VRP, VRN) = (VREFP, VREFN), DL at -VR/4 with (VREFN, VREFP): the
+* comparator's threshold is (VRP - VRN)/4 (cells/comparator.spice, whose reference pair wants
+* a reference centred on VCM; docs/design.md's (VREFP, VCM) with /2 is superseded there).
+* Test mode: FORCE, FDH, FDL are latched at SS rise and held to the next SS rise; with FORCE
+* latched high the latched FDH/FDL replace the comparators' digit. DH/DL report the digit used.
+*
+* Needs cells/switches.spice (bsw, bsw2, swctl), cells/ota.spice (ota), cells/comparator.spice.
+* Node names: ap/bp (an/bn) bottom plates of Ca/Cb of the P (N) side, xp/xn summing nodes.
+* OTA pins: the P-side summing node goes to its VIN pin, so Ca/Cb of the P side feed back
+* from VOP (negative feedback: VIN up drives VOP down).
+
+.subckt stage1 VIP VIN VOP VON VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
++ PS PSB PSE PSEB SS PA PAB FORCE FDH FDL DH DL VDD VSS
+
+* ---- capacitors: 4 units of 0.125 pF each (7.76 um drawn, 7.91 um with the kit's edge
+* growth: 2 fF/um^2), every unit its own instance; top plate on the summing node ----
+xcap1 xp ap sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcap2 xp ap sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcap3 xp ap sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcap4 xp ap sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbp1 xp bp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbp2 xp bp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbp3 xp bp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbp4 xp bp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcan1 xn an sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcan2 xn an sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcan3 xn an sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcan4 xn an sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbn1 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbn2 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbn3 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcbn4 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+
+* ---- sampling (PS) ----
+* one boost per side for both TGs; 4/4 um: Ron <= 370 ohm over 0.45..1.25 V at every sweep
+* corner (worst ss 1.62 V 85 C), 0.18 ns on 0.5 pF, flat within 40 ohm (docs/switches.md)
+xsp VIP ap bp PS PSB VDD VSS bsw2 wn=4 wp=4 cw=7
+xsn VIN an bn PS PSB VDD VSS bsw2 wn=4 wp=4 cw=7
+* summing nodes to VCMX (0.2 V from bias; read at 0.35 V, the worse): 8 um, 230 ohm on 1 pF
+* at ss 1.62 V 85 C
+xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* OTA outputs to VCM (a reset, loaded by little but the switches): 1/1 um, < 2 kohm
+xsho VCM VOP VON PS PSB VDD VSS bsw2 wn=1 wp=1 cw=4
+
+* ---- amplify (PA and digit) ----
+* feedback and VCM TGs, in the loop: 3/3 um, Ron <= 480 ohm, 0.24 ns on 0.5 pF (budget 0.8)
+xfap VOP ap FA FAB VDD VSS bsw wn=3 wp=3 cw=6
+xfan VON an FA FAB VDD VSS bsw wn=3 wp=3 cw=6
+xfbp VOP bp ZZ ZZB VDD VSS bsw wn=3 wp=3 cw=6
+xfbn VON bn ZZ ZZB VDD VSS bsw wn=3 wp=3 cw=6
+* Ca of both sides to VCM (d = 0): one boost for both TGs, both pass VCM
+xva VCM ap an ZZ ZZB VDD VSS bsw2 wn=3 wp=3 cw=6
+* VREFP (1.11..1.29 V): pfet, gate to VSS, n-well on VREFP (no body effect; no node it meets
+* goes above VREFP by more than a residue overshoot): 24 um, 780 ohm at sf 1.62 V -20 C, 0.39 ns
+xrpp bp PPB VREFP VREFP sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrpn bn MMB VREFP VREFP sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* VREFN (0.51..0.69 V): nfet, gate to VDD: 4 um, 630 ohm at ss 1.62 V 85 C, 0.32 ns
+xrnp bp MM VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnn bn PP VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- OTA (P-side summing node on its VIN pin) ----
+xota xn xp VOP VON VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota
+
+* ---- comparators on the stage input ----
+xch VIP VIN VREFP VREFN SS chp chn VDD VSS comparator
+xcl VIP VIN VREFN VREFP SS clp cln VDD VSS comparator
+
+* ---- test mode: FORCE, FDH, FDL latched at SS rise; the digit used ----
+xffo FORCE SS fq fqb VDD VSS s1_dff
+xffh FDH SS hq hqb VDD VSS s1_dff
+xffl FDL SS lq lqb VDD VSS s1_dff
+* TG muxes: forced (fq = 1) takes the latched FDH/FDL, else the comparators
+xmh1 DH fq hq VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh2 DH fqb hq VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh3 DH fqb chp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh4 DH fq chp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xml1 DL fq lq VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xml2 DL fqb lq VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xml3 DL fqb clp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xml4 DL fq clp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn1 dln fq lqb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn2 dln fqb lqb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn3 dln fqb cln VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn4 dln fq cln VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- switch control ----
+xctl DH DL dln PA FA FAB ZZ ZZB PP PPB MM MMB VDD VSS swctl
+.ends stage1
+
+* Static positive-edge D flip-flop (master transparent while CK is low, slave while high);
+* TG latches with clocked feedback, so it holds any length of phase at 85 C.
+.subckt s1_dff D CK Q QB VDD VSS
+xi0 CK ckb VDD VSS sw_inv
+* master
+xt1n D ckb m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1p D CK m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1 m1 m2 VDD VSS sw_inv
+xi2 m2 m3 VDD VSS sw_inv
+xt2n m3 CK m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2p m3 ckb m1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* slave (QB = !D held, Q = D)
+xt3n m2 CK QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3p m2 ckb QB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3 QB Q VDD VSS sw_inv
+xi4 Q s3 VDD VSS sw_inv
+xt4n s3 ckb QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt4p s3 CK QB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends s1_dff

@@ -62,10 +62,12 @@ precharges while it is low; its latch holds the digit while precharging.
 - `ota`: VIP/VIN inputs (summing nodes), VOP/VON outputs. CMFB holds (VOP+VON)/2 at VCM. CK1 is
   the stage's sampling phase (CMFB capacitors refreshed from VCM and a bias level), CK2 its
   amplify phase. Sizes: stage 1 about 300 uA, stage 2 about 150 uA, stages 3 to 8 about 80 uA.
-- `comparator`: OP = 1 when (VIP - VIN) > (VRP - VRN)/2, decided at CLK rise; ON is its
+- `comparator`: OP = 1 when (VIP - VIN) > (VRP - VRN)/4, decided at CLK rise; ON is its
   complement. At every CLK rise OP starts at 0 (ON at 1); an undecided comparator leaves it so.
-  Stages connect (VRP, VRN) = (VREFP, VCM) for the +VR/4 threshold (DH) and (VREFN, VCM) for
-  -VR/4 (DL). `flash2` has its own ratio for thresholds -VR/2, 0, +VR/2 (T0, T1, T2).
+  Stages connect (VRP, VRN) = (VREFP, VREFN) for the +VR/4 threshold (DH) and (VREFN, VREFP)
+  for -VR/4 (DL): a reference pair centred on VCM like the signal (the first contract's
+  (VREFP, VCM) with a ratio of 1/2 missed by up to 110 mV at ss_cold, notes/comparator-reference-cm.md).
+  `flash2` has its own ratio for thresholds -VR/2, 0, +VR/2 (T0, T1, T2).
 - Stage phases: PS/PSB the sampling phase, PSE/PSEB its early copy (summing-node switch), SS its
   strobe, PA/PAB the amplify phase. Odd stages: PS = P1, PSE = P1E, SS = S1, PA = P2. Even
   stages: the P2 set, and PA = P1. The flash takes CLK = S1.
