@@ -5,12 +5,11 @@ megaron-pipe loops: amplify-loop and CMFB-loop phase margins of every stage type
 * Cb to VCM) with its own next-stage load: stage 1, stage 2, stages 3-7 and stage 8 (flash load).
 * Operating point (design review DR-7): the circuit first runs as a switched-capacitor stage,
 * amplify (CK2) and sampling (CK1) alternating at 5 MHz, zero input, 14.5 cycles (the CMFB
-* charge converges by about 0.45 a cycle from the start); the summing
-* nodes and the CMFB capacitors' voltage u = V(CMC) - Vocm at the end of the last amplify are
-* then held at DC by 1 GH inductors (open above a few Hz) from sources set to those values, and
-* the amplify-phase operating point is solved with them. vocm_op_tr_mv is that operating
-* point's output CM minus the transient's, to show the two agree. The transient starts from
-* .ic values (summing nodes 0.2 V, CMC VDD - 1.1 V, near VBP) with the holds open.
+* charge error shrinks about 3x a cycle); the summing nodes and the CMFB capacitors' voltage
+* u = V(CMC) - Vocm at the end of the last amplify are then held at DC by 1 GH inductors (open
+* above a few Hz) from sources set to those values, and the amplify-phase operating point is
+* solved with them; vocm_op_tr_mv is its output CM minus the transient's (they agree). The
+* transient starts from .ic values (summing nodes 0.2 V, CMC VDD - 1.1 V, near VBP), holds open.
 * Loop gains by Middlebrook's double injection at the cut (voltage, then current):
 *   1/(1+T) = 1/(1+Tv) + 1/(1+Ti), Tv = -v(x)/v(y), Ti = i(into x)/i(into y)
 * with x the driving side (summing node on the capacitor side; CMFB capacitors) and y the OTA
@@ -19,7 +18,7 @@ megaron-pipe loops: amplify-loop and CMFB-loop phase margins of every stage type
 * in .ac). Phase margin = 180 + phase(T) where |T| = 1.
 * Figures: pm_amp_<case>_deg, pm_cmfb_<case>_deg, fu_amp_<case> (Hz), pm_amp_deg and pm_cmfb_deg
 * (lowest over cases), tau_s1_ns = 1/(2 pi fu_amp_s1), vocm (stage-1 case, V), vocm_err_mv
-* (largest |Vocm - VCM| over cases, mV), itail_ua (stage-1 tail current, uA).
+* (largest |Vocm - VCM| over cases, mV), vocm_op_tr_mv (mV), itail_ua (stage-1 tail current, uA).
 .include ../cells/ota.spice
 .include ../cells/bias.spice
 
@@ -40,9 +39,10 @@ ehold hold 0 mode 0 {vdd}
 b1 a b i = v(a,b)*(1e-12 + 1e-2*0.5*(1 + tanh((v(c) - {vdd/2})/0.02)))
 .ends swb
 
-* ---- s1, stage 1: Ca = Cb = 0.5 pF; load 2 x 0.25 pF + 2 x 15 fF + 50 fF; summing node 30f; ota = ota_fc k=4 + ota_cmfb cc=4.32 cs=6.17 wv=4 wo=8
+* ---- s1, stage 1: Ca = Cb = 0.5 pF; load 2 x 0.25 pF + 2 x 15 fF + 50 fF; summing node 30f
+* ota = ota_fc k=4 + ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
 xfc_s1 gp_s1 gn_s1 op_s1 on_s1 cmy_s1 vbn vbnc vbp vbpc vt_s1 vdd 0 ota_fc k=4
-xcm_s1 op_s1 on_s1 cmx_s1 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=4.32 cs=6.17 wv=4 wo=8
+xcm_s1 op_s1 on_s1 cmx_s1 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
 vt_s1 vdd vt_s1 0
 vmxp_s1 jp_s1 sp_s1 0
 vmxn_s1 jn_s1 sn_s1 0
@@ -85,9 +85,10 @@ xs6n_s1 on_s1 vcm ck1 swb
 clp_s1 op_s1 0 0.58p
 cln_s1 on_s1 0 0.58p
 
-* ---- s2, stage 2: Ca = Cb = 0.25 pF; load 2 x 0.125 pF + 30 fF + 30 fF; summing node 15f; ota_s2 = ota_fc k=2 + ota_cmfb cc=3.01 cs=4.32 wv=2 wo=4
+* ---- s2, stage 2: Ca = Cb = 0.25 pF; load 2 x 0.125 pF + 30 fF + 30 fF; summing node 15f
+* ota_s2 = ota_fc k=2 + ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
 xfc_s2 gp_s2 gn_s2 op_s2 on_s2 cmy_s2 vbn vbnc vbp vbpc vt_s2 vdd 0 ota_fc k=2
-xcm_s2 op_s2 on_s2 cmx_s2 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=3.01 cs=4.32 wv=2 wo=4
+xcm_s2 op_s2 on_s2 cmx_s2 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
 vt_s2 vdd vt_s2 0
 vmxp_s2 jp_s2 sp_s2 0
 vmxn_s2 jn_s2 sn_s2 0
@@ -130,9 +131,10 @@ xs6n_s2 on_s2 vcm ck1 swb
 clp_s2 op_s2 0 0.31p
 cln_s2 on_s2 0 0.31p
 
-* ---- s37, stages 3 to 7: Ca = Cb = 0.125 pF; load 2 x 0.125 pF + 30 fF + 30 fF; summing node 10f; ota_lsb = ota_fc k=1 + ota_cmfb cc=2.09 cs=3.01 wv=1 wo=2
+* ---- s37, stages 3 to 7: Ca = Cb = 0.125 pF; load 2 x 0.125 pF + 30 fF + 30 fF; summing node 10f
+* ota_lsb = ota_fc k=1 + ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 xfc_s37 gp_s37 gn_s37 op_s37 on_s37 cmy_s37 vbn vbnc vbp vbpc vt_s37 vdd 0 ota_fc k=1
-xcm_s37 op_s37 on_s37 cmx_s37 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=2.09 cs=3.01 wv=1 wo=2
+xcm_s37 op_s37 on_s37 cmx_s37 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 vt_s37 vdd vt_s37 0
 vmxp_s37 jp_s37 sp_s37 0
 vmxn_s37 jn_s37 sn_s37 0
@@ -175,9 +177,10 @@ xs6n_s37 on_s37 vcm ck1 swb
 clp_s37 op_s37 0 0.31p
 cln_s37 on_s37 0 0.31p
 
-* ---- s8, stage 8: Ca = Cb = 0.125 pF; load the flash only, 3 x 15 fF + 20 fF; summing node 10f; ota_lsb = ota_fc k=1 + ota_cmfb cc=2.09 cs=3.01 wv=1 wo=2
+* ---- s8, stage 8: Ca = Cb = 0.125 pF; load the flash only, 3 x 15 fF + 20 fF; summing node 10f
+* ota_lsb = ota_fc k=1 + ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 xfc_s8 gp_s8 gn_s8 op_s8 on_s8 cmy_s8 vbn vbnc vbp vbpc vt_s8 vdd 0 ota_fc k=1
-xcm_s8 op_s8 on_s8 cmx_s8 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=2.09 cs=3.01 wv=1 wo=2
+xcm_s8 op_s8 on_s8 cmx_s8 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 vt_s8 vdd vt_s8 0
 vmxp_s8 jp_s8 sp_s8 0
 vmxn_s8 jn_s8 sn_s8 0

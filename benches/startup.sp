@@ -7,7 +7,7 @@ megaron-pipe startup: each OTA size with its CMFB running from outputs at 0 V an
 * between phases; ideal pulse phases, 100 ohm bench switches; next-stage load as in loops.
 * Input +0.1 V differential, so the outputs leave VCM by +/-0.1 V per side in amplify.
 * Figures: cm_err_<case>_mv, the largest |(VOP + VON)/2 - VCM| over the amplify phase of the
-* 11th cycle (2120 to 2197 ns, after the phase's first 20 ns), and cm_error_mv, the largest of
+* 11th cycle (2150 to 2197 ns: the second half, where the next stage samples), and cm_error_mv, the largest of
 * those; vod_<case> (V, at 2197 ns, expect 0.2); vcmx_end, vbn_end, vbp_end (V, at 2197 ns).
 .include ../cells/ota.spice
 .include ../cells/bias.spice
@@ -175,39 +175,45 @@ cln_lsbv on_lsbv 0 0.31p
 tran 0.1n 2197n 0 0.5n uic
 let vcmv = v(vcm)
 let voc_s1z = (v(op_s1z) + v(on_s1z))/2 - vcmv
-meas tran hi_s1z max voc_s1z from=2120n to=2197n
-meas tran lo_s1z min voc_s1z from=2120n to=2197n
-meas tran vod_s1z find v(op_s1z,on_s1z) at=2197n
+meas tran hi_s1z max voc_s1z from=2150n to=2197n
+meas tran lo_s1z min voc_s1z from=2150n to=2197n
+let vd_s1z = v(op_s1z) - v(on_s1z)
+meas tran vod_s1z find vd_s1z at=2197n
 let cm_err_s1z_mv = 1000*max(abs(hi_s1z), abs(lo_s1z))
 echo "cm_err_s1z_mv = $&cm_err_s1z_mv"
 let voc_s1v = (v(op_s1v) + v(on_s1v))/2 - vcmv
-meas tran hi_s1v max voc_s1v from=2120n to=2197n
-meas tran lo_s1v min voc_s1v from=2120n to=2197n
-meas tran vod_s1v find v(op_s1v,on_s1v) at=2197n
+meas tran hi_s1v max voc_s1v from=2150n to=2197n
+meas tran lo_s1v min voc_s1v from=2150n to=2197n
+let vd_s1v = v(op_s1v) - v(on_s1v)
+meas tran vod_s1v find vd_s1v at=2197n
 let cm_err_s1v_mv = 1000*max(abs(hi_s1v), abs(lo_s1v))
 echo "cm_err_s1v_mv = $&cm_err_s1v_mv"
 let voc_s2z = (v(op_s2z) + v(on_s2z))/2 - vcmv
-meas tran hi_s2z max voc_s2z from=2120n to=2197n
-meas tran lo_s2z min voc_s2z from=2120n to=2197n
-meas tran vod_s2z find v(op_s2z,on_s2z) at=2197n
+meas tran hi_s2z max voc_s2z from=2150n to=2197n
+meas tran lo_s2z min voc_s2z from=2150n to=2197n
+let vd_s2z = v(op_s2z) - v(on_s2z)
+meas tran vod_s2z find vd_s2z at=2197n
 let cm_err_s2z_mv = 1000*max(abs(hi_s2z), abs(lo_s2z))
 echo "cm_err_s2z_mv = $&cm_err_s2z_mv"
 let voc_s2v = (v(op_s2v) + v(on_s2v))/2 - vcmv
-meas tran hi_s2v max voc_s2v from=2120n to=2197n
-meas tran lo_s2v min voc_s2v from=2120n to=2197n
-meas tran vod_s2v find v(op_s2v,on_s2v) at=2197n
+meas tran hi_s2v max voc_s2v from=2150n to=2197n
+meas tran lo_s2v min voc_s2v from=2150n to=2197n
+let vd_s2v = v(op_s2v) - v(on_s2v)
+meas tran vod_s2v find vd_s2v at=2197n
 let cm_err_s2v_mv = 1000*max(abs(hi_s2v), abs(lo_s2v))
 echo "cm_err_s2v_mv = $&cm_err_s2v_mv"
 let voc_lsbz = (v(op_lsbz) + v(on_lsbz))/2 - vcmv
-meas tran hi_lsbz max voc_lsbz from=2120n to=2197n
-meas tran lo_lsbz min voc_lsbz from=2120n to=2197n
-meas tran vod_lsbz find v(op_lsbz,on_lsbz) at=2197n
+meas tran hi_lsbz max voc_lsbz from=2150n to=2197n
+meas tran lo_lsbz min voc_lsbz from=2150n to=2197n
+let vd_lsbz = v(op_lsbz) - v(on_lsbz)
+meas tran vod_lsbz find vd_lsbz at=2197n
 let cm_err_lsbz_mv = 1000*max(abs(hi_lsbz), abs(lo_lsbz))
 echo "cm_err_lsbz_mv = $&cm_err_lsbz_mv"
 let voc_lsbv = (v(op_lsbv) + v(on_lsbv))/2 - vcmv
-meas tran hi_lsbv max voc_lsbv from=2120n to=2197n
-meas tran lo_lsbv min voc_lsbv from=2120n to=2197n
-meas tran vod_lsbv find v(op_lsbv,on_lsbv) at=2197n
+meas tran hi_lsbv max voc_lsbv from=2150n to=2197n
+meas tran lo_lsbv min voc_lsbv from=2150n to=2197n
+let vd_lsbv = v(op_lsbv) - v(on_lsbv)
+meas tran vod_lsbv find vd_lsbv at=2197n
 let cm_err_lsbv_mv = 1000*max(abs(hi_lsbv), abs(lo_lsbv))
 echo "cm_err_lsbv_mv = $&cm_err_lsbv_mv"
 compose cme values cm_err_s1z_mv cm_err_s1v_mv cm_err_s2z_mv cm_err_s2v_mv cm_err_lsbz_mv cm_err_lsbv_mv

@@ -2,7 +2,8 @@ megaron-pipe switch bench: Ron of every stage switch against level, at one corne
 * Each bootstrapped TG (cells/switches.spice) is clocked as in a stage: 10 ns off to charge its
 * boost capacitor, then on; Ron = 1 mV / I read 30 ns after turn-on, one side at the level and
 * the other 1 mV above it, at 0.45..1.25 V in 0.1 V steps (inputs, outputs, VCM). The reference
-* switches are read at this corner's VREFP and VREFN, the summing-node switches at 0.35 V (VCMX).
+* switches are read at this corner's VREFP and VREFN, the summing-node switches at 0.35 V (VCMX as
+* docs/design.md states it; the bias cell gives 0.2 V, where the nfet conducts better).
 * RC is Ron times the capacitance the switch charges: one capacitor of its stage (0.5, 0.25,
 * 0.125 pF) for the TGs and reference switches, both (1, 0.5, 0.25 pF) for the summing switch.
 * Budgets (architecture section 2): sampling path RC <= 0.3 ns and its variation over the
@@ -12,7 +13,10 @@ megaron-pipe switch bench: Ron of every stage switch against level, at one corne
 * (stress_v, to stay <= vdd) and including the switching edges (stress_peak_v).
 * Figures: ron_max_ohm, ron_var_ohm, rc_ns, rc_var_ns (stage-1 sampling TG); rc_samp_ns,
 * rc_var_samp_ns (worst sampling TG of the three stages), rc_loop_ns (worst in-loop switch),
-* rc_sum_ns (worst summing switch); per kind ron_<kind>_ohm; stress_v, stress_peak_v.
+* rc_sum_ns (worst summing switch), rc_path_ns (worst sampling path: both TGs of a side in
+* parallel in series with the summing switch, on Ca + Cb); ron_samp1..3_ohm, ron_loop1..3_ohm,
+* ron_vrefp1..3_ohm, ron_vrefn1..3_ohm, ron_sum1..3_ohm (stage 1, stage 2, stage_lsb);
+* stress_v, stress_peak_v.
 .include ../cells/switches.spice
 .options method=gear
 
@@ -44,16 +48,16 @@ vy y 0 {lv+1m}
 xm a 0 y a sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends pp
 
-* stage 1 sampling TG (bsw2): wn=4 wp=4 cw=7
-xa1_1 en enb vdd pbsw2 lv=0.45 wn=4 wp=4 cw=7
-xa1_2 en enb vdd pbsw2 lv=0.55 wn=4 wp=4 cw=7
-xa1_3 en enb vdd pbsw2 lv=0.65 wn=4 wp=4 cw=7
-xa1_4 en enb vdd pbsw2 lv=0.75 wn=4 wp=4 cw=7
-xa1_5 en enb vdd pbsw2 lv=0.85 wn=4 wp=4 cw=7
-xa1_6 en enb vdd pbsw2 lv=0.95 wn=4 wp=4 cw=7
-xa1_7 en enb vdd pbsw2 lv=1.05 wn=4 wp=4 cw=7
-xa1_8 en enb vdd pbsw2 lv=1.15 wn=4 wp=4 cw=7
-xa1_9 en enb vdd pbsw2 lv=1.25 wn=4 wp=4 cw=7
+* stage 1 sampling TG (bsw2): wn=5 wp=5 cw=8
+xa1_1 en enb vdd pbsw2 lv=0.45 wn=5 wp=5 cw=8
+xa1_2 en enb vdd pbsw2 lv=0.55 wn=5 wp=5 cw=8
+xa1_3 en enb vdd pbsw2 lv=0.65 wn=5 wp=5 cw=8
+xa1_4 en enb vdd pbsw2 lv=0.75 wn=5 wp=5 cw=8
+xa1_5 en enb vdd pbsw2 lv=0.85 wn=5 wp=5 cw=8
+xa1_6 en enb vdd pbsw2 lv=0.95 wn=5 wp=5 cw=8
+xa1_7 en enb vdd pbsw2 lv=1.05 wn=5 wp=5 cw=8
+xa1_8 en enb vdd pbsw2 lv=1.15 wn=5 wp=5 cw=8
+xa1_9 en enb vdd pbsw2 lv=1.25 wn=5 wp=5 cw=8
 * stage 1 feedback / VCM TG (bsw): wn=3 wp=3 cw=6
 xb1_1 en enb vdd pbsw lv=0.45 wn=3 wp=3 cw=6
 xb1_2 en enb vdd pbsw lv=0.55 wn=3 wp=3 cw=6
@@ -64,16 +68,16 @@ xb1_6 en enb vdd pbsw lv=0.95 wn=3 wp=3 cw=6
 xb1_7 en enb vdd pbsw lv=1.05 wn=3 wp=3 cw=6
 xb1_8 en enb vdd pbsw lv=1.15 wn=3 wp=3 cw=6
 xb1_9 en enb vdd pbsw lv=1.25 wn=3 wp=3 cw=6
-* stage 2 sampling TG: wn=2 wp=2 cw=5
-xa2_1 en enb vdd pbsw2 lv=0.45 wn=2 wp=2 cw=5
-xa2_2 en enb vdd pbsw2 lv=0.55 wn=2 wp=2 cw=5
-xa2_3 en enb vdd pbsw2 lv=0.65 wn=2 wp=2 cw=5
-xa2_4 en enb vdd pbsw2 lv=0.75 wn=2 wp=2 cw=5
-xa2_5 en enb vdd pbsw2 lv=0.85 wn=2 wp=2 cw=5
-xa2_6 en enb vdd pbsw2 lv=0.95 wn=2 wp=2 cw=5
-xa2_7 en enb vdd pbsw2 lv=1.05 wn=2 wp=2 cw=5
-xa2_8 en enb vdd pbsw2 lv=1.15 wn=2 wp=2 cw=5
-xa2_9 en enb vdd pbsw2 lv=1.25 wn=2 wp=2 cw=5
+* stage 2 sampling TG: wn=2.5 wp=2.5 cw=5.5
+xa2_1 en enb vdd pbsw2 lv=0.45 wn=2.5 wp=2.5 cw=5.5
+xa2_2 en enb vdd pbsw2 lv=0.55 wn=2.5 wp=2.5 cw=5.5
+xa2_3 en enb vdd pbsw2 lv=0.65 wn=2.5 wp=2.5 cw=5.5
+xa2_4 en enb vdd pbsw2 lv=0.75 wn=2.5 wp=2.5 cw=5.5
+xa2_5 en enb vdd pbsw2 lv=0.85 wn=2.5 wp=2.5 cw=5.5
+xa2_6 en enb vdd pbsw2 lv=0.95 wn=2.5 wp=2.5 cw=5.5
+xa2_7 en enb vdd pbsw2 lv=1.05 wn=2.5 wp=2.5 cw=5.5
+xa2_8 en enb vdd pbsw2 lv=1.15 wn=2.5 wp=2.5 cw=5.5
+xa2_9 en enb vdd pbsw2 lv=1.25 wn=2.5 wp=2.5 cw=5.5
 * stage 2 feedback / VCM TG: wn=1.5 wp=1.5 cw=4.5
 xb2_1 en enb vdd pbsw lv=0.45 wn=1.5 wp=1.5 cw=4.5
 xb2_2 en enb vdd pbsw lv=0.55 wn=1.5 wp=1.5 cw=4.5
@@ -84,16 +88,16 @@ xb2_6 en enb vdd pbsw lv=0.95 wn=1.5 wp=1.5 cw=4.5
 xb2_7 en enb vdd pbsw lv=1.05 wn=1.5 wp=1.5 cw=4.5
 xb2_8 en enb vdd pbsw lv=1.15 wn=1.5 wp=1.5 cw=4.5
 xb2_9 en enb vdd pbsw lv=1.25 wn=1.5 wp=1.5 cw=4.5
-* stage_lsb sampling TG, and the OTA output short: wn=1 wp=1 cw=4
-xa3_1 en enb vdd pbsw2 lv=0.45 wn=1 wp=1 cw=4
-xa3_2 en enb vdd pbsw2 lv=0.55 wn=1 wp=1 cw=4
-xa3_3 en enb vdd pbsw2 lv=0.65 wn=1 wp=1 cw=4
-xa3_4 en enb vdd pbsw2 lv=0.75 wn=1 wp=1 cw=4
-xa3_5 en enb vdd pbsw2 lv=0.85 wn=1 wp=1 cw=4
-xa3_6 en enb vdd pbsw2 lv=0.95 wn=1 wp=1 cw=4
-xa3_7 en enb vdd pbsw2 lv=1.05 wn=1 wp=1 cw=4
-xa3_8 en enb vdd pbsw2 lv=1.15 wn=1 wp=1 cw=4
-xa3_9 en enb vdd pbsw2 lv=1.25 wn=1 wp=1 cw=4
+* stage_lsb sampling TG: wn=1.5 wp=1.5 cw=4.5
+xa3_1 en enb vdd pbsw2 lv=0.45 wn=1.5 wp=1.5 cw=4.5
+xa3_2 en enb vdd pbsw2 lv=0.55 wn=1.5 wp=1.5 cw=4.5
+xa3_3 en enb vdd pbsw2 lv=0.65 wn=1.5 wp=1.5 cw=4.5
+xa3_4 en enb vdd pbsw2 lv=0.75 wn=1.5 wp=1.5 cw=4.5
+xa3_5 en enb vdd pbsw2 lv=0.85 wn=1.5 wp=1.5 cw=4.5
+xa3_6 en enb vdd pbsw2 lv=0.95 wn=1.5 wp=1.5 cw=4.5
+xa3_7 en enb vdd pbsw2 lv=1.05 wn=1.5 wp=1.5 cw=4.5
+xa3_8 en enb vdd pbsw2 lv=1.15 wn=1.5 wp=1.5 cw=4.5
+xa3_9 en enb vdd pbsw2 lv=1.25 wn=1.5 wp=1.5 cw=4.5
 * stage_lsb feedback / VCM TG: wn=1 wp=1 cw=4
 xb3_1 en enb vdd pbsw lv=0.45 wn=1 wp=1 cw=4
 xb3_2 en enb vdd pbsw lv=0.55 wn=1 wp=1 cw=4
@@ -111,11 +115,11 @@ xp3 pp lv={vrefp} w=6
 xn1 vdd pn lv={vrefn} w=4
 xn2 vdd pn lv={vrefn} w=2
 xn3 vdd pn lv={vrefn} w=1
-* summing-node switches to VCMX: 8/4/2 um
-xs1 vdd pn lv=0.35 w=8
-xs2 vdd pn lv=0.35 w=4
-xs3 vdd pn lv=0.35 w=2
-* stress probe: stage-1 feedback bsw at VCM + 0.35 V, 40 ns on in a 100 ns cycle
+* summing-node switches to VCMX: 14/8/4 um
+xs1 vdd pn lv=0.35 w=14
+xs2 vdd pn lv=0.35 w=8
+xs3 vdd pn lv=0.35 w=4
+* stress probe: stage-1 feedback bsw at VCM + 0.35 V, on from 10 to 70 ns; read on at 45 ns, off at 95 ns
 vsa sa 0 {vcm+0.35}
 vsy sy 0 {vcm+0.35}
 xst sa sy en enb vdd 0 bsw wn=3 wp=3 cw=6
@@ -298,6 +302,15 @@ if rs3*0.25e-3 > rcsum
   let rcsum = rs3*0.25e-3
 end
 echo "rc_sum_ns = $&rcsum"
+* sampling path: both TGs of a side in parallel, in series with the summing switch, on Ca + Cb
+let rcp = (vecmax(ra1)/2 + rs1)*1e-3
+if (vecmax(ra2)/2 + rs2)*0.5e-3 > rcp
+  let rcp = (vecmax(ra2)/2 + rs2)*0.5e-3
+end
+if (vecmax(ra3)/2 + rs3)*0.25e-3 > rcp
+  let rcp = (vecmax(ra3)/2 + rs3)*0.25e-3
+end
+echo "rc_path_ns = $&rcp"
 let ra2m = vecmax(ra2)
 let ra3m = vecmax(ra3)
 echo "ron_samp1_ohm = $&ron_max"

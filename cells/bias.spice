@@ -5,17 +5,19 @@
 * load/tail/cascode L 1, 10 um at 5 uA. Same finger width, same current per finger: the OTA
 * currents copy IBIAS to mismatch only (the kit's models differ by a few % between 10 um and
 * 100 um single fingers). Low-voltage cascode diodes set the mirror devices' Vds as in the OTA.
-*   VBN   nfet sink gate: a copy of IBIAS (10 uA through a pfet mirror) into a cascoded diode;
+*   VBN   nfet sink gate: a copy of IBIAS (20 uA through a pfet mirror) into a cascoded diode;
 *         IBIAS's own node stays off the long, heavily loaded VBN line.
 *   VBNC  nfet cascode gate: 5 uA into a weak diode, W/L 0.42/2.5: sink Vds 0.32 V ss,
 *         0.33 V tt, 0.35 V ff (output stays linear to VCM - 0.35 V at ss -20 C).
-*   VBP   pfet load and tail gate: cascoded pfet diode at 10 uA.
+*   VBP   pfet load and tail gate: cascoded pfet diode at 20 uA.
 *   VBPC  pfet cascode gate: 10 uA out of a pfet diode, W/L 1.2/1: load Vsd 0.24 V ss,
 *         0.27 V tt, 0.29 V ff.
 *   VCMX  Vgs(strong-inversion diode) - Vgs(wide follower): 0.20 V +/- 0.01 V over the three
 *         corners. The input pair's tail then keeps 0.30 V at ss -20 C 1.62 V (input Vsg 1.12 V).
 *         2 pF MIM to VSS: VCMX is the reset level of 16 summing nodes (common-mode kicks).
-* Supply current 75 uA including IBIAS (A 20, B 5 + 5, C 10, N 10, D 10, E 5 + 10).
+* Supply current 95 uA including IBIAS (A 20, B 5 + 5, C 20, N 20, D 10, E 5 + 10). C and N
+* run at 20 uA because they charge the VBP and VBN lines (8 and 10 pF of OTA gates in the ADC):
+* the lines settle in 0.5 us from power-up, and the CMFBs within 10 clock cycles.
 * Start-up: no state without current. IBIAS is forced; if VBNC is low the cascodes are off, the
 * IBIAS node rises and the uncascoded path B' pulls a pfet diode that feeds the VBNC diode.
 * VBP and VBPC are pulled down by nfet sinks, so a pfet that is off only starts them.
@@ -30,16 +32,16 @@ xpb1 pb    pb    VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9
 * B: VBNC diode, 5 uA; W/L 0.42/2.5 runs at Vgs = cascode Vgs + 0.32 V and tracks it (L near 1)
 xpb2 VBNC  pb    VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xnb2 VBNC  VBNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* C: VBP, cascoded pfet diode, 10 uA from an IBIAS copy
-xnc1 nc    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xncc VBP   VBNC  nc  VSS sky130_fd_pr__nfet_01v8 w=5   l=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpcc VBP   VBPC  pc  VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xpa  pc    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
-* N: VBN, cascoded nfet diode fed by a cascoded pfet copy, 10 uA
-xpn  pn    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xpnc VBN   VBPC  pn  VDD sky130_fd_pr__pfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xncn VBN   VBNC  nn  VSS sky130_fd_pr__nfet_01v8 w=5   l=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnn  nn    VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+* C: VBP, cascoded pfet diode, 20 uA from an IBIAS copy
+xnc1 nc    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20  l=2   nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xncc VBP   VBNC  nc  VSS sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xpcc VBP   VBPC  pc  VDD sky130_fd_pr__pfet_01v8 w=40  l=1   nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpa  pc    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=40  l=1   nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* N: VBN, cascoded nfet diode fed by a cascoded pfet copy, 20 uA
+xpn  pn    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=40  l=1   nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpnc VBN   VBPC  pn  VDD sky130_fd_pr__pfet_01v8 w=40  l=1   nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xncn VBN   VBNC  nn  VSS sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xnn  nn    VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=20  l=2   nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
 * D: VBPC, 10 uA (cascoded sink) out of a pfet diode W/L 1.2/1 (Vsg = cascode Vsg + 0.27 V)
 xnd1 nd    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xndc VBPC  VBNC  nd  VSS sky130_fd_pr__nfet_01v8 w=5   l=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -51,8 +53,7 @@ xpec ea    VBPC  pe  VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9
 xnea ea    ea    VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xneb VDD   ea   VCMX VSS sky130_fd_pr__nfet_01v8 w=20  l=1   nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
 xnes VCMX  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
-* decoupling: VCMX 2 pF; the cascode gates 1 pF each against common-mode kicks through Cgd
+* decoupling: VCMX 2 pF. The other lines carry the eight OTAs' gates (1.2 to 11 pF) and no
+* added capacitor, which would only slow the start.
 xcx  VCMX  VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcnc VBNC  VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcpc VBPC  VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends bias

@@ -48,6 +48,12 @@ xmf2 pn2  CMC  VDD  VDD  sky130_fd_pr__pfet_01v8 w={20*k} l=1 nf={2*k} ad={5.8*k
 * pfet cascodes: 20k uA, L 1 (gm*ro 200-260); leaves VCM + 0.35 V at ss with Vsd 0.2 V
 xmq1 VON  VBPC pn1  VDD  sky130_fd_pr__pfet_01v8 w={40*k} l=1 nf={4*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
 xmq2 VOP  VBPC pn2  VDD  sky130_fd_pr__pfet_01v8 w={40*k} l=1 nf={4*k} ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
+* differential load 2 x 31k fF (anti-parallel halves, for symmetric bottom plates): 0.125k pF
+* per side for the differential mode only. It narrows the amplify loop's noise bandwidth (stage 1
+* output noise 404 -> 331 uV rms at 85 C) at the cost of tau 2.8 -> 3.6 ns (budget 8 ns); the
+* CMFB loop does not see it
+xcd1 VOP  VON  sky130_fd_pr__cap_mim_m3_1 w={sqrt(15.625*k)-0.15} l={sqrt(15.625*k)-0.15}
+xcd2 VON  VOP  sky130_fd_pr__cap_mim_m3_1 w={sqrt(15.625*k)-0.15} l={sqrt(15.625*k)-0.15}
 .ends ota_fc
 
 * ---- switched-capacitor CMFB. cc, cs: drawn side of the square MIM (um), 2 fF/um^2 with the
@@ -83,18 +89,18 @@ xd2  b2 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * 75 dB at VCM +/- 0.15 V, tau 2.8 ns, phase margin 81 deg (loops bench).
 .subckt ota VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=4
-xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=4.32 cs=6.17 wv=4 wo=8
+xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
 .ends ota
 
 * ---- stage 2: 160 uA. Cc 20 fF, Cs 40 fF per side.
 .subckt ota_s2 VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=2
-xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=3.01 cs=4.32 wv=2 wo=4
+xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
 .ends ota_s2
 
 * ---- stages 3 to 8: 80 uA. Cc 10 fF, Cs 20 fF per side (2.09 um: above the MIM's 2 um
 * minimum). Stage 8 drives only the flash (65 fF): its loop is the fastest, 78 deg margin.
 .subckt ota_lsb VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=1
-xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=2.09 cs=3.01 wv=1 wo=2
+xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 .ends ota_lsb

@@ -11,4 +11,13 @@ module adc_logic_cosim (
       .TEST_SEL(in[20]), .TEST_EN(in[21]), .RST_N(in[22]),
       .D(out[14:5]), .DSEL(out[4]), .VALID(out[3]), .FORCE(out[2]), .FDH(out[1]), .FDL(out[0])
   );
+
+  // A progress line every ten conversions, so a long transient shows how far it has got
+  // (tools/progress.py reads it from the ngspice log).
+  integer conversions = 0;
+  always @(posedge in[0]) begin
+    conversions = conversions + 1;
+    if (conversions % 10 == 0)
+      $display("progress: conversion %0d, t = %0.2f us", conversions, $realtime / 1000.0);
+  end
 endmodule

@@ -79,7 +79,7 @@ def load(corner):
 
 def lookup(table, kind, length, gm_id):
     """ID/W (A/um), |VGS| (V) and gm/gds where the device of this length has the given gm/ID (strong side)."""
-    device = table["devices"].get(f"{kind}fet L={length}")
+    device = table["devices"].get(f"{kind}fet L={float(length)}")
     if device is None:
         raise KeyError(f"no table for {kind}fet at L = {length} um; tables hold L = {LENGTHS}")
     ratio = np.array(device["gm_id"])
@@ -94,6 +94,17 @@ def lookup(table, kind, length, gm_id):
         raise ValueError(f"gm/ID = {gm_id} is outside {values[0]:.1f}..{values[-1]:.1f} for {kind}fet L = {length}")
     pick = lambda column: float(np.interp(gm_id, values, np.array(column)[branch][::-1]))
     return pick(device["id_w"]), pick(vgs), pick(device["gm_gds"])
+
+
+def at_density(table, kind, length, id_w):
+    """gm/ID, |VGS| and gm/gds where the device of this length carries id_w (A/um)."""
+    device = table["devices"].get(f"{kind}fet L={float(length)}")
+    if device is None:
+        raise KeyError(f"no table for {kind}fet at L = {length} um; tables hold L = {LENGTHS}")
+    density = np.array(device["id_w"])
+    order = np.argsort(density)
+    pick = lambda column: float(np.interp(id_w, density[order], np.array(column)[order]))
+    return pick(device["gm_id"]), pick(table["vgs"]), pick(device["gm_gds"])
 
 
 if __name__ == "__main__":

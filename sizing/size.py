@@ -9,6 +9,10 @@ fails where a netlist in cells/ carries another W or L than this prints. The rul
                    at the worst slow corner at 1.62 V (ss, sf, fs at -20 and 85 C), for a
                    budget R = tau / C, rounded up to 0.5 um
   Like(other, k)   W = k * W(other): mirrors, cascodes and the halves of matched pairs
+  Density(I, J)    W = I / J, J the role's current per um; the gm/ID table gives the gm/ID,
+                   |VGS| and gm/gds of that density, printed with the size
+  Cap(C)           a square MIM of capacitance C: side = sqrt(C / 2 fF/um^2) - 0.15 um edge
+  Param(p, k)      W = k * p, p a parameter of the subcircuit that each instance sets
   Fixed(W)         logic and helper devices whose size is set by drive or by the kit's minimum
 
 W is rounded to 0.01 um. The tables come from sizing/gmid.py and sizing/ron.py (built on demand).
@@ -25,46 +29,13 @@ import gmid  # noqa: E402
 import ron  # noqa: E402
 
 
-@dataclasses.dataclass
-class GmId:
-    current: float
-    gm_id: float
+from rules import Cap, Density, Device, Fixed, GmId, Like, Param, Ron  # noqa: E402
 
 
-@dataclasses.dataclass
-class Ron:
-    ohms: float
-    kinds: tuple
-    low: float
-    high: float
-
-
-@dataclasses.dataclass
-class Like:
-    other: str
-    factor: float
-
-
-@dataclasses.dataclass
-class Fixed:
-    width: float
-
-
-@dataclasses.dataclass
-class Device:
-    cell: str          # the subcircuit
-    name: str          # the instance, or instance:parameter for a parameterised subcircuit
-    kind: str          # n or p
-    length: float
-    rule: object
-    reason: str
-
-
-from plan import PLAN  # noqa: E402  (the project's devices, in sizing/plan.py)
-
-
-def widths(plan=PLAN):
-    """{(cell, name): (W, L)} for every device of the plan."""
+def widths(plan=None):
+    """{(cell, name): (W, L)} for every device of the plan (W a parameter's name for Param)."""
+    if plan is None:
+        from plan import PLAN as plan
     tables = {"tt": gmid.load("tt")}
     switch = ron.load_all()
     found = {}
@@ -86,6 +57,13 @@ def widths(plan=PLAN):
                 width = found[key][0] * rule.factor
             elif isinstance(rule, Fixed):
                 width = rule.width
+            elif isinstance(rule, Density):
+                width = rule.current / rule.density
+            elif isinstance(rule, Cap):
+                width = math.sqrt(rule.farads / 2e-15) - 0.15
+            elif isinstance(rule, Param):
+                found[(device.cell, device.name)] = (f"{rule.factor:g}*{rule.name}" if rule.factor != 1 else rule.name, device.length)
+                continue
             else:
                 raise TypeError(f"{device.cell}/{device.name}: unknown rule {rule!r}")
             found[(device.cell, device.name)] = (round(width, 2), device.length)
@@ -95,11 +73,25 @@ def widths(plan=PLAN):
     raise ValueError(f"Like() rules that never resolve: {[(d.cell, d.name) for d in pending]}")
 
 
+def note(device, table):
+    """What the tables say of a density-sized device."""
+    if not isinstance(device.rule, Density):
+        return ""
+    gm_id, vgs, gain = gmid.at_density(table, device.kind, device.length, device.rule.density)
+    return f" [gm/ID {gm_id:.1f}, |VGS| {vgs:.2f} V, gm/gds {gain:.0f} at tt]"
+
+
 def main():
     found = widths()
+    table = gmid.load("tt")
+    from plan import PLAN
     for device in PLAN:
         width, length = found[(device.cell, device.name)]
-        print(f"{device.cell:10s} {device.name:12s} {device.kind}fet W/L = {width:7.2f}/{length:<5g} {device.reason}")
+        size = f"{width}/{length:g}" if isinstance(width, str) else f"{width:.2f}/{length:g}" if length else f"{width:.2f}"
+        what = {"n": "nfet", "p": "pfet", "": "fet" if length else ""}[device.kind]
+        if isinstance(device.rule, Cap) or (isinstance(device.rule, Param) and not length):
+            what = "mim"
+        print(f"{device.cell:12s} {device.name:10s} {what:4s} {size:>12s}  {device.reason}{note(device, table)}")
     return 0
 
 

@@ -1,8 +1,9 @@
 """Runs a command and, while it runs, prints how far the transient in its newest ngspice log has got.
 
 Usage: python3 tools/progress.py FOLDER -- COMMAND ...
-ngspice prints 'Reference value : t' as a transient advances; the newest run.log under FOLDER is
-read every 10 s and a line 'progress: t = X us' printed when it moved.
+The logic's d_cosim wrapper prints 'progress: conversion N, t = X us' every ten conversions
+(rtl/adc_logic_cosim.sv); the newest run.log under FOLDER is read every 10 s and its last such
+line printed when it changed.
 """
 
 import re
@@ -16,9 +17,9 @@ def newest_time(folder):
     logs = sorted(Path(folder).glob("**/run.log"), key=lambda path: path.stat().st_mtime)
     if not logs:
         return None
-    tail = logs[-1].read_bytes()[-4000:].decode(errors="replace")
-    found = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", tail)
-    return float(found[-1]) if found else None
+    tail = logs[-1].read_bytes()[-20000:].decode(errors="replace")
+    found = re.findall(r"progress: conversion \d+, t = [0-9.]+ us", tail)
+    return found[-1] if found else None
 
 
 def main():
@@ -29,7 +30,7 @@ def main():
         time.sleep(10)
         now = newest_time(folder)
         if now is not None and now != last:
-            print(f"progress: t = {now * 1e6:.2f} us", flush=True)
+            print(now, flush=True)
             last = now
     return process.returncode
 
