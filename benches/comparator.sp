@@ -12,6 +12,8 @@ comparator bench: thresholds, 1 mV decision time, start state, supply current, k
 *                               gives a defined digit 3 ns after the strobe: DH 0, DL 1, T0 1,
 *                               T2 0, and the balanced (metastable) comparator and T1 at one
 *                               rail with their complement at the other
+*   hold_ok                     1 if DH and DL, having read "above", hold it through 99 ns
+*                               of precharge (5 MHz strobe)
 *   i_comp_ua, i_flash_ua       supply current of one stage comparator and of the whole
 *                               flash, strobed at 5 MHz
 *   q_kick_fc, q_kick_cm_fc     charge the DH comparator draws from its inputs during a
@@ -240,7 +242,15 @@ destroy all
 
 * ---- supply current strobed at 5 MHz: average over one 200 ns period ----
 alter @vclk[pulse] = [ 0 $&pvdd 1n 0.3n 0.3n 99.7n 200n ]
+alter vdh dc = 0.3
+alter vdl dc = 0
 tran 0.1n 401n 0 1n
+* DH and DL read "above" (150 mV over); the digit must hold through the 99 ns of precharge
+meas tran h_end find v(oph) at=100n
+meas tran h_hold find v(oph) at=200n
+meas tran l_hold find v(opl) at=200n
+let hold_ok = (h_end gt vhi) and (h_hold gt vhi) and (l_hold gt vhi)
+echo "hold_ok = $&hold_ok"
 meas tran ih avg i(vsh) from=200n to=400n
 meas tran ifl avg i(vsf) from=200n to=400n
 let i_comp_ua = 1e6*ih

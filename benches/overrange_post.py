@@ -1,6 +1,6 @@
 """Reads the overrange bench's codes.txt: each overrange sample must read at its rail.
 
-Samples 5..18 carry +105, +105, -105, -105, +120, +120, -120, -120, +120 x3, -120 x3 % of full scale.
+Samples 12..25 carry +105, +105, -105, -105, +120, +120, -120, -120, +120 x3, -120 x3 % of full scale.
 wrap_count counts codes on the wrong side of mid-scale (a bright pixel read dark); rail_miss_count
 counts codes that are not exactly 1023 for a positive or 0 for a negative overrange.
 """
@@ -13,14 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError  # noqa: E402
 from measure.wave import read_codes  # noqa: E402
 
-PERIOD, LATENCY = 200e-9, 6
+PERIOD, LATENCY, FIRST = 200e-9, 6, 12
 SIGNS = [+1, +1, -1, -1, +1, +1, -1, -1, +1, +1, +1, -1, -1, -1]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    samples = range(5, 5 + len(SIGNS))
+    samples = range(FIRST, FIRST + len(SIGNS))
     try:
         codes = read_codes(folder / "codes.txt", [(n + LATENCY) * PERIOD + 120e-9 for n in samples], vdd)
     except MeasureError as error:

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, fit_sine  # noqa: E402
 from measure.wave import read_codes  # noqa: E402
 
-PERIOD, FIRST, COUNT, CYCLES, LATENCY = 200e-9, 5, 64, 13, 6
+PERIOD, FIRST, COUNT, CYCLES, LATENCY = 200e-9, 12, 64, 13, 6
 
 
 def main():

@@ -115,10 +115,10 @@ xp3 pp lv={vrefp} w=6
 xn1 vdd pn lv={vrefn} w=4
 xn2 vdd pn lv={vrefn} w=2
 xn3 vdd pn lv={vrefn} w=1
-* summing-node switches to VCMX: 14/8/4 um
-xs1 vdd pn lv=0.35 w=14
-xs2 vdd pn lv=0.35 w=8
-xs3 vdd pn lv=0.35 w=4
+* summing-node switches to VCMX: 8/4/2 um
+xs1 vdd pn lv=0.35 w=8
+xs2 vdd pn lv=0.35 w=4
+xs3 vdd pn lv=0.35 w=2
 * stress probe: stage-1 feedback bsw at VCM + 0.35 V, on from 10 to 70 ns; read on at 45 ns, off at 95 ns
 vsa sa 0 {vcm+0.35}
 vsy sy 0 {vcm+0.35}

@@ -7,11 +7,13 @@
 * 100 um single fingers). Low-voltage cascode diodes set the mirror devices' Vds as in the OTA.
 *   VBN   nfet sink gate: a copy of IBIAS (20 uA through a pfet mirror) into a cascoded diode;
 *         IBIAS's own node stays off the long, heavily loaded VBN line.
-*   VBNC  nfet cascode gate: 5 uA into a weak diode, W/L 0.42/2.5: sink Vds 0.32 V ss,
-*         0.33 V tt, 0.35 V ff (output stays linear to VCM - 0.35 V at ss -20 C).
+*   VBNC  nfet cascode gate: 5 uA into a weak diode, W/L 0.42/2: sink Vds 0.27 V ss -20 C,
+*         0.28 V tt, 0.29 V ff 85 C (0.23 to 0.36 V over every process and -20/85 C; it rises
+*         with temperature like the sink's Vdsat, 0.11 -> 0.15 V). Output linear to VCM - 0.35 V
+*         at ss -20 C (68 dB), down to VCM - 0.25 V at ss 85 C.
 *   VBP   pfet load and tail gate: cascoded pfet diode at 20 uA.
-*   VBPC  pfet cascode gate: 10 uA out of a pfet diode, W/L 1.2/1: load Vsd 0.24 V ss,
-*         0.27 V tt, 0.29 V ff.
+*   VBPC  pfet cascode gate: 10 uA out of a pfet diode, W/L 1.2/1: load Vsd 0.24 V ss -20 C,
+*         0.27 V tt, 0.29 V ff 85 C (0.30 V at ss 85 C).
 *   VCMX  Vgs(strong-inversion diode) - Vgs(wide follower): 0.20 V +/- 0.01 V over the three
 *         corners. The input pair's tail then keeps 0.30 V at ss -20 C 1.62 V (input Vsg 1.12 V).
 *         2 pF MIM to VSS: VCMX is the reset level of 16 summing nodes (common-mode kicks).
@@ -29,9 +31,10 @@ xnca IBIAS VBNC  na  VSS sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2 ad=2.9  as=2.9
 * B': start-up path, uncascoded, 5 uA into a pfet diode
 xnb1 pb    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5   l=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpb1 pb    pb    VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
-* B: VBNC diode, 5 uA; W/L 0.42/2.5 runs at Vgs = cascode Vgs + 0.32 V and tracks it (L near 1)
+* B: VBNC diode, 5 uA; W/L 0.42/2 runs at Vgs = cascode Vgs + 0.28 V; L near the cascode's keeps
+* the process spread to 0.02 V (L 8 gave 0.1 V)
 xpb2 VBNC  pb    VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=1   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xnb2 VBNC  VBNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb2 VBNC  VBNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * C: VBP, cascoded pfet diode, 20 uA from an IBIAS copy
 xnc1 nc    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20  l=2   nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
 xncc VBP   VBNC  nc  VSS sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
@@ -42,9 +45,9 @@ xpn  pn    VBP   VDD VDD sky130_fd_pr__pfet_01v8 w=40  l=1   nf=4 ad=11.6 as=11.
 xpnc VBN   VBPC  pn  VDD sky130_fd_pr__pfet_01v8 w=40  l=1   nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xncn VBN   VBNC  nn  VSS sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xnn  nn    VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=20  l=2   nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
-* D: VBPC, 10 uA (cascoded sink) out of a pfet diode W/L 1.2/1 (Vsg = cascode Vsg + 0.27 V)
-xnd1 nd    IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xndc VBPC  VBNC  nd  VSS sky130_fd_pr__nfet_01v8 w=5   l=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* D: VBPC, 10 uA (an IBIAS copy; no cascode: VBPC is only 0.13 V at ss -20 C) out of a pfet
+* diode W/L 1.2/1 (Vsg = cascode Vsg + 0.27 V)
+xnd1 VBPC  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10  l=2   nf=2 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xpd  VBPC  VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1   nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 * E: VCMX = Vgs(xnea: 5 uA, W/L 1/2, Vov 0.3 V) - Vgs(xneb: 10 uA, W/L 20/1, weak inversion);
 * both nfets, same kind of Vt, so the difference is the overdrive and stays near 0.2 V

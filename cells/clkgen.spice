@@ -15,12 +15,12 @@
 * Every delay starts from a loaded output, so each rule is measured from the real edge.
 * Delays are inverters of long devices (0.42/0.84 um wide; L sets the delay). They are sized at
 * the fastest corner of the range, ff 1.98 V -20 C (faster than ff_hot for these devices):
-* there Px-Py 2.7 ns, PxE-Px 1.24 ns, PxE-Sx 0.60 ns, Sx-Py 3.4 ns. At ss_cold CLK edge to Py
-* is 9.2 ns (limit about 12 ns).
+* there Px-Py 2.79 ns, PxE-Px 1.23 ns, PxE-Sx 0.63 ns, Sx-Py 3.44 ns. At ss_cold CLK edge to
+* Py is 9.4 ns (limit about 12 ns).
 * Drivers: final pfet three times the nfet (rise and fall alike at ss_cold); fan-out about 4
 * a stage. Edges (10-90 %) <= 0.43 ns at ss_cold on the loads: Px, PxB 1.5 pF; PxE, PxEB
 * 0.4 pF; S1 0.3 pF; S2 0.25 pF.
-* 108 devices.
+* 112 devices.
 
 .subckt clkgen CLK P1 P1B P1E P1EB S1 P2 P2B P2E P2EB S2 VDD VSS
 
@@ -31,8 +31,8 @@ xcb1n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xcb1p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ================= phase 1 =================
-* -- Dn: three inverters, L = 1.7 um, from the loaded P2: n2off rises 2.7 ns (ff, -20 C) after
-* P2 falls, counting the NAND and the P1 drivers (non-overlap >= 2.5 ns) --
+* -- Dn: three inverters, L = 1.7 um, from the loaded P2: n2off rises in time for P1 to start
+* 2.79 ns (ff, -20 C) after P2 ends, counting the NAND and the P1 drivers (rule 2.5 ns) --
 xn1an n1a P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn1ap n1a P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.7 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn1bn n1b n1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -58,7 +58,7 @@ xme1n h1 f1b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.5
 xme1p h1 f1b VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xfb1n P1EB h1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xfb1p P1EB h1 VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* -- D1: two inverters, L = 1.1 um, from the loaded P1E: P1 falls 1.24 ns after P1E (ff, -20 C) --
+* -- D1: two inverters, L = 1.1 um, from the loaded P1E: P1 falls 1.23 ns after P1E (ff, -20 C) --
 xd1an d1a P1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd1ap d1a P1E VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd1bn d1 d1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -80,7 +80,7 @@ xqa1n qa1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 xqa1p qa1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xqf1n P1B qa1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xqf1p P1B qa1 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* -- D2: two inverters, L = 0.75 um, from the loaded P1EB: S1 rises 0.60 ns after P1E falls (ff, -20 C) --
+* -- D2: two inverters, L = 0.75 um, from the loaded P1EB: S1 rises 0.63 ns after P1E falls (ff, -20 C) --
 xd2an g1a P1EB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd2ap g1a P1EB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.75 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd2bn g1 g1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42

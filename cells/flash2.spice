@@ -9,7 +9,8 @@
 *   OP = 1 when (VIP - VIN) > (VRP - VRN)/2.
 * References centred on VCM, as for the stages: (VREFP, VREFN) gives +0.3, (VREFN, VREFP) gives
 * -0.3, (VCM, VCM) gives 0. No redundancy follows the flash, so it is larger than the stage
-* comparator: 3 sigma + systematic <= 30 mV (architecture section 5).
+* comparator: 3 sigma + systematic <= 30 mV (architecture section 5); here at most
+* 10.8 + 3 x 3.6 = 22 mV (T0, T2) and 3 x 2.5 = 8 mV (T1) at tt, ss_cold, ff_hot.
 * 37 devices a comparator, 111 in all.
 
 .subckt flash2 VIP VIN VREFP VREFN VCM CLK T0 T1 T2 VDD VSS
@@ -22,26 +23,30 @@ xc2 VIP VIN VREFP VREFN CLK T2 t2n VDD VSS comparator_f
 * ---- local clock (as in comparator) ----
 xib1n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xib1p ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* drives 6 um of tail fingers and 2 um of precharge devices
+* drives 12 um of tail fingers (L = 0.3 um) and 2 um of precharge devices
 xib2n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xib2p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ---- input devices: signal 4 fingers, reference 2 fingers (ratio 1/2); L = 2 um: the
-* reference pair swings 0.6 V, and long devices keep the ratio's corner spread to 17 mV
-* (26 mV at L = 1 um); 1.035 um reference fingers centre it ----
+* reference pair swings 0.6 V and the signal 0.3 V, and long devices keep the ratio's corner
+* spread small (27 mV at L = 1 um, 21 mV here: -10.8, +10.3, -4.7 mV at tt, ss_cold,
+* ff_hot); 1.027 um reference fingers centre it ----
 xsa da VIP sa VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsb db VIN sb VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra db VRP ra VSS sky130_fd_pr__nfet_01v8 w=2.07 l=2 nf=2 ad=0.60 as=0.60 pd=4.72 ps=4.72
-xrb da VRN rb VSS sky130_fd_pr__nfet_01v8 w=2.07 l=2 nf=2 ad=0.60 as=0.60 pd=4.72 ps=4.72
-* tail fingers, 0.5 um per 1 um of input (source degeneration, as in comparator)
-xtsa sa ck VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsb sb ck VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtra ra ck VSS VSS sky130_fd_pr__nfet_01v8 w=1.035 l=0.15 nf=2 ad=0.30 as=0.30 pd=2.65 ps=2.65
-xtrb rb ck VSS VSS sky130_fd_pr__nfet_01v8 w=1.035 l=0.15 nf=2 ad=0.30 as=0.30 pd=2.65 ps=2.65
+xra db VRP ra VSS sky130_fd_pr__nfet_01v8 w=2.054 l=2 nf=2 ad=0.60 as=0.60 pd=4.69 ps=4.69
+xrb da VRN rb VSS sky130_fd_pr__nfet_01v8 w=2.054 l=2 nf=2 ad=0.60 as=0.60 pd=4.69 ps=4.69
+* tail fingers, one 1/0.3 um finger per 1 um of input: the same degeneration as the stage
+* comparator's 0.5/0.15 um fingers, four times the area (their mismatch set the 0.3 V
+* threshold's spread: sigma 6.3 mV with 0.5/0.15 um, 3.6 mV with these)
+xtsa sa ck VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtsb sb ck VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtra ra ck VSS VSS sky130_fd_pr__nfet_01v8 w=2.054 l=0.3 nf=2 ad=0.60 as=0.60 pd=4.69 ps=4.69
+xtrb rb ck VSS VSS sky130_fd_pr__nfet_01v8 w=2.054 l=0.3 nf=2 ad=0.60 as=0.60 pd=4.69 ps=4.69
 
-* ---- regenerative latch: 2/0.3 um devices, the latch's share of the offset a quarter of the
-* stage comparator's (offset sigma 3.6 mV at 0 V threshold, 5.3 mV at 0.3 V); slower (2.3 ns
-* for 1 mV at ss_cold), which the flash can afford: it is read at the next CLK rise ----
+* ---- regenerative latch: 2/0.3 um devices, four times the stage comparator's nfet area and
+* twice its pfet width, for offset (sigma 2.5 mV at the 0 V threshold, 3.6 mV at 0.3 V, tt);
+* slower (about 2.4 ns for 1 mV at ss_cold), which the flash can afford: it is read at the
+* next CLK rise ----
 xna xa xb da VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb xb xa db VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa xa xb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,7 +10,7 @@
 * Per side at k = 1: tail/2 = 20 uA in the input device, 40 uA in the nfet sink, 20 uA in each
 * cascode (slew current tail/2 = 20 uA both ways), pfet load 2 x 10 uA (fixed + CMFB).
 * Roles and densities (what the bias block copies):
-*   nfet sink     L 2   5 um fingers at 5 uA   (gm/ID 14, Vds 0.32 V from VBNC)
+*   nfet sink     L 2   5 um fingers at 5 uA   (gm/ID 14, Vds 0.27-0.29 V from VBNC)
 *   nfet cascode  L 1   5 um fingers at 10 uA  (gm/ID 14)
 *   pfet load     L 1  10 um fingers at 5 uA   (gm/ID 13, Vsd 0.24-0.29 V from VBPC)
 *   pfet cascode  L 1  10 um fingers at 5 uA

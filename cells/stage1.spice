@@ -42,14 +42,15 @@ xcbn3 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcbn4 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * ---- sampling (PS) ----
-* one boost per side for both TGs; 4/4 um: Ron <= 370 ohm over 0.45..1.25 V at every sweep
-* corner (worst ss 1.62 V 85 C), 0.18 ns on 0.5 pF, flat within 40 ohm (docs/switches.md)
+* one boost per side for both TGs; 5/5 um: Ron <= 300 ohm over 0.45..1.25 V at every sweep
+* corner (worst ss 1.62 V 85 C), 0.15 ns on 0.5 pF, flat within 35 ohm (docs/switches.md)
 xsp VIP ap bp PS PSB VDD VSS bsw2 wn=5 wp=5 cw=8
 xsn VIN an bn PS PSB VDD VSS bsw2 wn=5 wp=5 cw=8
 * summing nodes to VCMX (0.2 V from bias; read at 0.35 V, the worse): 8 um, 230 ohm on 1 pF
-* at ss 1.62 V 85 C
-xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* at ss 1.62 V 85 C. No wider: its charge injection divides with the TGs' level-dependent Ron
+* (14 um tripled the residue error at ff_hot; notes/stage-summing-injection.md)
+xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * OTA outputs to VCM (a reset, loaded by little but the switches): 1/1 um, < 2 kohm
 xsho VCM VOP VON PS PSB VDD VSS bsw2 wn=1 wp=1 cw=4
 

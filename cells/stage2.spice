@@ -33,13 +33,13 @@ xcbn1 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcbn2 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * ---- sampling (PS) ----
-* one boost per side for both TGs; 2/2 um: Ron <= 820 ohm over 0.45..1.25 V (ss 1.62 V 85 C),
-* 0.21 ns on 0.25 pF
+* one boost per side for both TGs; 2.5/2.5 um: Ron <= 670 ohm over 0.45..1.25 V (ss 1.62 V
+* 85 C), 0.17 ns on 0.25 pF
 xsp VIP ap bp PS PSB VDD VSS bsw2 wn=2.5 wp=2.5 cw=5.5
 xsn VIN an bn PS PSB VDD VSS bsw2 wn=2.5 wp=2.5 cw=5.5
 * summing nodes to VCMX (0.2 V; read at 0.35 V): 4 um, 470 ohm on 0.5 pF at ss 1.62 V 85 C
-xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * OTA outputs to VCM (a reset, loaded by little but the switches): 1/1 um
 xsho VCM VOP VON PS PSB VDD VSS bsw2 wn=1 wp=1 cw=4
 

@@ -29,13 +29,13 @@ xcan1 xn an sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcbn1 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * ---- sampling (PS) ----
-* one boost per side for both TGs; 1/1 um: Ron <= 1.8 kohm over 0.45..1.25 V (ss 1.62 V 85 C),
-* 0.23 ns on 0.125 pF
+* one boost per side for both TGs; 1.5/1.5 um: Ron <= 1.3 kohm over 0.45..1.25 V (ss 1.62 V
+* 85 C), 0.16 ns on 0.125 pF
 xsp VIP ap bp PS PSB VDD VSS bsw2 wn=1.5 wp=1.5 cw=4.5
 xsn VIN an bn PS PSB VDD VSS bsw2 wn=1.5 wp=1.5 cw=4.5
 * summing nodes to VCMX (0.2 V; read at 0.35 V): 2 um, 1.0 kohm on 0.25 pF at ss 1.62 V 85 C
-xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * OTA outputs to VCM (a reset, loaded by little but the switches): 1/1 um
 xsho VCM VOP VON PS PSB VDD VSS bsw2 wn=1 wp=1 cw=4
 

@@ -18,6 +18,9 @@ module adc_logic_cosim (
   always @(posedge in[0]) begin
     conversions = conversions + 1;
     if (conversions % 10 == 0)
+    begin
       $display("progress: conversion %0d, t = %0.2f us", conversions, $realtime / 1000.0);
+      $fflush();
+    end
   end
 endmodule

@@ -41,17 +41,17 @@ KINDS = {
     "s1_loop": ("stage 1 feedback and VCM TG (bsw)", ("bsw", dict(wn=3, wp=3, cw=6)), 0.5, "sig", 0.8),
     "s1_vrn":  ("stage 1 VREFN nfet", ("n", dict(w=4)), 0.5, "vrn", 0.8),
     "s1_vrp":  ("stage 1 VREFP pfet", ("pw", dict(w=24)), 0.5, "vrp", 0.8),
-    "s1_sum":  ("stage 1 summing nfet to VCMX", ("n", dict(w=14)), 1.0, "cmx", 0.3),
+    "s1_sum":  ("stage 1 summing nfet to VCMX", ("n", dict(w=8)), 1.0, "cmx", 0.3),
     "s2_samp": ("stage 2 sampling TG (bsw2)", ("bsw2", dict(wn=2.5, wp=2.5, cw=5.5)), 0.25, "sig", 0.3),
     "s2_loop": ("stage 2 feedback and VCM TG (bsw)", ("bsw", dict(wn=1.5, wp=1.5, cw=4.5)), 0.25, "sig", 0.8),
     "s2_vrn":  ("stage 2 VREFN nfet", ("n", dict(w=2)), 0.25, "vrn", 0.8),
     "s2_vrp":  ("stage 2 VREFP pfet", ("pw", dict(w=12)), 0.25, "vrp", 0.8),
-    "s2_sum":  ("stage 2 summing nfet to VCMX", ("n", dict(w=8)), 0.5, "cmx", 0.3),
+    "s2_sum":  ("stage 2 summing nfet to VCMX", ("n", dict(w=4)), 0.5, "cmx", 0.3),
     "s3_samp": ("stage_lsb sampling TG (bsw2)", ("bsw2", dict(wn=1.5, wp=1.5, cw=4.5)), 0.125, "sig", 0.3),
     "s3_loop": ("stage_lsb feedback and VCM TG (bsw)", ("bsw", dict(wn=1, wp=1, cw=4)), 0.125, "sig", 0.8),
     "s3_vrn":  ("stage_lsb VREFN nfet", ("n", dict(w=1)), 0.125, "vrn", 0.8),
     "s3_vrp":  ("stage_lsb VREFP pfet", ("pw", dict(w=6)), 0.125, "vrp", 0.8),
-    "s3_sum":  ("stage_lsb summing nfet to VCMX", ("n", dict(w=4)), 0.25, "cmx", 0.3),
+    "s3_sum":  ("stage_lsb summing nfet to VCMX", ("n", dict(w=2)), 0.25, "cmx", 0.3),
     "oshort":  ("OTA output short to VCM (bsw2)", ("bsw2", dict(wn=1, wp=1, cw=4)), 0.1, "sig", 0.8),
     "tg_plain": ("plain TG 10/0.15 + 20/0.15, gates at the rails (reference)", ("tg", dict(wn=10, wp=20)), 0.5, "sig", 0.3),
 }
@@ -75,11 +75,11 @@ conducts better).
 
 | switch | stage 1 | stage 2 | stage_lsb | sized for |
 |---|---|---|---|---|
-| sampling TG pair (bsw2), per side | wn=5 wp=5 cw=8 | wn=2.5 wp=2.5 cw=5.5 | wn=1.5 wp=1.5 cw=4.5 | with the summing switch, path RC <= 0.3 ns on Ca + Cb at every sweep corner; flat within 0.03 ns |
+| sampling TG pair (bsw2), per side | wn=5 wp=5 cw=8 | wn=2.5 wp=2.5 cw=5.5 | wn=1.5 wp=1.5 cw=4.5 | RC <= 0.15 ns on one capacitor (budget 0.3), flat within 0.03 ns; with the summing switch, path RC <= 0.3 ns on Ca + Cb at the sign-off corners |
 | feedback and VCM TGs (bsw) | wn=3 wp=3 cw=6 | wn=1.5 wp=1.5 cw=4.5 | wn=1 wp=1 cw=4 | RC <= 0.3 ns (budget 0.8): a pole far above the loop's crossover |
 | VREFP pfet, n-well on VREFP | 24 | 12 | 6 | RC <= 0.4 ns at sf 1.62 V -20 C (budget 0.8) |
 | VREFN nfet | 4 | 2 | 1 | RC <= 0.41 ns at ss 1.62 V 85 C (budget 0.8) |
-| summing nfet to VCMX | 14 | 8 | 4 | with the TGs, the path above; alone RC <= 0.15 ns on Ca + Cb |
+| summing nfet to VCMX | 8 | 4 | 2 | RC <= 0.26 ns on Ca + Cb; no wider: its charge injection splits with the TGs' level-dependent Ron (notes/stage-summing-injection.md) |
 | OTA output short to VCM (bsw2) | wn=1 wp=1 cw=4 | same | same | a reset of the idle OTA's outputs, loaded by the switches only |
 
 Widths in um at L = 0.15 um; cw is the side of the square boost capacitor in um (MIM, 2 fF/um^2

@@ -17,7 +17,8 @@ finger switched by the clock (0.5 um of tail per 1 um of input): source degenera
 branch current a nearly linear function of its gate voltage. Spread over the corners then
 15 mV, centred by the reference finger width (1.09 um): errors within +/-8 mV. The flash's
 ratio 1/2 variant needs L = 2 um for the same (its reference pair and its signal both swing
-twice as far): spread 17 mV, centred with 1.035 um fingers.
+twice as far) and larger tail fingers (1/0.3 um) for matching: -10.8, +10.3, -4.7 mV at tt,
+ss_cold, ff_hot, centred with 1.027 um reference fingers.
 Remaining sensitivity: the threshold moves with the input common mode, -0.9 mV per mV at
 ss_cold (thr_h_cm_mv = -18.8 mV for +20 mV), -0.3 mV/mV at tt, -0.16 at ff_hot, because the
 reference pair stays at VCM while the signal pair's transconductance follows its own common
