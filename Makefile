@@ -1,6 +1,10 @@
 # megaron-pipe: make sim runs the whole ADC on the sine at typical; make test is what CI runs.
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff's parallel jobs: a whole-ADC ngspice run holds about 1.9 GB (the kit's models for each of
+# its 1,700 devices), and the steps bench runs two at once, so jobs are limited by memory as well
+# as by cores: one job per 3 GB (notes/sim-memory.md).
+JOBS ?= $(shell python3 -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m / 3))))")
 
 .PHONY: all rtl sim test pytest signoff sizes switches cases clean
 
@@ -23,7 +27,7 @@ pytest: rtl
 
 signoff: rtl
 	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # gm/ID tables from ngspice sweeps, then every device's W/L with its reason.
 sizes:

@@ -6,9 +6,9 @@ megaron-pipe startup: each OTA size with its CMFB running from outputs at 0 V an
 * shorted to VCM), CK2 = P2 (amplify, d = 0: Ca feeds back, Cb to VCM), T = 200 ns, 2.5 ns
 * between phases; ideal pulse phases, 100 ohm bench switches; next-stage load as in loops.
 * Input +0.1 V differential, so the outputs leave VCM by +/-0.1 V per side in amplify.
-* Figures: cm_err_<case>_mv, the largest |(VOP + VON)/2 - VCM| over the amplify phase of the
-* 11th cycle (2150 to 2197 ns: the second half, where the next stage samples), and cm_error_mv, the largest of
-* those; vod_<case> (V, at 2197 ns, expect 0.2); vcmx_end, vbn_end, vbp_end (V, at 2197 ns).
+* Figures: cm_err_<case>_mv, the largest |(VOP + VON)/2 - VCM| over the second half of the 11th
+* cycle's amplify phase (2150 to 2197 ns, where the next stage samples), and cm_error_mv, the
+* largest of those; vod_<case> (V, at 2197 ns, expect 0.2); vcmx_end, vbn_end, vbp_end (V).
 .include ../cells/ota.spice
 .include ../cells/bias.spice
 

@@ -9,17 +9,18 @@
 *         IBIAS's own node stays off the long, heavily loaded VBN line.
 *   VBNC  nfet cascode gate: 5 uA into a weak diode, W/L 0.42/2: sink Vds 0.27 V ss -20 C,
 *         0.28 V tt, 0.29 V ff 85 C (0.23 to 0.36 V over every process and -20/85 C; it rises
-*         with temperature like the sink's Vdsat, 0.11 -> 0.15 V). Output linear to VCM - 0.35 V
-*         at ss -20 C (68 dB), down to VCM - 0.25 V at ss 85 C.
+*         with temperature like the sink's Vdsat, 0.11 -> 0.15 V). Gain 68 dB at VCM - 0.35 V at
+*         ss -20 C; at ss 85 C (not a budget corner) it falls to 50 dB there, 72 dB at -0.15 V.
 *   VBP   pfet load and tail gate: cascoded pfet diode at 20 uA.
 *   VBPC  pfet cascode gate: 10 uA out of a pfet diode, W/L 1.2/1: load Vsd 0.24 V ss -20 C,
 *         0.27 V tt, 0.29 V ff 85 C (0.30 V at ss 85 C).
 *   VCMX  Vgs(strong-inversion diode) - Vgs(wide follower): 0.20 V +/- 0.01 V over the three
-*         corners. The input pair's tail then keeps 0.30 V at ss -20 C 1.62 V (input Vsg 1.12 V).
+*         corners (0.18 ff -20 C, 0.23 ss 85 C). The input pair's tail then keeps 0.30 V at
+*         ss -20 C 1.62 V (input Vsg 1.12 V).
 *         2 pF MIM to VSS: VCMX is the reset level of 16 summing nodes (common-mode kicks).
 * Supply current 95 uA including IBIAS (A 20, B 5 + 5, C 20, N 20, D 10, E 5 + 10). C and N
 * run at 20 uA because they charge the VBP and VBN lines (8 and 10 pF of OTA gates in the ADC):
-* the lines settle in 0.5 us from power-up, and the CMFBs within 10 clock cycles.
+* the lines settle within 0.6 us from zero, and the CMFBs within 10 clock cycles.
 * Start-up: no state without current. IBIAS is forced; if VBNC is low the cascodes are off, the
 * IBIAS node rises and the uncascoded path B' pulls a pfet diode that feeds the VBNC diode.
 * VBP and VBPC are pulled down by nfet sinks, so a pfet that is off only starts them.

@@ -8,9 +8,8 @@
 *   d =  0: Cb feeds back, Ca to VCM
 *   d = -1: Ca feeds back, Cb to VREFN (P side) / VREFP (N side)
 * The OTA's outputs are shorted to VCM during PS. Comparators strobed by SS, on the stage
-* input: DH at +VR/4 with (VRP, VRN) = (VREFP, VREFN), DL at -VR/4 with (VREFN, VREFP): the
-* comparator's threshold is (VRP - VRN)/4 (cells/comparator.spice, whose reference pair wants
-* a reference centred on VCM; docs/design.md's (VREFP, VCM) with /2 is superseded there).
+* input: DH at +VR/4 with (VRP, VRN) = (VREFP, VREFN), DL at -VR/4 with (VREFN, VREFP), the
+* comparator's threshold being (VRP - VRN)/4 (docs/design.md).
 * Their outputs are DH and DL.
 * Stages 3 to 8. The circuit of stage1 without the test-mode force, switch widths a quarter of
 * stage 1's (1 um TGs), boost capacitors scaled with the TG gates they lift.

@@ -1,8 +1,9 @@
 * megaron-pipe: bootstrapped transmission gates (sky130, 1.62..1.98 V)
 *
-* A TG whose nfet gate G is held at V(A) + k*VDD while on (k ~ 0.85), from a MIM capacitor
+* A TG whose nfet gate G is held at V(A) + k*VDD while on (k about 0.9), from a MIM capacitor
 * charged to VDD while off. The pfet of the TG takes ENB directly. No device sees more than
-* VDD between gate and channel or across its channel in either steady state:
+* VDD between gate and channel or across its channel in either steady state (the edges:
+* notes/switch-stress.md):
 *   off: G = 0, T = VDD, B = 0, Z = VDD            on: G = T = V + kVDD, B = V, Z = V
 * Node names: T, B top and bottom plate of the boost capacitor, G boosted gate, Z gate of the
 * pfet that joins T to G.

@@ -11,14 +11,14 @@ and the choices that several blocks share. The budgets behind it are those of th
 | VDD | 1.62 to 1.98 V | corners tt 1.8 V 27 C, ss_cold 1.62 V -20 C, ff_hot 1.98 V 85 C |
 | VCM | VDD/2 | from the bench; output and input common mode of every stage |
 | VREFP, VREFN | VCM +/- 0.3 V | from the bench; VR = VREFP - VREFN = 0.6 V, full scale +/-VR differential |
-| VCMX | about 0.35 V | from `bias`; OTA input common mode and summing-node reset level |
+| VCMX | 0.20 V (0.18 to 0.23 V) | from `bias`; OTA input common mode and summing-node reset level (the kit's pfet threshold is 1.1 V at ss -20 C) |
 | IBIAS | 20 uA | from the bench, pushed into the IBIAS pin of `bias` |
 | 1 LSB | 1.172 mV | of the 10-bit output, 2*VR/1024 |
 
 ## Choices shared by several blocks
 
 - OTA: fully differential folded cascode with a pfet input pair, nfet folded branch, switched-
-  capacitor CMFB. Its input common mode is VCMX (about 0.35 V), far below mid-rail, so the
+  capacitor CMFB. Its input common mode is VCMX (0.20 V), far below mid-rail, so the
   summing-node switch of each stage is one nfet to VCMX whose gate swings to VDD.
 - Switches that pass a level between 0.45 and 1.25 V (inputs, outputs, VCM) are transmission
   gates whose nfet gate is bootstrapped to V + VDD while on; no device sees more than VDD across
@@ -66,7 +66,7 @@ precharges while it is low; its latch holds the digit while precharging.
   complement. At every CLK rise OP starts at 0 (ON at 1); an undecided comparator leaves it so.
   Stages connect (VRP, VRN) = (VREFP, VREFN) for the +VR/4 threshold (DH) and (VREFN, VREFP)
   for -VR/4 (DL): a reference pair centred on VCM like the signal (the first contract's
-  (VREFP, VCM) with a ratio of 1/2 missed by up to 110 mV at ss_cold, notes/comparator-reference-cm.md).
+  (VREFP, VCM) with a ratio of 1/2 missed by up to 142 mV at ss_cold, notes/comparator-reference-cm.md).
   `flash2` has its own ratio for thresholds -VR/2, 0, +VR/2 (T0, T1, T2).
 - Stage phases: PS/PSB the sampling phase, PSE/PSEB its early copy (summing-node switch), SS its
   strobe, PA/PAB the amplify phase. Odd stages: PS = P1, PSE = P1E, SS = S1, PA = P2. Even

@@ -1,0 +1,13 @@
+# whole ADC: ngspice runs killed for want of memory
+
+**Seen.** With the sine at three corners, the steps bench (two decks at once) and other benches
+running together, ngspice runs ended with exit code -9; the kernel's log named the out-of-memory
+killer. Each whole-ADC ngspice held 1.9 GB; a switch sweep of one bootstrapped switch 1.6 GB.
+
+**Cause.** The kit's continuous models are subcircuits whose parameters (mismatch and bin terms)
+are expressions of each instance's W and L, so ngspice keeps a model of its own for nearly every
+transistor: memory grows with the device count (about 1,700 in the whole ADC), not only with
+the matrix.
+
+**Fix.** `make signoff` (and so CI) runs signoff with `-j` limited to one job per 3 GB of memory
+as well as by the cores (7 jobs on 24 GB); nothing else may run beside it on the machine.
