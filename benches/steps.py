@@ -10,7 +10,7 @@ them one after the other, and prints its figures as 'name = number'.
    has a band of a few mV where it depends on the last one (the comparator's memory of its
    previous decision): the trip point is the middle of the band, from the first level that reads
    "above" to the last that reads "below".
-2. The whole ADC, one deck a transition (the two run side by side), powering up from 0 V (no
+2. The whole ADC, one deck a transition (one after the other), powering up from 0 V (no
    operating point: notes/sim-powerup.md), 12 conversions to settle, then one conversion per
    level (levels change while CLK is low):
    - test mode at the -VR/4 transition (TEST_SEL = 0), then at +VR/4 (TEST_SEL = 1): eight DC
@@ -194,19 +194,9 @@ def main():
         top_copy()
         plans = {name: plan_of(name, trips[name]) for name in ("lo", "hi")}
         folder = Path(env("DIR"))
-        # the two transitions' decks run side by side, one ngspice thread each
-        running = {}
+        # one transition's deck after the other: one ngspice thread, and one whole ADC in memory
         for name, plan in plans.items():
-            (folder / f"adc_{name}.sp").write_text(deck(name, plan))
-            log = open(folder / f"adc_{name}.sp.log", "w")
-            running[name] = (subprocess.Popen(["ngspice", "-b", f"adc_{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
-        for name, (process, log) in running.items():
-            code = process.wait()
-            log.close()
-            text = (folder / f"adc_{name}.sp.log").read_text(errors="replace")
-            bad = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", line)]
-            if code or bad:
-                raise MeasureError(f"ngspice failed on adc_{name}.sp: {(bad or ['exit code %d' % code])[0]}")
+            run(f"adc_{name}.sp", deck(name, plan))
         figures = {}
         for name, plan in plans.items():
             figures |= judge(name, plan, trips[name])

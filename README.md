@@ -23,7 +23,43 @@ amplify phase. Stage 1 latches the test-mode force at its strobe.
 
 ## Results
 
-RESULTS_TABLE
+Status of the locked rows of the specification. "sim" figures come from `signoff sim
+signoff/megaron.toml BENCH --corner C` on the committed cells, run on 2026-12-20 (tt / ss_cold /
+ff_hot); only `signoff run` in CI signs off, and its last line is the verdict. Open rows are in
+`signoff/pending` with their reasons.
+
+| row | limit | figure (tt / ss_cold / ff_hot) | run | status |
+|---|---|---|---|---|
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.2 / 84.7 / 81.7 deg (stage 8 lowest) | sim loops | met |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 84.8 / 73.4 / 86.9 deg | sim loops | met |
+| noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | sim noise | met (an estimate) |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | SETTLE_FIGURE | sim settle | SETTLE_STATUS |
+| sine_fit: 64-sample sine against its fit | <= 2 LSB | not finished: see below | sine | pending |
+| enob | >= 8.5 bits | not finished | sine | pending |
+| power at tt | <= 4 mW | not finished | sine | pending |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | not finished | steps | pending |
+| dnl_max, missing_codes, model_match, sndr (model) | | model not built yet | model | pending |
+| logic bench, reset test, flow | | not built yet | logic, flow | pending |
+
+The whole ADC in transistors with ideal phase sources in place of the clock generator converted
+the sine at tt in a scratch run (not a sign-off): fit error 0.52 LSB, ENOB 9.89 bits. With the
+transistor clock generator ngspice advances only about 0.2 ns a second, so the sine, steps and
+overrange benches stop at their 15-minute limit in CI (notes/sim-clkgen.md).
+
+Block figures (sim runs, tt / ss_cold / ff_hot):
+
+| block | figure | value | budget |
+|---|---|---|---|
+| ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB |
+| ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB |
+| ota_s2, ota_lsb | DC gain at +/-0.15 V | 74.9 / 75.0 / 74.2 dB | >= 66, 60 dB |
+| ota | output CM error, CMFB start-up after 10 cycles | 4.7 / 3.2 / 8.2 mV | goal <= 20 mV |
+| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.4 mV | redundancy +/-150 mV |
+| comparator | decision for 1 mV | 0.66 / 1.23 / 0.46 ns | <= 2 ns |
+| flash2 | threshold errors at -VR/2, 0, +VR/2 | within 10.8 mV | <= 30 mV with 3 sigma |
+| clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py | 4.1, 1.7, 0.85, 5.0 ns (tt); 3.3, 1.4, 0.67, 4.1 ns (ff_hot) | 2.5, 1, 0.5, 3 ns |
+| switches | sampling-path Ron, stage 1, ss_cold | 288 ohm, varying 35 ohm | 300 ohm (0.3 ns on 1 pF) |
+
 
 ## Commands
 

@@ -9,5 +9,5 @@ are expressions of each instance's W and L, so ngspice keeps a model of its own 
 transistor: memory grows with the device count (about 1,700 in the whole ADC), not only with
 the matrix.
 
-**Fix.** `make signoff` (and so CI) runs signoff with `-j` limited to one job per 3 GB of memory
-as well as by the cores (7 jobs on 24 GB); nothing else may run beside it on the machine.
+**Fix.** `make signoff` (and so CI) runs signoff with `-j` limited to one job per 3.5 GB of memory
+as well as by the cores (6 jobs on 24 GB); nothing else may run beside it on the machine.

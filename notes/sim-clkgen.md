@@ -1,0 +1,21 @@
+# whole ADC: with the transistor clock generator ngspice crawls
+
+**Seen.** The whole ADC with ideal phase sources (scratch deck, tt, KLU, xtrtol = 7, 2 ns step
+cap) converted the 64-sample sine in 30 minutes of ngspice time: fit error 0.52 LSB, ENOB 9.89
+bits (a scratch run, not a sign-off; the codes and the deck are not kept). The same deck with
+cells/clkgen.spice in place of the ideal phases advanced 0.2 to 0.3 ns of simulated time a
+second (about 120 ns in 8 minutes), where the ideal-phase deck advanced about 3 ns a second
+on the same machine at the same time: the 17.6 us sine would take more than 15 hours. A start
+from an operating point (no `uic`) was as slow. The clock generator alone in its own bench
+(benches/clkgen.sp, 345 ns with its capacitive loads) takes about 20 s.
+
+**Cause (not yet found).** What is known: the slowness comes with the transistor phases, not with
+the power-up or the logic. A likely part: the sampling bootstraps take the global phase lines
+as their EN inputs, and their turn-off path (MGD) empties each boosted gate, at V + VDD, into
+that line's driver; with transistor drivers every phase edge becomes a coupled nonlinear event
+across all the stages, which ideal sources absorb.
+
+**Fix.** Not yet. Next steps: a local phase buffer in each stage between the clock generator and
+its bootstraps (also what a layout would do), then a short whole-ADC run to compare the step
+count with the ideal-phase deck. Until then the sine, steps and overrange benches run in CI
+with a time limit and stand on signoff/pending.
