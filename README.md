@@ -58,7 +58,9 @@ Block figures (sim runs, tt / ss_cold / ff_hot):
 | comparator | decision for 1 mV | 0.66 / 1.23 / 0.46 ns | <= 2 ns |
 | flash2 | threshold errors at -VR/2, 0, +VR/2 | within 10.8 mV | <= 30 mV with 3 sigma |
 | clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py | 4.1, 1.7, 0.85, 5.0 ns (tt); 3.3, 1.4, 0.67, 4.1 ns (ff_hot) | 2.5, 1, 0.5, 3 ns |
-| switches | sampling-path Ron, stage 1, ss_cold | 288 ohm, varying 35 ohm | 300 ohm (0.3 ns on 1 pF) |
+| switches | stage-1 sampling path (both TGs and the summing switch on Ca + Cb), Ron*C | 0.23 / 0.29 / 0.23 ns | <= 0.3 ns |
+| switches | the same at ss, 1.62 V, 85 C (`make switches` only) | 0.37 to 0.40 ns | <= 0.3 ns: open, see docs/review.md |
+| switches | in-loop Ron*C, stage 1 | 0.23 / 0.35 / 0.18 ns | <= 0.8 ns |
 
 
 ## Commands
@@ -95,4 +97,17 @@ docs/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
 
 ## Simulation time
 
-SIM_TIMES
+Measured on the 8-core machine of 2026-12-20, one ngspice thread a run, while other runs shared
+the machine (so these are upper figures):
+
+| run | ngspice time | per simulated us |
+|---|---|---|
+| whole ADC, ideal phase sources, tt, 15.04 us (scratch deck) | 1,806 s | 120 s |
+| whole ADC with cells/clkgen.spice, tt, first 120 ns (scratch deck) | about 480 s | about 4,000 s |
+| loops, ota_gain, startup, noise (each, each corner) | 20 to 25 s | |
+| comparator, clkgen (each corner) | under 1 minute | |
+| settle (ss_cold, each temperature) | several minutes | |
+
+The whole-ADC benches (sine 17.6 us, steps 2 x 11.8 us, overrange 6.4 us) stop at 15 minutes a
+run in CI until the clock generator's cost in the whole ADC is mended (notes/sim-clkgen.md).
+

@@ -8,7 +8,7 @@ it waits for). Figures name the run that made them.
 
 | id | finding (short) | test or run in this project | status |
 |---|---|---|---|
-| DR-1 | plain transmission gates do not conduct at mid-rail at ss, cold, 1.62 V | `make switches` (tools/switch_sweep.py, table in docs/switches.md); bench `switch`; `sine` fit at ss_cold; `settle` with d = 0 | met at block level: sampling-path Ron 288 ohm at ss_cold varying 35 ohm (bench switch, sim ss_cold); `make switches` table in docs/switches.md; sine at ss_cold pending (the whole ADC does not finish in CI, notes/sim-clkgen.md) |
+| DR-1 | plain transmission gates do not conduct at mid-rail at ss, cold, 1.62 V | `make switches` (tools/switch_sweep.py, table in docs/switches.md); bench `switch`; `sine` fit at ss_cold; `settle` with d = 0 | partly met: stage-1 sampling path Ron*C 0.23 / 0.29 / 0.23 ns, varying 0.016 ns at most (bench switch, sim tt / ss_cold / ff_hot); at ss, 1.62 V, 85 C (`make switches`, docs/switches.md) the path with the summing switch read at 0.4 V is 0.37 to 0.40 ns against 0.3 ns: open; sine at ss_cold pending (the whole ADC does not finish in CI, notes/sim-clkgen.md) |
 | DR-2 | stage 2's capacitor mismatch enters the stage-1 transition DNL | the model case delta1 = 0, delta2 = 0.1 % and `model` dnl_max over 20 draws | not built yet: the model (issue 3 of the plan) |
 | DR-3 | test-mode steps cannot see errors that follow the real decision | `steps` prints dnl_edge_lsb (normal-mode staircase, LSB/8 steps over +/-1.5 LSB at each transition) beside dnl_tr_lsb; strobe Sx is PxE delayed (bench `clkgen`: t_strobe_ns) | built: steps prints dnl_edge_lsb beside dnl_tr_lsb; strobe 0.85 / 1.25 / 0.67 ns after PxE (bench clkgen, sim tt / ss_cold / ff_hot); the steps run itself is pending (does not finish in CI) |
 | DR-4 | model-to-transistor match compares noisy and noise-free, both quantised | tests/test_measure.py: the step estimator fed a known drop (256.3 LSB) lands within 1/8 LSB and on the 1/8 grid | estimator met (pytest); the model's noise-free run waits for the model |

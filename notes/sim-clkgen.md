@@ -9,11 +9,14 @@ on the same machine at the same time: the 17.6 us sine would take more than 15 h
 from an operating point (no `uic`) was as slow. The clock generator alone in its own bench
 (benches/clkgen.sp, 345 ns with its capacitive loads) takes about 20 s.
 
-**Cause (not yet found).** What is known: the slowness comes with the transistor phases, not with
-the power-up or the logic. A likely part: the sampling bootstraps take the global phase lines
-as their EN inputs, and their turn-off path (MGD) empties each boosted gate, at V + VDD, into
-that line's driver; with transistor drivers every phase edge becomes a coupled nonlinear event
-across all the stages, which ideal sources absorb.
+**Cause (narrowed, not yet mended).** The slowness comes with the transistor phases driving the
+stages, not with the power-up or the logic. A scratch run with the same clock generator loaded
+by 1 pF on each output, and ideal unity buffers between it and the stages' phase nets, ran at
+about 2 ns a second (316 ns in about 3 minutes, while CI shared the machine), near the
+ideal-phase rate: the cost is in the coupling of the generator's drivers with the stage loads.
+A likely part: the sampling bootstraps take the global phase lines as their EN inputs, and
+their turn-off path (MGD) empties each boosted gate, at V + VDD, into that line's driver, so
+every phase edge becomes one coupled nonlinear event across all the stages.
 
 **Fix.** Not yet. Next steps: a local phase buffer in each stage between the clock generator and
 its bootstraps (also what a layout would do), then a short whole-ADC run to compare the step
