@@ -23,17 +23,18 @@ amplify phase. Stage 1 latches the test-mode force at its strobe.
 
 ## Results
 
-Status of the locked rows of the specification. "sim" figures come from `signoff sim
-signoff/megaron.toml BENCH --corner C` on the committed cells, run on 2026-12-20 (tt / ss_cold /
-ff_hot); only `signoff run` in CI signs off, and its last line is the verdict. Open rows are in
-`signoff/pending` with their reasons.
+Status of the locked rows of the specification. "CI signoff run" figures come from `.ci/run`
+on a clean clone of commit aaf71ba (2026-12-20, 31 minutes on 8 cores), whose last line was
+SIGNOFF OPEN: not signed off, everything that failed is on `signoff/pending`. "sim" figures come
+from `signoff sim signoff/megaron.toml BENCH --corner C` on the same cells (tt / ss_cold /
+ff_hot).
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.2 / 84.7 / 81.7 deg (stage 8 lowest) | sim loops | met |
-| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 84.8 / 73.4 / 86.9 deg | sim loops | met |
-| noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | sim noise | met (an estimate) |
-| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | SETTLE_FIGURE | sim settle | SETTLE_STATUS |
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.2 / 84.7 / 81.7 deg (stage 8 lowest) | CI signoff run | met |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 84.8 / 73.4 / 86.9 deg | CI signoff run | met |
+| noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | CI signoff run | met (an estimate) |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0018 LSB at -20 C, 0.0028 LSB at 85 C | CI signoff run | met |
 | sine_fit: 64-sample sine against its fit | <= 2 LSB | not finished: see below | sine | pending |
 | enob | >= 8.5 bits | not finished | sine | pending |
 | power at tt | <= 4 mW | not finished | sine | pending |
@@ -53,7 +54,8 @@ Block figures (sim runs, tt / ss_cold / ff_hot):
 | ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB |
 | ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB |
 | ota_s2, ota_lsb | DC gain at +/-0.15 V | 74.9 / 75.0 / 74.2 dB | >= 66, 60 dB |
-| ota | output CM error, CMFB start-up after 10 cycles | 4.7 / 3.2 / 8.2 mV | goal <= 20 mV |
+| ota | output CM error, CMFB start-up after 10 cycles (CI signoff run) | 4.7 / 3.2 / 8.2 mV | goal <= 20 mV |
+| ota | output CM error and stage-1 tail current in the loop run (CI signoff run) | 3.0 / 1.7 / 6.0 mV; 163 / 161 / 165 uA | goals <= 20 mV, >= 120 uA |
 | comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.4 mV | redundancy +/-150 mV |
 | comparator | decision for 1 mV | 0.66 / 1.23 / 0.46 ns | <= 2 ns |
 | flash2 | threshold errors at -VR/2, 0, +VR/2 | within 10.8 mV | <= 30 mV with 3 sigma |
@@ -106,7 +108,8 @@ the machine (so these are upper figures):
 | whole ADC with cells/clkgen.spice, tt, first 120 ns (scratch deck) | about 480 s | about 4,000 s |
 | loops, ota_gain, startup, noise (each, each corner) | 20 to 25 s | |
 | comparator, clkgen (each corner) | under 1 minute | |
-| settle (ss_cold, each temperature) | several minutes | |
+| settle (ss_cold, each temperature) | about 11 minutes | |
+| CI, `.ci/run` whole on a clean clone (commit aaf71ba) | 1,883 s wall | |
 
 The whole-ADC benches (sine 17.6 us, steps 2 x 11.8 us, overrange 6.4 us) stop at 15 minutes a
 run in CI until the clock generator's cost in the whole ADC is mended (notes/sim-clkgen.md).
