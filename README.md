@@ -24,7 +24,8 @@ amplify phase. Stage 1 latches the test-mode force at its strobe.
 ## Results
 
 Status of the locked rows of the specification. "CI signoff run" figures come from `.ci/run`
-on a clean clone of commit aaf71ba (2026-12-20, 31 minutes on 8 cores), whose last line was
+on a clean clone of commit f28c244 (2026-12-20, 31 minutes on 8 cores; later commits change
+documents only), whose last line was
 SIGNOFF OPEN: not signed off, everything that failed is on `signoff/pending`. "sim" figures come
 from `signoff sim signoff/megaron.toml BENCH --corner C` on the same cells (tt / ss_cold /
 ff_hot).
@@ -109,7 +110,7 @@ the machine (so these are upper figures):
 | loops, ota_gain, startup, noise (each, each corner) | 20 to 25 s | |
 | comparator, clkgen (each corner) | under 1 minute | |
 | settle (ss_cold, each temperature) | about 11 minutes | |
-| CI, `.ci/run` whole on a clean clone (commit aaf71ba) | 1,883 s wall | |
+| CI, `.ci/run` whole on a clean clone (commit f28c244) | 1,883 s wall | |
 
 The whole-ADC benches (sine 17.6 us, steps 2 x 11.8 us, overrange 6.4 us) stop at 15 minutes a
 run in CI until the clock generator's cost in the whole ADC is mended (notes/sim-clkgen.md).
