@@ -45,8 +45,9 @@ ff_hot).
 
 The whole ADC in transistors with ideal phase sources in place of the clock generator converted
 the sine at tt in a scratch run (not a sign-off): fit error 0.52 LSB, ENOB 9.89 bits. With the
-transistor clock generator ngspice advances only about 0.2 ns a second, so the sine, steps and
-overrange benches stop at their 15-minute limit in CI (notes/sim-clkgen.md).
+transistor clock generator ngspice needs 4 to 8 minutes a simulated microsecond (the CI run's
+sine at tt got past conversion 10 of 88, short of 20), so the sine, steps and overrange benches stop at their
+15-minute limit in CI (notes/sim-clkgen.md).
 
 Block figures (sim runs, tt / ss_cold / ff_hot):
 
@@ -106,7 +107,8 @@ the machine (so these are upper figures):
 | run | ngspice time | per simulated us |
 |---|---|---|
 | whole ADC, ideal phase sources, tt, 15.04 us (scratch deck) | 1,806 s | 120 s |
-| whole ADC with cells/clkgen.spice, tt, first 120 ns (scratch deck) | about 480 s | about 4,000 s |
+| whole ADC with cells/clkgen.spice, tt, first 120 ns from power-up (scratch deck) | about 480 s | |
+| whole ADC with cells/clkgen.spice, tt, sine bench in the CI run: 1.8 to 3.8 us by its limit | 900 s (limit) | 240 to 480 s |
 | loops, ota_gain, startup, noise (each, each corner) | 20 to 25 s | |
 | comparator, clkgen (each corner) | under 1 minute | |
 | settle (ss_cold, each temperature) | about 11 minutes | |

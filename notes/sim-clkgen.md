@@ -4,9 +4,12 @@
 cap) converted the 64-sample sine in 30 minutes of ngspice time: fit error 0.52 LSB, ENOB 9.89
 bits (a scratch run, not a sign-off; the codes and the deck are not kept). The same deck with
 cells/clkgen.spice in place of the ideal phases advanced 0.2 to 0.3 ns of simulated time a
-second (about 120 ns in 8 minutes), where the ideal-phase deck advanced about 3 ns a second
-on the same machine at the same time: the 17.6 us sine would take more than 15 hours. A start
-from an operating point (no `uic`) was as slow. The clock generator alone in its own bench
+second over its first 120 ns (power-up, on a loaded machine), where the ideal-phase deck
+advanced about 3 ns a second on the same machine at the same time. A start from an operating
+point (no `uic`) was as slow. In the CI run (commit f28c244, six jobs on 8 cores) the sine at
+tt printed its progress line for conversion 10 (1.8 us) but not the one for conversion 20
+(3.8 us) before its 15-minute limit: 4 to 8 minutes a simulated microsecond, two to four times
+the ideal-phase deck's 2 minutes, so the 17.6 us sine would need 1 to 2.5 hours on one core. The clock generator alone in its own bench
 (benches/clkgen.sp, 345 ns with its capacitive loads) takes about 20 s.
 
 **Cause (narrowed, not yet mended).** The slowness comes with the transistor phases driving the
