@@ -25,7 +25,7 @@ amplify phase. Stage 1 latches the test-mode force at its strobe.
 
 Status of the locked rows of the specification. "CI signoff run" figures come from `.ci/run`
 on a clean clone of commit f28c244 (2026-12-20, 31 minutes on 8 cores; later commits change
-documents only), whose last line was
+documents, comments and pending reasons only), whose last line was
 SIGNOFF OPEN: not signed off, everything that failed is on `signoff/pending`. "sim" figures come
 from `signoff sim signoff/megaron.toml BENCH --corner C` on the same cells (tt / ss_cold /
 ff_hot).
