@@ -3,6 +3,8 @@ megaron-pipe loops: amplify-loop and CMFB-loop phase margins of every stage type
 * same parameters as the subcircuits ota, ota_s2 and ota_lsb, so that the CMFB loop can be cut at
 * its control node CMC. Each sits in its stage's amplify network (d = 0 drawn: Ca in feedback,
 * Cb to VCM) with its own next-stage load: stage 1, stage 2, stages 3-7 and stage 8 (flash load).
+* The next stage's capacitors sit behind its plain sampling TGs and summing switch, as in the
+* cells, so the TGs' Ron at VCM is part of the load.
 * Operating point (design review DR-7): the circuit first runs as a switched-capacitor stage,
 * amplify (CK2) and sampling (CK1) alternating at 5 MHz, zero input, 14.5 cycles (the CMFB
 * charge error shrinks about 3x a cycle); the summing nodes and the CMFB capacitors' voltage
@@ -21,6 +23,7 @@ megaron-pipe loops: amplify-loop and CMFB-loop phase margins of every stage type
 * (largest |Vocm - VCM| over cases, mV), vocm_op_tr_mv (mV), itail_ua (stage-1 tail current, uA).
 .include ../cells/ota.spice
 .include ../cells/bias.spice
+.include ../cells/switches.spice
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -39,7 +42,7 @@ ehold hold 0 mode 0 {vdd}
 b1 a b i = v(a,b)*(1e-12 + 1e-2*0.5*(1 + tanh((v(c) - {vdd/2})/0.02)))
 .ends swb
 
-* ---- s1, stage 1: Ca = Cb = 0.5 pF; load 2 x 0.25 pF + 2 x 15 fF + 50 fF; summing node 30f
+* ---- s1, stage 1: Ca = Cb = 0.5 pF; load stage 2's 2 x 0.25 pF behind its TGs, 2 x 15 fF + 50 fF; summing node 30f
 * ota = ota_fc k=4 + ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
 xfc_s1 gp_s1 gn_s1 op_s1 on_s1 cmy_s1 vbn vbnc vbp vbpc vt_s1 vdd 0 ota_fc k=4
 xcm_s1 op_s1 on_s1 cmx_s1 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
@@ -82,10 +85,20 @@ xs3n_s1 an_s1 on_s1 ck2 swb
 xs4n_s1 bn_s1 vcm ck2 swb
 xs5n_s1 sp_s1 vcmx ck1 swb
 xs6n_s1 on_s1 vcm ck1 swb
-clp_s1 op_s1 0 0.58p
-cln_s1 on_s1 0 0.58p
+* next stage's sampling network behind its plain TGs (stage 2: tg2 17/17 um, 2 x 0.25p per side,
+* summing switch 1 um to VCMX), on while this stage amplifies
+clp_s1 op_s1 0 80f
+cln_s1 on_s1 0 80f
+xtp_s1 op_s1 tap_s1 tbp_s1 ck2 ck2b vdd 0 tg2 wn=17 wp=17
+xtn_s1 on_s1 tan_s1 tbn_s1 ck2 ck2b vdd 0 tg2 wn=17 wp=17
+ctap_s1 tap_s1 txp_s1 0.25p
+ctbp_s1 tbp_s1 txp_s1 0.25p
+ctan_s1 tan_s1 txn_s1 0.25p
+ctbn_s1 tbn_s1 txn_s1 0.25p
+xtxp_s1 txp_s1 ck2 vcmx 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtxn_s1 txn_s1 ck2 vcmx 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- s2, stage 2: Ca = Cb = 0.25 pF; load 2 x 0.125 pF + 30 fF + 30 fF; summing node 15f
+* ---- s2, stage 2: Ca = Cb = 0.25 pF; load 2 x 0.125 pF behind the TGs, 30 fF + 30 fF; summing node 15f
 * ota_s2 = ota_fc k=2 + ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
 xfc_s2 gp_s2 gn_s2 op_s2 on_s2 cmy_s2 vbn vbnc vbp vbpc vt_s2 vdd 0 ota_fc k=2
 xcm_s2 op_s2 on_s2 cmx_s2 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
@@ -128,10 +141,20 @@ xs3n_s2 an_s2 on_s2 ck2 swb
 xs4n_s2 bn_s2 vcm ck2 swb
 xs5n_s2 sp_s2 vcmx ck1 swb
 xs6n_s2 on_s2 vcm ck1 swb
-clp_s2 op_s2 0 0.31p
-cln_s2 on_s2 0 0.31p
+* next stage's sampling network behind its plain TGs (stage 3: tg2 7.5/7.5 um, 2 x 0.125p per side,
+* summing switch 0.5 um to VCMX), on while this stage amplifies
+clp_s2 op_s2 0 60f
+cln_s2 on_s2 0 60f
+xtp_s2 op_s2 tap_s2 tbp_s2 ck2 ck2b vdd 0 tg2 wn=7.5 wp=7.5
+xtn_s2 on_s2 tan_s2 tbn_s2 ck2 ck2b vdd 0 tg2 wn=7.5 wp=7.5
+ctap_s2 tap_s2 txp_s2 0.125p
+ctbp_s2 tbp_s2 txp_s2 0.125p
+ctan_s2 tan_s2 txn_s2 0.125p
+ctbn_s2 tbn_s2 txn_s2 0.125p
+xtxp_s2 txp_s2 ck2 vcmx 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtxn_s2 txn_s2 ck2 vcmx 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* ---- s37, stages 3 to 7: Ca = Cb = 0.125 pF; load 2 x 0.125 pF + 30 fF + 30 fF; summing node 10f
+* ---- s37, stages 3 to 7: Ca = Cb = 0.125 pF; load 2 x 0.125 pF behind the TGs, 30 fF + 30 fF; summing node 10f
 * ota_lsb = ota_fc k=1 + ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 xfc_s37 gp_s37 gn_s37 op_s37 on_s37 cmy_s37 vbn vbnc vbp vbpc vt_s37 vdd 0 ota_fc k=1
 xcm_s37 op_s37 on_s37 cmx_s37 vcm vbp ck1 ck1b ck2 ck2b vdd 0 ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
@@ -174,8 +197,18 @@ xs3n_s37 an_s37 on_s37 ck2 swb
 xs4n_s37 bn_s37 vcm ck2 swb
 xs5n_s37 sp_s37 vcmx ck1 swb
 xs6n_s37 on_s37 vcm ck1 swb
-clp_s37 op_s37 0 0.31p
-cln_s37 on_s37 0 0.31p
+* next stage's sampling network behind its plain TGs (the next stage_lsb: tg2 7.5/7.5 um, 2 x 0.125p per side,
+* summing switch 0.5 um to VCMX), on while this stage amplifies
+clp_s37 op_s37 0 60f
+cln_s37 on_s37 0 60f
+xtp_s37 op_s37 tap_s37 tbp_s37 ck2 ck2b vdd 0 tg2 wn=7.5 wp=7.5
+xtn_s37 on_s37 tan_s37 tbn_s37 ck2 ck2b vdd 0 tg2 wn=7.5 wp=7.5
+ctap_s37 tap_s37 txp_s37 0.125p
+ctbp_s37 tbp_s37 txp_s37 0.125p
+ctan_s37 tan_s37 txn_s37 0.125p
+ctbn_s37 tbn_s37 txn_s37 0.125p
+xtxp_s37 txp_s37 ck2 vcmx 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtxn_s37 txn_s37 ck2 vcmx 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---- s8, stage 8: Ca = Cb = 0.125 pF; load the flash only, 3 x 15 fF + 20 fF; summing node 10f
 * ota_lsb = ota_fc k=1 + ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2

@@ -12,9 +12,10 @@ megaron-pipe settle bench: stage-1 residue at the end of amplify, with stage 2 a
 * The amplify phase of conversion 9 (P2) is held 400 ns longer than usual. Up to its usual end
 * (P2E fall at 2000 ns, where stage 2 samples) the circuit does exactly what it does in a
 * normal conversion; 400 ns later it has settled. The error is the difference, VOP - VON, in
-* LSB of 1.172 mV counted at the residue (not divided by 2).
-* Figures: error_lsb (worst of the three), err_lsb_p, err_lsb_z, err_lsb_m, and the residues
-* res_p_v, res_z_v, res_m_v.
+* LSB of 1.172 mV counted at the residue (not divided by 2). The same difference is read on
+* stage 2's sampled level (Ca bottom plates, behind its plain sampling TGs), counted the same way.
+* Figures: error_lsb (worst of the three), err_lsb_p, err_lsb_z, err_lsb_m, the residues
+* res_p_v, res_z_v, res_m_v, and samp_err_lsb (worst sampled-level error of stage 2).
 .include ../cells/switches.spice
 .include ../cells/stage1.spice
 .include ../cells/stage2.spice
@@ -91,6 +92,7 @@ c3pm r2pm 0 0.25p
 c3nm r2nm 0 0.25p
 
 .save v(r1pp) v(r1np) v(r1pz) v(r1nz) v(r1pm) v(r1nm) v(dh1p) v(dl1p) v(dh1z) v(dl1z) v(dh1m) v(dl1m)
+.save v(x2p.ap) v(x2p.an) v(x2z.ap) v(x2z.an) v(x2m.ap) v(x2m.an)
 .tran 0.1n 2400n 0 0.5n
 
 .control
@@ -121,5 +123,25 @@ echo "res_p_v = $&rp"
 echo "res_z_v = $&rz"
 echo "res_m_v = $&rm"
 echo "error_lsb = $&worst"
+
+* stage 2's sampled level
+let sp = v(x2p.ap) - v(x2p.an)
+let sz = v(x2z.ap) - v(x2z.an)
+let sm = v(x2m.ap) - v(x2m.an)
+meas tran qp find sp at=1999.9n
+meas tran qpl find sp at=2399.9n
+meas tran qz find sz at=1999.9n
+meas tran qzl find sz at=2399.9n
+meas tran qm find sm at=1999.9n
+meas tran qml find sm at=2399.9n
+let worst = abs(qp - qpl)
+if abs(qz - qzl) > worst
+  let worst = abs(qz - qzl)
+end
+if abs(qm - qml) > worst
+  let worst = abs(qm - qml)
+end
+let worst = worst / 1.171875m
+echo "samp_err_lsb = $&worst"
 .endc
 .end

@@ -14,7 +14,8 @@ megaron-pipe stage bench: stage 1 residue and digits at DC inputs, with test-mod
 * is not the one expected (the four within 10 mV of a threshold are not judged; the forced ones
 * must report the forced digit);
 * idd_ua, the stage's mean supply current over conversions 1..13; vocm_mv, the output common
-* mode's distance from VCM at the end of the last amplify.
+* mode's distance from VCM at the end of the last amplify; reset_mv, the worst |VOP - VON| left
+* by the output reset at the end of each sampling phase (P1E fall) of conversions 1..13.
 .include ../cells/switches.spice
 .include ../cells/stage1.spice
 .include ../cells/ota.spice
@@ -71,6 +72,7 @@ let vres = v(vop) - v(von)
 let vi = v(inp) - v(inn)
 let worst = 0
 let wrong = 0
+let reset = 0
 * expected digit of each conversion (9: not judged)
 compose dexp values (-1) (-1) 9 9 0 0 9 9 1 1 0 (-1) 1
 let k = 1
@@ -79,6 +81,11 @@ while k < 14
   let ts = (k + 7) * 200n + 100n
   meas tran rk find vres at=$&tk
   meas tran vk find vi at=$&ts
+  let tr = (k + 7) * 200n + 99.5n
+  meas tran ok find vres at=$&tr
+  if abs(ok) * 1e3 > reset
+    let reset = abs(ok) * 1e3
+  end
   meas tran hk find v(dh) at=$&tk
   meas tran lk find v(dl) at=$&tk
   let dk = 0
@@ -112,5 +119,6 @@ let idd = -iavg * 1e6
 echo "res_err_mv = $&worst"
 echo "digits_wrong = $&wrong"
 echo "idd_ua = $&idd"
+echo "reset_mv = $&reset"
 .endc
 .end

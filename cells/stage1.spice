@@ -13,7 +13,7 @@
 * Test mode: FORCE, FDH, FDL are latched at SS rise and held to the next SS rise; with FORCE
 * latched high the latched FDH/FDL replace the comparators' digit. DH/DL report the digit used.
 *
-* Needs cells/switches.spice (bsw, bsw2, swctl), cells/ota.spice (ota), cells/comparator.spice.
+* Needs cells/switches.spice (bsw, bsw2, tg2, swctl), cells/ota.spice (ota), cells/comparator.spice.
 * Node names: ap/bp (an/bn) bottom plates of Ca/Cb of the P (N) side, xp/xn summing nodes.
 * OTA pins: the P-side summing node goes to its VIN pin, so Ca/Cb of the P side feed back
 * from VOP (negative feedback: VIN up drives VOP down).
@@ -50,8 +50,9 @@ xsn VIN an bn PS PSB VDD VSS bsw2 wn=5 wp=5 cw=8
 * (14 um tripled the residue error at ff_hot; notes/stage-summing-injection.md)
 xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* OTA outputs to VCM (a reset, loaded by little but the switches): 1/1 um, < 2 kohm
-xsho VCM VOP VON PS PSB VDD VSS bsw2 wn=1 wp=1 cw=4
+* OTA outputs to VCM (a reset of its own 0.6 pF, differential MIMs counted twice): plain TGs,
+* 8/8 um, 31 kohm at VCM at ss 1.62 V -20 C, 5 time constants in 95 ns
+xsho VCM VOP VON PS PSB VDD VSS tg2 wn=8 wp=8
 
 * ---- amplify (PA and digit) ----
 * feedback and VCM TGs, in the loop: 3/3 um, Ron <= 480 ohm, 0.24 ns on 0.5 pF (budget 0.8)

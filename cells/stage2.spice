@@ -1,7 +1,7 @@
 * megaron-pipe stage2: 1.5-bit CFCS stage, Ca = Cb = 0.25 pF per side.
 *
 * Residue Vres = 2 Vin - d VR, d = DH + DL - 1 (docs/design.md). Per side, during PS the
-* bottom plates of Ca and Cb track the input through bootstrapped TGs and the top plates (the
+* bottom plates of Ca and Cb track the input through plain TGs and the top plates (the
 * summing node, OTA input) sit at VCMX; PSE opens the summing node first (bottom-plate
 * sampling). During PA, by digit:
 *   d = +1: Ca feeds back, Cb to VREFP (P side) / VREFN (N side)
@@ -11,9 +11,9 @@
 * input: DH at +VR/4 with (VRP, VRN) = (VREFP, VREFN), DL at -VR/4 with (VREFN, VREFP), the
 * comparator's threshold being (VRP - VRN)/4 (docs/design.md).
 * Their outputs are DH and DL.
-* The circuit of stage1 without the test-mode force, switch widths half of stage 1's, boost
-* capacitors scaled with the TG gates they lift.
-* Needs cells/switches.spice (bsw, bsw2, swctl), cells/ota.spice (ota_s2), cells/comparator.spice.
+* The circuit of stage1 without the test-mode force, in-loop switch widths half of stage 1's,
+* boost capacitors scaled with the TG gates they lift; sampling and output reset by plain TGs.
+* Needs cells/switches.spice (bsw, bsw2, tg2, swctl), cells/ota.spice (ota_s2), cells/comparator.spice.
 * Node names: ap/bp (an/bn) bottom plates of Ca/Cb of the P (N) side, xp/xn summing nodes.
 * OTA pins: the P-side summing node goes to its VIN pin, so the P side feeds back from VOP.
 
@@ -32,15 +32,19 @@ xcbn1 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcbn2 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * ---- sampling (PS) ----
-* one boost per side for both TGs; 2.5/2.5 um: Ron <= 670 ohm over 0.45..1.25 V (ss 1.62 V
-* 85 C), 0.17 ns on 0.25 pF
-xsp VIP ap bp PS PSB VDD VSS bsw2 wn=2.5 wp=2.5 cw=5.5
-xsn VIN an bn PS PSB VDD VSS bsw2 wn=2.5 wp=2.5 cw=5.5
-* summing nodes to VCMX (0.2 V; read at 0.35 V): 4 um, 470 ohm on 0.5 pF at ss 1.62 V 85 C
-xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* OTA outputs to VCM (a reset, loaded by little but the switches): 1/1 um
-xsho VCM VOP VON PS PSB VDD VSS bsw2 wn=1 wp=1 cw=4
+* plain TGs: stage 1 drives its residue through the whole phase (not a moving input), so Ron*C
+* only has to settle 0.6 V within it. 17/17 um: Ron <= 31.4 kohm (0.87 V, ss 1.62 V -20 C),
+* 7.8 ns on 0.25 pF, 12 time constants in 95 ns
+xsp VIP ap bp PS PSB VDD VSS tg2 wn=17 wp=17
+xsn VIN an bn PS PSB VDD VSS tg2 wn=17 wp=17
+* summing nodes to VCMX (0.2 V): 1 um, about 1.9 kohm on 0.5 pF, still small beside the plain
+* TGs. Kept narrow because its charge injection splits with the TGs' Ron, which near mid-rail at
+* ss -20 C swings from 1 to 30 kohm with the level (4 um put 0.3 mV on the residue at +/-0.3 V)
+xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OTA outputs to VCM (a reset of its own 0.32 pF): plain TGs, 4.5/4.5 um, 54 kohm at VCM
+* at ss 1.62 V -20 C, 5 time constants in 95 ns
+xsho VCM VOP VON PS PSB VDD VSS tg2 wn=4.5 wp=4.5
 
 * ---- amplify (PA and digit) ----
 * feedback and VCM TGs, in the loop: 1.5/1.5 um, Ron <= 1.06 kohm, 0.27 ns on 0.25 pF (budget 0.8)

@@ -1,7 +1,7 @@
 * megaron-pipe stage_lsb: 1.5-bit CFCS stage, Ca = Cb = 0.125 pF per side.
 *
 * Residue Vres = 2 Vin - d VR, d = DH + DL - 1 (docs/design.md). Per side, during PS the
-* bottom plates of Ca and Cb track the input through bootstrapped TGs and the top plates (the
+* bottom plates of Ca and Cb track the input through plain TGs and the top plates (the
 * summing node, OTA input) sit at VCMX; PSE opens the summing node first (bottom-plate
 * sampling). During PA, by digit:
 *   d = +1: Ca feeds back, Cb to VREFP (P side) / VREFN (N side)
@@ -11,9 +11,10 @@
 * input: DH at +VR/4 with (VRP, VRN) = (VREFP, VREFN), DL at -VR/4 with (VREFN, VREFP), the
 * comparator's threshold being (VRP - VRN)/4 (docs/design.md).
 * Their outputs are DH and DL.
-* Stages 3 to 8. The circuit of stage1 without the test-mode force, switch widths a quarter of
-* stage 1's (1 um TGs), boost capacitors scaled with the TG gates they lift.
-* Needs cells/switches.spice (bsw, bsw2, swctl), cells/ota.spice (ota_lsb), cells/comparator.spice.
+* Stages 3 to 8. The circuit of stage1 without the test-mode force, in-loop switch widths a
+* third to a quarter of stage 1's (1 um TGs), boost capacitors scaled with the TG gates they
+* lift; sampling and output reset by plain TGs.
+* Needs cells/switches.spice (bsw, bsw2, tg2, swctl), cells/ota.spice (ota_lsb), cells/comparator.spice.
 * Node names: ap/bp (an/bn) bottom plates of Ca/Cb of the P (N) side, xp/xn summing nodes.
 * OTA pins: the P-side summing node goes to its VIN pin, so the P side feeds back from VOP.
 
@@ -28,15 +29,17 @@ xcan1 xn an sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcbn1 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * ---- sampling (PS) ----
-* one boost per side for both TGs; 1.5/1.5 um: Ron <= 1.3 kohm over 0.45..1.25 V (ss 1.62 V
-* 85 C), 0.16 ns on 0.125 pF
-xsp VIP ap bp PS PSB VDD VSS bsw2 wn=1.5 wp=1.5 cw=4.5
-xsn VIN an bn PS PSB VDD VSS bsw2 wn=1.5 wp=1.5 cw=4.5
-* summing nodes to VCMX (0.2 V; read at 0.35 V): 2 um, 1.0 kohm on 0.25 pF at ss 1.62 V 85 C
-xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* OTA outputs to VCM (a reset, loaded by little but the switches): 1/1 um
-xsho VCM VOP VON PS PSB VDD VSS bsw2 wn=1 wp=1 cw=4
+* plain TGs on the held residue of the stage before: 7.5/7.5 um, Ron <= 71 kohm (0.87 V,
+* ss 1.62 V -20 C), 8.9 ns on 0.125 pF, 10.7 time constants in 95 ns
+xsp VIP ap bp PS PSB VDD VSS tg2 wn=7.5 wp=7.5
+xsn VIN an bn PS PSB VDD VSS tg2 wn=7.5 wp=7.5
+* summing nodes to VCMX (0.2 V): 0.5 um, a quarter of the former width as in stage 2, so its
+* charge injection stays small beside the plain TGs' level-dependent Ron
+xmxp xp PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* OTA outputs to VCM (a reset of its own 0.175 pF): plain TGs, 2.5/2.5 um, 98 kohm at VCM
+* at ss 1.62 V -20 C, 5.5 time constants in 95 ns
+xsho VCM VOP VON PS PSB VDD VSS tg2 wn=2.5 wp=2.5
 
 * ---- amplify (PA and digit) ----
 * feedback and VCM TGs, in the loop: 1/1 um, Ron <= 1.7 kohm, 0.22 ns on 0.125 pF (budget 0.8)

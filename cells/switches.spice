@@ -62,6 +62,16 @@ xmn2 A G Y2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xmp2 A ENB Y2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends bsw2
 
+* ---- two plain TGs from one level A (no bootstrap) ----
+* For levels that are settled and held while they are sampled (stages 2 to 8) and for the
+* output reset: gates at the rails, so Ron peaks near mid-rail (0.87 V at ss 1.62 V -20 C).
+.subckt tg2 A Y1 Y2 EN ENB VDD VSS wn=1 wp=1
+xmn1 A EN Y1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp1 A ENB Y1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmn2 A EN Y2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp2 A ENB Y2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tg2
+
 * ---- switch control of a CFCS stage: amplify phase AND digit ----
 * d = DH + DL - 1, decoded one-hot so that exactly one level reaches each Cb for any DH, DL:
 *   p = DH (+1), z = DL & !DH (0), m = !DL & !DH (-1).

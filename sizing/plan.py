@@ -70,6 +70,8 @@ add("bsw", "xmn", "n", 0.15, Param("wn"), "TG nfet, bootstrapped (wn per instanc
 add("bsw", "xmp", "p", 0.15, Param("wp"), "TG pfet (wp per instance)")
 add("bsw2", "xmn1 xmn2", "n", 0.15, Param("wn"), "TG nfets, one boost for both")
 add("bsw2", "xmp1 xmp2", "p", 0.15, Param("wp"), "TG pfets")
+add("tg2", "xmn1 xmn2", "n", 0.15, Param("wn"), "plain TG nfets, gate on EN")
+add("tg2", "xmp1 xmp2", "p", 0.15, Param("wp"), "plain TG pfets, gate on ENB")
 add("sw_inv", "xn", "n", 0.15, Param("wn"), "inverter nfet (wn per instance)")
 add("sw_inv", "xp", "p", 0.15, Param("wp"), "inverter pfet (wp per instance)")
 add("sw_nand2", "xpa xpb xna xnb", "", 0.15, Fixed(1), "decode NAND: drives the switch-control inverters")
@@ -83,22 +85,40 @@ add("swctl", "xfa2:wp xzz2:wp xpp2:wp xmm2:wp", "p", 0.15, Fixed(2), "switch-con
 # ---------------- stages: capacitors and switches ----------------
 UNIT = 0.125e-12
 TG = ("nboot", "pplain")
+PLAIN = ("nplain", "pplain")
 for cell, units, scale in (("stage1", 4, 1), ("stage2", 2, 0.5), ("stage_lsb", 1, 0.25)):
     names = " ".join(f"xc{side}{k}" for side in ("ap", "bp", "an", "bn") for k in range(1, units + 1))
     names = names.replace("xcap", "xcap")
     add(cell, names.replace("xcap", "xcap"), "", 0, Cap(UNIT), "unit MIM of 0.125 pF, each its own instance (mismatch, common centroid)")
     c_side = 2 * units * UNIT
-    budget = {"stage1": 300, "stage2": 600, "stage_lsb": 1000}[cell]
-    add(cell, "xsp:wn xsn:wn", "n", 0.15, Ron(budget, TG, 0.45, 1.25),
-        f"sampling TG on {c_side * 1e12:.2g} pF: Ron <= {budget} ohm over 0.45..1.25 V, Ron*C <= {budget * c_side * 1e9:.2f} ns (budget 0.3)")
-    add(cell, "xsp:wp xsn:wp", "p", 0.15, Like("xsp:wn", 1), "TG pfet as wide as the nfet")
-    add(cell, "xsp:cw xsn:cw", "", 0, Fixed({"stage1": 8, "stage2": 5.5, "stage_lsb": 4.5}[cell]), "boost capacitor: about 3x the two TG gates it lifts")
-    sum_r = {"stage1": 200, "stage2": 400, "stage_lsb": 800}[cell]
-    add(cell, "xmxp xmxn", "n", 0.15, Ron(sum_r, ("nplain",), 0.2, 0.2),
-        f"summing node to VCMX (0.2 V), gate swing VDD, in the sampling path: Ron <= {sum_r} ohm, {sum_r * c_side * 1e9:.2f} ns, "
-        "leaving the input TG most of the 0.3 ns")
-    add(cell, "xsho:wn xsho:wp", "", 0.15, Fixed(1), "OTA outputs to VCM while sampling: a reset, loaded by little")
-    add(cell, "xsho:cw", "", 0, Fixed(4), "boost capacitor of the output reset")
+    if cell == "stage1":
+        add(cell, "xsp:wn xsn:wn", "n", 0.15, Ron(300, TG, 0.45, 1.25),
+            f"sampling TG on {c_side * 1e12:.2g} pF, the moving input: Ron <= 300 ohm over 0.45..1.25 V, Ron*C <= 0.30 ns (budget 0.3)")
+        add(cell, "xsp:wp xsn:wp", "p", 0.15, Like("xsp:wn", 1), "TG pfet as wide as the nfet")
+        add(cell, "xsp:cw xsn:cw", "", 0, Fixed(8), "boost capacitor: about 3x the two TG gates it lifts")
+    else:
+        # a held level: 12 time constants of a 95 ns phase for stage 2 (its error counts half at
+        # the input), 10 for stages 3 to 8
+        steps = {"stage2": 12, "stage_lsb": 10}[cell]
+        limit = 95e-9 / steps / (units * UNIT)
+        add(cell, "xsp:wn xsn:wn", "n", 0.15, Ron(round(limit, -2), PLAIN, 0.45, 1.25),
+            f"plain sampling TG on {units * UNIT * 1e12:.3g} pF, a held level: Ron <= {limit / 1e3:.1f} kohm over 0.45..1.25 V, "
+            f"{steps} time constants of 0.6 V in 95 ns (worst near 0.87 V at ss 1.62 V -20 C)")
+        add(cell, "xsp:wp xsn:wp", "p", 0.15, Like("xsp:wn", 1), "TG pfet as wide as the nfet: PS and PSB equally loaded, feedthrough of the two edges cancels")
+    if cell == "stage1":
+        add(cell, "xmxp xmxn", "n", 0.15, Ron(200, ("nplain",), 0.2, 0.2),
+            f"summing node to VCMX (0.2 V), gate swing VDD, in the sampling path: Ron <= 200 ohm, {200 * c_side * 1e9:.2f} ns, "
+            "leaving the input TG most of the 0.3 ns")
+    else:
+        add(cell, "xmxp xmxn", "n", 0.15, Fixed({"stage2": 1, "stage_lsb": 0.5}[cell]),
+            "summing node to VCMX behind plain TGs: a quarter of the 0.3 ns sizing, because its charge injection splits with "
+            "the TGs' level-dependent Ron (4 um put 0.3 mV on stage 2's residue at ss_cold); still under 1 ns on Ca + Cb")
+    c_out = {"stage1": 0.6e-12, "stage2": 0.32e-12, "stage_lsb": 0.175e-12}[cell]
+    reset = 95e-9 / 5 / c_out
+    add(cell, "xsho:wn", "n", 0.15, Ron(round(reset, -2), PLAIN, 0.81, 0.81),
+        f"plain TG, OTA outputs to VCM while sampling: Ron <= {reset / 1e3:.0f} kohm at VCM = 0.81 V, 5 time constants in 95 ns on "
+        f"{c_out * 1e12:.3g} pF (its own output load, the differential MIMs counted twice); what it leaves only delays the next amplify")
+    add(cell, "xsho:wp", "p", 0.15, Like("xsho:wn", 1), "output reset pfet as wide as the nfet")
     fb = {"stage1": 3, "stage2": 1.5, "stage_lsb": 1}[cell]
     add(cell, "xfap:wn xfan:wn xfbp:wn xfbn:wn xva:wn", "n", 0.15, Fixed(fb),
         f"in-loop TGs (feedback, VCM): Ron*C <= tau/10 = 0.8 ns on {units * UNIT * 1e12:.3g} pF")

@@ -31,9 +31,11 @@ SERVES = {
     "vrn": lambda vdd: (vdd / 2 - 0.3, vdd / 2 - 0.3),    # VREFN = VCM - 0.3 V
     "vrp": lambda vdd: (vdd / 2 + 0.3, vdd / 2 + 0.3),    # VREFP = VCM + 0.3 V
     "cmx": lambda vdd: (0.30, 0.40),                      # VCMX, about 0.35 V from bias
+    "vcm": lambda vdd: (vdd / 2, vdd / 2),                # VCM, the output resets
 }
 
-# kind: (what, how it is built, load C in pF it charges, levels it serves, budget ns)
+# kind: (what, how it is built, load C in pF it charges, levels it serves, budget ns); a plain
+# TG's budget is the 95 ns phase over the time constants it needs (12, 10, 5)
 # 'bsw2'/'bsw': bootstrapped TG (cells/switches.spice); 'n': one nfet, gate at VDD;
 # 'pw': one pfet, gate at VSS, its n-well on the level it passes (VREFP); 'tg': plain TG.
 KINDS = {
@@ -42,17 +44,19 @@ KINDS = {
     "s1_vrn":  ("stage 1 VREFN nfet", ("n", dict(w=4)), 0.5, "vrn", 0.8),
     "s1_vrp":  ("stage 1 VREFP pfet", ("pw", dict(w=24)), 0.5, "vrp", 0.8),
     "s1_sum":  ("stage 1 summing nfet to VCMX", ("n", dict(w=8)), 1.0, "cmx", 0.3),
-    "s2_samp": ("stage 2 sampling TG (bsw2)", ("bsw2", dict(wn=2.5, wp=2.5, cw=5.5)), 0.25, "sig", 0.3),
+    "s2_samp": ("stage 2 sampling TG, plain (tg2)", ("tg", dict(wn=17, wp=17)), 0.25, "sig", 7.9),
     "s2_loop": ("stage 2 feedback and VCM TG (bsw)", ("bsw", dict(wn=1.5, wp=1.5, cw=4.5)), 0.25, "sig", 0.8),
     "s2_vrn":  ("stage 2 VREFN nfet", ("n", dict(w=2)), 0.25, "vrn", 0.8),
     "s2_vrp":  ("stage 2 VREFP pfet", ("pw", dict(w=12)), 0.25, "vrp", 0.8),
     "s2_sum":  ("stage 2 summing nfet to VCMX", ("n", dict(w=4)), 0.5, "cmx", 0.3),
-    "s3_samp": ("stage_lsb sampling TG (bsw2)", ("bsw2", dict(wn=1.5, wp=1.5, cw=4.5)), 0.125, "sig", 0.3),
+    "s3_samp": ("stage_lsb sampling TG, plain (tg2)", ("tg", dict(wn=7.5, wp=7.5)), 0.125, "sig", 9.5),
     "s3_loop": ("stage_lsb feedback and VCM TG (bsw)", ("bsw", dict(wn=1, wp=1, cw=4)), 0.125, "sig", 0.8),
     "s3_vrn":  ("stage_lsb VREFN nfet", ("n", dict(w=1)), 0.125, "vrn", 0.8),
     "s3_vrp":  ("stage_lsb VREFP pfet", ("pw", dict(w=6)), 0.125, "vrp", 0.8),
     "s3_sum":  ("stage_lsb summing nfet to VCMX", ("n", dict(w=2)), 0.25, "cmx", 0.3),
-    "oshort":  ("OTA output short to VCM (bsw2)", ("bsw2", dict(wn=1, wp=1, cw=4)), 0.1, "sig", 0.8),
+    "s1_reset": ("stage 1 OTA output reset to VCM, plain (tg2)", ("tg", dict(wn=8, wp=8)), 0.6, "vcm", 19),
+    "s2_reset": ("stage 2 OTA output reset to VCM, plain (tg2)", ("tg", dict(wn=4.5, wp=4.5)), 0.32, "vcm", 19),
+    "s3_reset": ("stage_lsb OTA output reset to VCM, plain (tg2)", ("tg", dict(wn=2.5, wp=2.5)), 0.175, "vcm", 19),
     "tg_plain": ("plain TG 10/0.15 + 20/0.15, gates at the rails (reference)", ("tg", dict(wn=10, wp=20)), 0.5, "sig", 0.3),
 }
 
@@ -60,14 +64,18 @@ KINDS = {
 DESIGN = """## The switches
 
 Every switch that passes a level between 0.45 and 1.25 V (inputs, outputs, VCM) is a
-transmission gate whose nfet gate is bootstrapped (`bsw`, `bsw2` in cells/switches.spice): a MIM
+transmission gate. Those of stage 1's sampling and of every amplify loop have their nfet gate
+bootstrapped (`bsw`, `bsw2` in cells/switches.spice): a MIM
 capacitor charged to VDD while the switch is off lifts the gate to V + kVDD while it is on
 (k about 0.9 with the boost capacitors below: 0.92 at ss 1.62 V -20 C, 0.90 at ff 1.98 V 85 C
 for the stage-1 feedback switch), so the nfet's overdrive no longer depends on the level, and
 the pfet of the TG, gate at VSS, adds conduction at the top of the range. Eight helper devices
-a boost; `bsw2` drives two TGs from one boost (the two sampling switches of a side, the two
-OTA-output shorts, Ca of both sides to VCM). At rest no device has more than VDD between any
-two terminals (notes/switch-stress.md has the edges). VREFN (0.51..0.69 V) is passed by one
+a boost; `bsw2` drives two TGs from one boost (stage 1's two sampling switches of a side, Ca
+of both sides to VCM). At rest no device has more than VDD between any two terminals
+(notes/switch-stress.md has the edges). The sampling switches of stages 2 to 8 and the OTA
+output resets are plain TGs (`tg2`, gates at the rails): they settle a level that is held while
+they conduct, so they are sized for a number of time constants in the 95 ns phase (12 for stage
+2, 10 for stage_lsb, 5 for the resets) at the level where the plain TG is weakest. VREFN (0.51..0.69 V) is passed by one
 nfet with its gate at VDD, VREFP (1.11..1.29 V) by one pfet with its gate at VSS and its n-well
 on VREFP (no body effect, notes/switch-vrefp-body.md), the summing nodes by one nfet each, read
 here at 0.30..0.40 V (design.md's "about 0.35 V"; the bias cell gives 0.2 V, where the nfet
@@ -75,12 +83,12 @@ conducts better).
 
 | switch | stage 1 | stage 2 | stage_lsb | sized for |
 |---|---|---|---|---|
-| sampling TG pair (bsw2), per side | wn=5 wp=5 cw=8 | wn=2.5 wp=2.5 cw=5.5 | wn=1.5 wp=1.5 cw=4.5 | RC <= 0.15 ns on one capacitor (budget 0.3), flat within 0.03 ns; with the summing switch, path RC <= 0.3 ns on Ca + Cb at the sign-off corners |
+| sampling TG pair, per side | bsw2 wn=5 wp=5 cw=8 | tg2 wn=17 wp=17 | tg2 wn=7.5 wp=7.5 | stage 1: RC <= 0.15 ns on one capacitor (budget 0.3), flat within 0.03 ns, and with the summing switch path RC <= 0.3 ns on Ca + Cb at the sign-off corners; plain TGs: RC <= 7.9 ns (stage 2) and 9.5 ns (stage_lsb) |
 | feedback and VCM TGs (bsw) | wn=3 wp=3 cw=6 | wn=1.5 wp=1.5 cw=4.5 | wn=1 wp=1 cw=4 | RC <= 0.3 ns (budget 0.8): a pole far above the loop's crossover |
 | VREFP pfet, n-well on VREFP | 24 | 12 | 6 | RC <= 0.4 ns at sf 1.62 V -20 C (budget 0.8) |
 | VREFN nfet | 4 | 2 | 1 | RC <= 0.41 ns at ss 1.62 V 85 C (budget 0.8) |
 | summing nfet to VCMX | 8 | 4 | 2 | RC <= 0.26 ns on Ca + Cb; no wider: its charge injection splits with the TGs' level-dependent Ron (notes/stage-summing-injection.md) |
-| OTA output short to VCM (bsw2) | wn=1 wp=1 cw=4 | same | same | a reset of the idle OTA's outputs, loaded by the switches only |
+| OTA output reset to VCM (tg2) | wn=8 wp=8 | wn=4.5 wp=4.5 | wn=2.5 wp=2.5 | RC <= 19 ns at VCM on the OTA's own output load (0.6, 0.32, 0.175 pF, differential MIMs counted twice) |
 
 Widths in um at L = 0.15 um; cw is the side of the square boost capacitor in um (MIM, 2 fF/um^2
 on (cw + 0.15)^2: 34 fF at cw = 4, 134 fF at cw = 8). Helper devices of a boost: 1 um (MT, MTG,
@@ -241,12 +249,12 @@ def main():
         out.append(f"| {k}: {what} | {build} {sz} | {c} | {lo}..{hi} | {fmt_r(rmax)} | {fmt_r(rvar)} | "
                    f"{rmax*c*1e-3:.3f} | {rvar*c*1e-3:.3f} | {budget} | {worst[0]} {worst[1]} V {worst[2]} C |")
     out.append("")
-    out.append("## Sampling path: both TGs of a side in parallel, in series with the summing switch\n")
+    out.append("## Stage-1 sampling path: both TGs of a side in parallel, in series with the summing switch\n")
     out.append("RC = (Ron_TG / 2 + Ron_sum) x (Ca + Cb), the TG at its worst level over 0.45..1.25 V, the "
                "summing switch at its worst over 0.30..0.40 V; the level-dependent part is the TG's alone.\n")
     out.append("| stage | Ca + Cb pF | RC max ns | worst corner | budget ns |")
     out.append("|---|---|---|---|---|")
-    for st, samp, summ in (("1", "s1_samp", "s1_sum"), ("2", "s2_samp", "s2_sum"), ("lsb", "s3_samp", "s3_sum")):
+    for st, samp, summ in (("1", "s1_samp", "s1_sum"),):
         if samp not in kinds or summ not in kinds:
             continue
         ctot = 2 * KINDS[samp][2]

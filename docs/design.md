@@ -21,9 +21,16 @@ and the choices that several blocks share. The budgets behind it are those of th
   capacitor CMFB. Its input common mode is VCMX (0.20 V), far below mid-rail, so the
   summing-node switch of each stage is one nfet to VCMX whose gate swings to VDD.
 - Switches that pass a level between 0.45 and 1.25 V (inputs, outputs, VCM) are transmission
-  gates whose nfet gate is bootstrapped to V + VDD while on; no device sees more than VDD across
-  its channel or gate oxide. VREFN and VREFP are passed by the devices that conduct best there,
-  sized to the Ron*C budget.
+  gates. In stage 1's sampling switches and in every switch of the amplify loop (feedback, Ca to
+  VCM) the nfet gate is bootstrapped to V + VDD while on, and no device sees more than VDD
+  across its channel or gate oxide. The sampling switches of stages 2 to 8 and the output
+  resets of every stage are plain transmission gates (`tg2`, gates at the rails). A plain gate
+  barely conducts near mid-rail at ss, 1.62 V, -20 C, but these switches only have to settle a
+  level within the phase: stages 2 to 8 sample a residue that the stage before holds, with the
+  summing node opened first, and a reset only returns the idle OTA's outputs to VCM. They are
+  sized for 12 time constants of the 95 ns phase in stage 2, 10 in stages 3 to 8 and 5 for the
+  resets. VREFN and VREFP are passed by the devices that conduct best there, sized to the Ron*C
+  budget.
 - Comparator: StrongARM with a signal pair and a reference pair, then a latch that starts every
   decision at "below" and is set only by a resolved "above".
 - Thresholds come from device ratios against the bench references: no resistor in any cell.
