@@ -1,10 +1,9 @@
 # megaron-pipe: make sim runs the whole ADC on the sine at typical; make test is what CI runs.
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signoff's parallel jobs: a whole-ADC ngspice run holds about 1.9 GB (the kit's models for each of
-# its 1,700 devices), so jobs are limited by memory as well
-# as by cores: one job per 3.5 GB (notes/sim-memory.md).
-JOBS ?= $(shell python3 -c "import os; m = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(m / 3.5))))")
+# signoff's parallel jobs: one a core. The whole-ADC benches run their ngspice runs within a
+# count of slots bounded by cores and memory (benches/adc_bench.py, notes/sim-memory.md).
+JOBS ?= $(shell python3 -c "import os; print(len(os.sched_getaffinity(0)))")
 
 .PHONY: all rtl sim test pytest signoff sizes switches cases clean
 

@@ -1,8 +1,7 @@
-"""steps bench: DNL at the two stage-1 transitions of the whole ADC, in transistors.
+"""Steps bench: DNL at the two stage-1 transitions of the whole ADC, in transistors.
 
-Run by signoff as a command bench (architecture section 7): it writes its decks in $SIGNOFF_DIR,
-each including $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the cells), runs ngspice on
-them one after the other, and prints its figures as 'name = number'.
+A command bench: its decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and it prints its
+figures as 'name = number'.
 
 1. Search. Stage 1's two comparators, as stage 1 connects them ((VREFP, VREFN) and (VREFN, VREFP)),
    strobed once a 200 ns period (high for its second half, as S1) while the input climbs in
@@ -10,10 +9,9 @@ them one after the other, and prints its figures as 'name = number'.
    has a band of a few mV where it depends on the last one (the comparator's memory of its
    previous decision): the trip point is the middle of the band, from the first level that reads
    "above" to the last that reads "below".
-2. The whole ADC, one deck a transition (one after the other), powering up from 0 V (no
-   operating point: notes/sim-powerup.md), 12 conversions to settle, then one conversion per
-   level (levels change while CLK is low):
-   - test mode at the -VR/4 transition (TEST_SEL = 0), then at +VR/4 (TEST_SEL = 1): eight DC
+2. The whole ADC in four runs side by side, each started near its settled state (adc_bench) with
+   WARMUP conversions of its first level before the levels that count (levels change while CLK is low):
+   - test mode at the -VR/4 transition (TEST_SEL = 0) and at +VR/4 (TEST_SEL = 1): eight DC
      levels LSB/8 apart about the nominal threshold, two conversions each (d and d + 1);
      DNL = mean(B_d - B_(d+1)) - 256 (measure.step_dnl), the figure dnl_tr_lsb;
    - normal mode over +/-1.5 LSB about each trip point in LSB/8 steps (25 levels): the widths of
@@ -23,97 +21,35 @@ them one after the other, and prints its figures as 'name = number'.
 The model's figures (dnl_model_lsb, match_lsb) come with the model and are not printed here.
 """
 
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
+import adc_bench as adc
+from adc_bench import PERIOD, levels_pwl
+from measure import LSB_V, MeasureError, step_dnl, transition_dnl
+from measure.wave import read_bits
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from measure import LSB_V, MeasureError, step_dnl, transition_dnl  # noqa: E402
-from measure.wave import read_bits  # noqa: E402
-
-PERIOD, LATENCY, SETTLE = 200e-9, 6, 12
 VR = 0.6
 SEARCH_STEP, SEARCH_SPAN, SEARCH_PERIOD = 0.25e-3, 20e-3, 200e-9
-
-
-def env(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if value is None:
-        sys.exit(f"Error: steps: SIGNOFF_{name} is not set; signoff runs this bench")
-    return value
-
-
-def run(deck_name, text):
-    folder = Path(env("DIR"))
-    (folder / deck_name).write_text(text)
-    log = folder / (deck_name + ".log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        sys.exit(f"Error: steps: ngspice failed on {deck_name}: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return text
-
-
-def head(title):
-    return "\n".join([f"* {title}", f'.include "{env("HEADER")}"', f'.include "{env("NETLIST")}"',
-                      "vdd vdd 0 {vdd}", "vrp vrefp 0 {vrefp}", "vrn vrefn 0 {vrefn}", "vcm vcm 0 {vcm}", ""])
-
-
-def pwl(points):
-    """A PWL list of (time, value) as text, each level held, 1 ns ramps between them."""
-    words = []
-    for time, value in points:
-        words.append(f"{time:.6e} {value:.7e}")
-    return " ".join(words)
-
-
-def levels_pwl(levels, start, period, lead):
-    """Hold levels[k] from start + k*period - lead to the next change."""
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        edge = start + k * period - lead
-        points += [(edge, levels[k - 1]), (edge + 1e-9, levels[k])]
-    return pwl(points)
-
-
-def top_copy():
-    """netlist/adc.spice for this folder: the logic's image linked here under a lower-case name
-    (ngspice lowers the case of a path in sim_args), in place of $ROOT/build/rtl/adc_logic.vvp."""
-    folder = Path(env("DIR"))
-    image = ROOT / "build/rtl/adc_logic.vvp"
-    if not image.exists():
-        raise MeasureError(f"{image} is missing: run make rtl first")
-    link = folder / "adc_logic.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(image)
-    text = (ROOT / "netlist/adc.spice").read_text().replace("$ROOT/build/rtl/adc_logic.vvp", "./adc_logic.vvp")
-    (folder / "adc_top.spice").write_text(text)
 
 
 def search():
     """The differential input at which each stage-1 comparator first reads 'above'."""
     count = int(round(2 * SEARCH_SPAN / SEARCH_STEP)) + 1
     offsets = [-SEARCH_SPAN + k * SEARCH_STEP for k in range(count)]
-    text = head("steps: stage-1 comparator trip points")
+    lines = adc.header("steps: stage-1 comparator trip points")
+    lines += ["vdd vdd 0 {vdd}", "vrp vrefp 0 {vrefp}", "vrn vrefn 0 {vrefn}", "vcm vcm 0 {vcm}"]
     for name, nominal, ref in (("hi", VR / 4, "vrefp vrefn"), ("lo", -VR / 4, "vrefn vrefp")):
         levels = [nominal + offset for offset in offsets]
         # strobe rises at k*T + T/2 and the level changes at k*T + 2 ns, while the strobe is low
-        text += f"vx_{name} lev_{name} 0 pwl({levels_pwl(levels, 0.0, SEARCH_PERIOD, -2e-9)})\n"
-        text += f"ep_{name} inp_{name} vcm lev_{name} 0 0.5\nen_{name} inn_{name} vcm 0 lev_{name} 0.5\n"
-        text += f"x_{name} inp_{name} inn_{name} {ref} s op_{name} on_{name} vdd 0 comparator\n"
-    text += f"vs s 0 pulse(0 {{vdd}} {SEARCH_PERIOD / 2:.4e} 0.2n 0.2n {SEARCH_PERIOD / 2 - 0.4e-9:.4e} {SEARCH_PERIOD:.4e})\n"
-    text += f".options klu\n.tran 1n {count * SEARCH_PERIOD:.4e} 0 2n\n.control\nrun\nlinearize v(op_hi) v(op_lo)\n"
-    text += "wrdata search.txt v(op_hi) v(op_lo)\n.endc\n.end\n"
-    run("search.sp", text)
-    vdd = float(env("VDD"))
+        lines += [f"vx_{name} lev_{name} 0 pwl({levels_pwl(levels, SEARCH_PERIOD, -2e-9)})",
+                  f"ep_{name} inp_{name} vcm lev_{name} 0 0.5", f"en_{name} inn_{name} vcm 0 lev_{name} 0.5",
+                  f"x_{name} inp_{name} inn_{name} {ref} s op_{name} on_{name} vdd 0 comparator"]
+    lines += [f"vs s 0 pulse(0 {{vdd}} {SEARCH_PERIOD / 2:.4e} 0.2n 0.2n {SEARCH_PERIOD / 2 - 0.4e-9:.4e} {SEARCH_PERIOD:.4e})",
+              ".options klu", f".tran 1n {count * SEARCH_PERIOD:.4e} 0 2n", ".control", "run",
+              "linearize v(op_hi) v(op_lo)", "wrdata search.txt v(op_hi) v(op_lo)", ".endc", ".end"]
+    adc.ngspice("search", "\n".join(lines) + "\n")
     times = [k * SEARCH_PERIOD + 0.95 * SEARCH_PERIOD for k in range(count)]
-    rows = read_bits(Path(env("DIR")) / "search.txt", times, vdd, 2)
+    rows = read_bits(adc.read_at("search", "search.txt"), times, adc.corner_vdd(), 2)
     trips = {}
     for column, (name, nominal) in enumerate((("hi", VR / 4), ("lo", -VR / 4))):
         above = [row[column] for row in rows]
@@ -125,59 +61,78 @@ def search():
     return trips
 
 
-def plan_of(name, trip):
-    """(differential level, TEST_EN, TEST_SEL, tag) a conversion for one transition's deck."""
-    sel, nominal = (0, -VR / 4) if name == "lo" else (1, VR / 4)
-    plan = [(nominal, 0, 0, "settle")] * SETTLE
-    for j in range(8):
-        plan += [(nominal + (j - 3.5) * LSB_V / 8, 1, sel, "tm")] * 2
-    plan += [(trip + (j - 12) * LSB_V / 8, 0, 0, "edge") for j in range(25)]
-    return plan
+def plans(trips):
+    """{run name: [(differential level, TEST_EN, TEST_SEL), ...]}, one entry a counted conversion."""
+    runs = {}
+    for name, sel, nominal in (("lo", 0, -VR / 4), ("hi", 1, VR / 4)):
+        runs[f"{name}_test"] = [(nominal + (j - 3.5) * LSB_V / 8, 1, sel) for j in range(8) for _ in range(2)]
+        runs[f"{name}_edge"] = [(trips[name] + (j - 12) * LSB_V / 8, 0, 0) for j in range(25)]
+    return runs
 
 
-def deck(name, plan):
-    """The whole ADC powering up (supply ramp, every node from 0 V), then the plan's conversions."""
-    vdd = float(env("VDD"))
-    stop = (len(plan) + LATENCY) * PERIOD + 160e-9
-    text = head(f"steps: the whole ADC at the {name} stage-1 transition")
-    text = text.replace("vdd vdd 0 {vdd}", "vdd vdd 0 pwl(0 0 20n {vdd})")
-    text += ".include adc_top.spice\n"
-    text += "vbias_sup vb_sup 0 {vdd}\nib vb_sup ibias 20u\n"
+def deck(name, warm, plan, start):
+    """The whole ADC converting the plan's levels after its warm-up (normal mode where the warm-up
+    repeats the plan's first level)."""
+    vdd = adc.corner_vdd()
+    full = warm + plan
     # levels change 80 ns before each rise (CLK low); test controls 100 ns before (mid cycle)
-    text += f"vx x 0 pwl({levels_pwl([p[0] for p in plan], 0.0, PERIOD, 80e-9)})\n"
-    text += "ep vinp vcm x 0 0.5\nen vinn vcm 0 x 0.5\n"
-    text += f"vten test_en 0 pwl({levels_pwl([p[1] * vdd for p in plan], 0.0, PERIOD, 100e-9)})\n"
-    text += f"vtsel test_sel 0 pwl({levels_pwl([p[2] * vdd for p in plan], 0.0, PERIOD, 100e-9)})\n"
-    text += "vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n {100n-0.2n} 200n)\nvrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})\n"
-    text += "xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel\n"
-    text += "+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc\n"
-    text += f".options method=gear klu xtrtol=7\n.tran 10n {stop:.4e} 0 2n uic\n.control\nrun\n"
-    vectors = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(dsel) v(xadc.dh1) v(xadc.dl1)"
-    text += f"linearize {vectors}\nwrdata codes_{name}.txt {vectors}\n.endc\n.end\n"
-    return text
+    sources = adc.input_sources([p[0] for p in full], 80e-9) + [
+               f"vten test_en 0 pwl({levels_pwl([p[1] * vdd for p in full], PERIOD, 100e-9)})",
+               f"vtsel test_sel 0 pwl({levels_pwl([p[2] * vdd for p in full], PERIOD, 100e-9)})"]
+    vectors = f"{adc.CODE_VECTORS} v(dsel) v(xadc.dh1) v(xadc.dl1)"
+    lines = adc.adc_deck(f"steps: {name}", sources, len(full), vectors, start)
+    lines += [".control", "run", f"linearize {vectors}", f"wrdata codes.txt {vectors}",
+              "rusage time traniter tranpoints accept rejected", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def judge(name, plan, trip):
-    """dnl_tr and dnl_edge of one transition from its deck's codes."""
-    vdd, folder, count = float(env("VDD")), Path(env("DIR")), len(plan)
-    reads = read_bits(folder / f"codes_{name}.txt", [(n + LATENCY) * PERIOD + 120e-9 for n in range(count)], vdd, 14)
-    digits = read_bits(folder / f"codes_{name}.txt", [(n + 1) * PERIOD + 20e-9 for n in range(count)], vdd, 14)
-    code = lambda row: int("".join(map(str, row[:10])), 2)
-    rows = [(reads[n], n) for n in range(count) if plan[n][3] == "tm"]
-    for row, n in rows:
+def runs_of(plans):
+    """{run name: (warm-up, counted part)} of every plan, each cut to the corner's run length."""
+    runs = {}
+    for name, plan in plans.items():
+        for index, (warm, part) in enumerate(adc.split(plan)):
+            if index == 0:
+                warm = [(level, 0, 0) for level, _, _ in warm]
+            runs[f"{name}{index}"] = (warm, part)
+    return runs
+
+
+def rows_of(name, runs):
+    """Per counted conversion of the plan `name`, over its runs in order: its code bits, VALID,
+    DSEL and stage 1's digit bits (DH, DL), as read at the code's time and at the digit's."""
+    vdd, reads, digits = adc.corner_vdd(), [], []
+    for run, (warm, part) in runs.items():
+        if run.rstrip("0123456789") != name:
+            continue
+        first, count = len(warm), len(part)
+        path = adc.read_at(run, "codes.txt")
+        reads += read_bits(path, adc.code_times(first, count), vdd, 14)
+        digits += read_bits(path, [(n + 1) * PERIOD + 20e-9 for n in range(first, first + count)], vdd, 14)
+    return reads, digits
+
+
+def code(row):
+    return int("".join(map(str, row[:10])), 2)
+
+
+def judge(name, trip, plans, runs):
+    """dnl_tr and dnl_edge of one transition from its runs."""
+    reads, _ = rows_of(f"{name}_test", runs)
+    for index, row in enumerate(reads):
         if not row[10]:
-            raise MeasureError(f"VALID is low for conversion {n}")
+            raise MeasureError(f"VALID is low for test-mode conversion {index} ({name} transition)")
     pairs = []
-    for k in range(0, len(rows), 2):
-        (a, _), (b, _) = rows[k], rows[k + 1]
+    for k in range(0, len(reads), 2):
+        a, b = reads[k], reads[k + 1]
         if a[11] == b[11]:
             raise MeasureError(f"test mode gave DSEL = {a[11]} twice at one level ({name} transition)")
         pairs.append((code(a), code(b)) if a[11] == 0 else (code(b), code(a)))
     print(f"{name} test-mode pairs (B_d, B_d+1): {pairs}")
-    edge = [n for n in range(count) if plan[n][3] == "edge"]
-    levels = [plan[n][0] for n in edge]
-    codes = [code(reads[n]) for n in edge]
-    stage1 = [digits[n][12] + digits[n][13] - 1 for n in edge]
+    plan = plans[f"{name}_edge"]
+    reads, digits = rows_of(f"{name}_edge", runs)
+    levels = [level for level, _, _ in plan]
+    codes = [code(row) for row in reads]
+    stage1 = [row[12] + row[13] - 1 for row in digits]
     print(f"{name} staircase codes: {' '.join(map(str, codes))}")
     print(f"{name} stage-1 digits: {' '.join(map(str, stage1))}")
     if len(set(stage1)) < 2:
@@ -190,15 +145,14 @@ def judge(name, plan, trip):
 def main():
     try:
         trips = search()
-        top_copy()
-        plans = {name: plan_of(name, trips[name]) for name in ("lo", "hi")}
-        folder = Path(env("DIR"))
-        # one transition's deck after the other: one ngspice thread, and one whole ADC in memory
-        for name, plan in plans.items():
-            run(f"adc_{name}.sp", deck(name, plan))
+        adc.logic_image()
+        start = adc.start_levels()
+        levels = plans(trips)
+        runs = runs_of(levels)
+        adc.run_all({name: deck(name, warm, part, start) for name, (warm, part) in runs.items()})
         figures = {}
-        for name, plan in plans.items():
-            figures |= judge(name, plan, trips[name])
+        for name in ("lo", "hi"):
+            figures |= judge(name, trips[name], levels, runs)
     except MeasureError as error:
         print(f"Error: steps: {error}")
         return 1

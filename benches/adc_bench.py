@@ -1,0 +1,242 @@
+"""Whole-ADC runs for the sine, steps and overrange benches."""
+
+import fcntl
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 200e-9
+LATENCY = 6          # the code of conversion k is on D from the CLK rise that ends conversion k + 6
+WARMUP = 4           # conversions from the start levels before the first one that counts
+READ_AFTER = 30e-9   # D is read this long after its CLK rise (the logic's outputs switch in 0.1 ns)
+
+# Counted conversions a run at most, so that each ngspice run stays within 25 minutes on a shared
+# machine: ss_cold takes about 1.5 times as long a conversion as tt and ff_hot.
+RUN_COUNT = {"ss_cold": 22}
+RUN_COUNT_DEFAULT = 32
+
+# reltol 2e-3 keeps the stage-1 residue within 0.1 mV of a run at 5e-4 at every corner, once the
+# loops have settled (notes/sim-speed.md), and takes 40 % fewer Newton iterations than 1e-3.
+# KLU and a 2 ns step cap as before; xtrtol restores the truncation test that the XSPICE logic
+# would otherwise tighten sevenfold.
+OPTIONS = ".options method=gear klu xtrtol=7 reltol=2e-3"
+
+CODE_VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)"
+STAGES = {1: "stage1", 2: "stage2", **{k: "stage_lsb" for k in range(3, 9)}}
+SLOT_FOLDER = Path("/tmp/megaron-ngspice-slots")
+
+
+def env(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set; signoff runs this bench")
+    return value
+
+
+def folder():
+    return Path(env("DIR"))
+
+
+def corner_vdd():
+    return float(env("VDD"))
+
+
+def header(title):
+    return [f"* {title}", f'.include "{env("HEADER")}"', f'.include "{env("NETLIST")}"']
+
+
+def bias_levels():
+    """Node voltages of the bias block alone at this corner, from its operating point."""
+    lines = header("bias block operating point") + [
+        "vdd vdd 0 {vdd}", "ib vdd ibias 20u", "xbias ibias vbn vbnc vbp vbpc vcmx vdd 0 bias",
+        ".control", "op", "print all", ".endc", ".end"]
+    text = ngspice("bias_op", "\n".join(lines) + "\n")
+    levels = {}
+    for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", text, flags=re.M):
+        if "#" not in name and not name.startswith("m."):
+            levels[name] = float(value)
+    vdd = corner_vdd()
+    for name in ("vbn", "vbnc", "vbp", "vbpc", "vcmx"):
+        if not 0.05 < levels.get(name, -1) < vdd:
+            raise MeasureError(f"the bias operating point gives {name} = {levels.get(name)}: the bias block did not start")
+    return levels
+
+
+def start_levels():
+    """.ic lines that start the whole ADC near its settled state: the bias lines and the bias
+    block's inner nodes from its own operating point at this corner, every stage's outputs and
+    capacitor plates at VCM, its summing nodes at VCMX, and its CMFB node and capacitors where
+    the CMFB loop settles (CMC at VBP, the sampled plates at VCM and VBP)."""
+    bias = bias_levels()
+    vcm, vbp, vcmx = float(env("VCM")), bias["vbp"], bias["vcmx"]
+    levels = {}
+    for name, value in bias.items():
+        if name.startswith("xbias.") or name in ("vbn", "vbnc", "vbp", "vbpc", "vcmx"):
+            levels[f"xadc.{name}"] = value
+    for stage in STAGES:
+        for side in "pn":
+            levels[f"xadc.r{stage}{side}"] = vcm
+            levels[f"xadc.x{stage}.x{side}"] = vcmx
+            levels[f"xadc.x{stage}.a{side}"] = vcm
+            levels[f"xadc.x{stage}.b{side}"] = vcm
+        levels[f"xadc.x{stage}.xota.cmc"] = vbp
+        for plate in ("t1", "t2"):
+            levels[f"xadc.x{stage}.xota.xcm.{plate}"] = vcm
+        for plate in ("b1", "b2"):
+            levels[f"xadc.x{stage}.xota.xcm.{plate}"] = vbp
+    return [f".ic v({node})={value:.6g}" for node, value in levels.items()]
+
+
+def logic_image():
+    """The logic's compiled image, linked into the run folder under a lower-case name (ngspice
+    lowers the case of a path in sim_args)."""
+    image = ROOT / "build/rtl/adc_logic.vvp"
+    if not image.exists():
+        raise MeasureError(f"{image} is missing: run make rtl first")
+    link = folder() / "adc_logic.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = (ROOT / "netlist/adc.spice").read_text().replace("$ROOT/build/rtl/adc_logic.vvp", "../adc_logic.vvp")
+    (folder() / "adc_top.spice").write_text(text)
+
+
+def adc_deck(title, sources, conversions, saves, start):
+    """The whole ADC with the bench's input and control sources, for `conversions` clock periods
+    plus the logic's latency and a read margin.
+
+    The supply is up from the start and the run starts from `start` (.ic lines, `uic`), every
+    other node at 0 V: the whole ADC has no reliable operating point (notes/sim-powerup.md). The
+    logic is held in reset for the first 100 ns, and the loops finish settling in the WARMUP
+    conversions."""
+    stop = (conversions - 1 + LATENCY) * PERIOD + READ_AFTER + 20e-9
+    lines = header(title) + ['.include "../adc_top.spice"',
+                             "vdd vdd 0 {vdd}", "vbias_sup vb_sup 0 {vdd}", "ib vb_sup ibias 20u",
+                             "vrp vrefp 0 {vrefp}", "vrn vrefn 0 {vrefn}", "vcm vcm 0 {vcm}",
+                             "vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n {100n-0.2n} 200n)",
+                             "vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})"]
+    lines += sources
+    lines += ["xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel",
+              "+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc"]
+    lines += start
+    lines += [OPTIONS, f".save {saves}", f".tran 10n {stop:.6e} 0 2n uic"]
+    return lines
+
+
+def run_count():
+    """Counted conversions a run at most at this corner."""
+    return RUN_COUNT.get(env("CORNER"), RUN_COUNT_DEFAULT)
+
+
+def split(plan):
+    """The plan cut into runs of at most run_count() entries, each as (warm-up, counted): the
+    warm-up is the WARMUP entries that precede the run in the plan, or its first entry repeated
+    where the plan starts, so a run converts the same input before its counted part as one
+    continuous run would."""
+    parts, size = [], -(-len(plan) // -(-len(plan) // run_count()))
+    for first in range(0, len(plan), size):
+        before = plan[max(0, first - WARMUP):first]
+        warm = [plan[0]] * (WARMUP - len(before)) + before
+        parts.append((warm, plan[first:first + size]))
+    return parts
+
+
+def slot_count():
+    """Whole-ADC runs allowed at once on this machine: one a core, less one for the other
+    benches, and no more than one per 2.5 GB of memory (each holds about 2 GB)."""
+    cores = len(os.sched_getaffinity(0))
+    memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2 ** 30
+    return max(1, min(cores - 1, int(memory / 2.5)))
+
+
+def take_slot():
+    """A lock held for one ngspice run; every whole-ADC bench of the machine shares the slots."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    count, waited = slot_count(), False
+    while True:
+        for index in range(count):
+            handle = open(SLOT_FOLDER / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        if not waited:
+            print(f"waiting for one of {count} simulation slots", flush=True)
+            waited = True
+        time.sleep(2)
+
+
+def ngspice(name, text, slot=False):
+    """Runs one deck in its own folder (one ngspice thread) and returns its log; any error raises."""
+    run_folder = folder() / name
+    run_folder.mkdir(exist_ok=True)
+    (run_folder / f"{name}.sp").write_text(text)
+    log = run_folder / f"{name}.log"
+    handle = take_slot() if slot else None
+    try:
+        started = time.time()
+        print(f"{name}: ngspice started", flush=True)
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_folder, stdout=stream, stderr=subprocess.STDOUT)
+    finally:
+        if handle:
+            handle.close()
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    if slot:
+        print(f"{name}: ngspice done in {time.time() - started:.0f} s", flush=True)
+    return text
+
+
+def run_all(decks):
+    """Runs {name: deck text} side by side, one ngspice thread each, within the machine's slots."""
+    names = list(decks)
+    with ThreadPoolExecutor(len(names)) as pool:
+        futures = {name: pool.submit(ngspice, name, decks[name], True) for name in names}
+    errors = [future.exception() for future in futures.values() if future.exception()]
+    if errors:
+        raise errors[0]
+    return {name: future.result() for name, future in futures.items()}
+
+
+def read_at(name, kind):
+    """Path of a run's data file."""
+    return folder() / name / kind
+
+
+def code_times(first, count):
+    """Times at which the codes of conversions first .. first + count - 1 are read."""
+    return [(k + LATENCY) * PERIOD + READ_AFTER for k in range(first, first + count)]
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.7e}" for time, value in points)
+
+
+def input_sources(levels, lead):
+    """VINP and VINN holding the differential levels[k] about VCM from k*T - lead, each side a
+    source of its own (with E sources at the input the whole ADC ran tenfold slower,
+    notes/sim-input-sources.md)."""
+    vcm = float(env("VCM"))
+    return [f"vinp vinp 0 pwl({levels_pwl([vcm + level / 2 for level in levels], PERIOD, lead)})",
+            f"vinn vinn 0 pwl({levels_pwl([vcm - level / 2 for level in levels], PERIOD, lead)})"]
+
+
+def levels_pwl(levels, period, lead):
+    """Holds levels[k] from k*period - lead to the next change, with 1 ns ramps."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        edge = k * period - lead
+        points += [(edge, levels[k - 1]), (edge + 1e-9, levels[k])]
+    return pwl(points)
