@@ -15,7 +15,7 @@ from measure import MeasureError  # noqa: E402
 
 PERIOD = 200e-9
 LATENCY = 6          # the code of conversion k is on D from the CLK rise that ends conversion k + 6
-WARMUP = 4           # conversions from the start levels before the first one that counts
+WARMUP = 8           # conversions from power-up before the first one that counts
 READ_AFTER = 30e-9   # D is read this long after its CLK rise (the logic's outputs switch in 0.1 ns)
 
 # Counted conversions a run at most, so that each ngspice run stays within 25 minutes on a shared
@@ -53,48 +53,6 @@ def header(title):
     return [f"* {title}", f'.include "{env("HEADER")}"', f'.include "{env("NETLIST")}"']
 
 
-def bias_levels():
-    """Node voltages of the bias block alone at this corner, from its operating point."""
-    lines = header("bias block operating point") + [
-        "vdd vdd 0 {vdd}", "ib vdd ibias 20u", "xbias ibias vbn vbnc vbp vbpc vcmx vdd 0 bias",
-        ".control", "op", "print all", ".endc", ".end"]
-    text = ngspice("bias_op", "\n".join(lines) + "\n")
-    levels = {}
-    for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", text, flags=re.M):
-        if "#" not in name and not name.startswith("m."):
-            levels[name] = float(value)
-    vdd = corner_vdd()
-    for name in ("vbn", "vbnc", "vbp", "vbpc", "vcmx"):
-        if not 0.05 < levels.get(name, -1) < vdd:
-            raise MeasureError(f"the bias operating point gives {name} = {levels.get(name)}: the bias block did not start")
-    return levels
-
-
-def start_levels():
-    """.ic lines that start the whole ADC near its settled state: the bias lines and the bias
-    block's inner nodes from its own operating point at this corner, every stage's outputs and
-    capacitor plates at VCM, its summing nodes at VCMX, and its CMFB node and capacitors where
-    the CMFB loop settles (CMC at VBP, the sampled plates at VCM and VBP)."""
-    bias = bias_levels()
-    vcm, vbp, vcmx = float(env("VCM")), bias["vbp"], bias["vcmx"]
-    levels = {}
-    for name, value in bias.items():
-        if name.startswith("xbias.") or name in ("vbn", "vbnc", "vbp", "vbpc", "vcmx"):
-            levels[f"xadc.{name}"] = value
-    for stage in STAGES:
-        for side in "pn":
-            levels[f"xadc.r{stage}{side}"] = vcm
-            levels[f"xadc.x{stage}.x{side}"] = vcmx
-            levels[f"xadc.x{stage}.a{side}"] = vcm
-            levels[f"xadc.x{stage}.b{side}"] = vcm
-        levels[f"xadc.x{stage}.xota.cmc"] = vbp
-        for plate in ("t1", "t2"):
-            levels[f"xadc.x{stage}.xota.xcm.{plate}"] = vcm
-        for plate in ("b1", "b2"):
-            levels[f"xadc.x{stage}.xota.xcm.{plate}"] = vbp
-    return [f".ic v({node})={value:.6g}" for node, value in levels.items()]
-
-
 def logic_image():
     """The logic's compiled image, linked into the run folder under a lower-case name (ngspice
     lowers the case of a path in sim_args)."""
@@ -108,24 +66,23 @@ def logic_image():
     (folder() / "adc_top.spice").write_text(text)
 
 
-def adc_deck(title, sources, conversions, saves, start):
-    """The whole ADC with the bench's input and control sources, for `conversions` clock periods
-    plus the logic's latency and a read margin.
+def adc_deck(title, sources, conversions, saves):
+    """The whole ADC powering up, with the bench's input and control sources, for `conversions`
+    clock periods and then until the last one's code is on D.
 
-    The supply is up from the start and the run starts from `start` (.ic lines, `uic`), every
-    other node at 0 V: the whole ADC has no reliable operating point (notes/sim-powerup.md). The
-    logic is held in reset for the first 100 ns, and the loops finish settling in the WARMUP
-    conversions."""
+    Every node starts at 0 V and the supply ramps up in 20 ns (`uic`): the whole ADC has no
+    reliable operating point (notes/sim-powerup.md). The logic is held in reset for the first
+    100 ns; the bias and CMFB loops settle in the WARMUP conversions (the sine's codes were the
+    same after 8 and after 12, notes/sim-clkgen.md)."""
     stop = (conversions - 1 + LATENCY) * PERIOD + READ_AFTER + 20e-9
     lines = header(title) + ['.include "../adc_top.spice"',
-                             "vdd vdd 0 {vdd}", "vbias_sup vb_sup 0 {vdd}", "ib vb_sup ibias 20u",
+                             "vdd vdd 0 pwl(0 0 20n {vdd})", "vbias_sup vb_sup 0 {vdd}", "ib vb_sup ibias 20u",
                              "vrp vrefp 0 {vrefp}", "vrn vrefn 0 {vrefn}", "vcm vcm 0 {vcm}",
                              "vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n {100n-0.2n} 200n)",
                              "vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})"]
     lines += sources
     lines += ["xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel",
               "+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc"]
-    lines += start
     lines += [OPTIONS, f".save {saves}", f".tran 10n {stop:.6e} 0 2n uic"]
     return lines
 

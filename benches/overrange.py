@@ -11,12 +11,12 @@ FULL_SCALE = 0.6   # differential peak, V
 PATTERN = [1.05, 1.05, -1.05, -1.05, 1.2, 1.2, -1.2, -1.2, 1.2, 1.2, 1.2, -1.2, -1.2, -1.2]
 
 
-def deck(start):
+def deck():
     """The whole ADC converting the pattern after WARMUP conversions of its first level; levels
     change 80 ns before each CLK rise, while stage 1 is not sampling."""
     levels = [scale * FULL_SCALE for scale in [PATTERN[0]] * adc.WARMUP + PATTERN]
     sources = adc.input_sources(levels, 80e-9) + ["vten test_en 0 0", "vtsel test_sel 0 0"]
-    lines = adc.adc_deck("overrange: +/-105 % and +/-120 % of full scale", sources, len(levels), adc.CODE_VECTORS, start)
+    lines = adc.adc_deck("overrange: +/-105 % and +/-120 % of full scale", sources, len(levels), adc.CODE_VECTORS)
     lines += [".control", "run", f"linearize {adc.CODE_VECTORS}", f"wrdata codes.txt {adc.CODE_VECTORS}",
               "rusage time traniter tranpoints accept rejected", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -25,8 +25,7 @@ def deck(start):
 def main():
     try:
         adc.logic_image()
-        start = adc.start_levels()
-        adc.run_all({"overrange": deck(start)})
+        adc.run_all({"overrange": deck()})
         times = adc.code_times(adc.WARMUP, len(PATTERN))
         codes = read_codes(adc.read_at("overrange", "codes.txt"), times, adc.corner_vdd())
     except MeasureError as error:

@@ -13,7 +13,7 @@ AMPLITUDE = 0.6 * 10 ** (-1 / 20) / 2       # -1 dBFS, per side
 FIRST = 12                                   # record sample j is taken in clock period FIRST + j
 
 
-def deck(name, first, count, start):
+def deck(name, first, count):
     """One segment: the same sine, shifted so that its conversion WARMUP is record sample first.
     Its warm-up converts the samples that precede the segment in the record."""
     shift = (FIRST + first - adc.WARMUP) * CYCLES / COUNT     # input cycles before this run starts
@@ -23,7 +23,7 @@ def deck(name, first, count, start):
                f"vinn vinn 0 sin({{vcm}} {-AMPLITUDE:.6e} {frequency:.6e} 0 0 {phase:.4f})",
                "vten test_en 0 0", "vtsel test_sel 0 0"]
     lines = adc.adc_deck(f"sine: record samples {first} to {first + count - 1}", sources,
-                         adc.WARMUP + count, f"{adc.CODE_VECTORS} i(vdd)", start)
+                         adc.WARMUP + count, f"{adc.CODE_VECTORS} i(vdd)")
     lines += [".control", "run", f"wrdata supply.txt i(vdd)", f"linearize {adc.CODE_VECTORS}",
               f"wrdata codes.txt {adc.CODE_VECTORS}", "rusage time traniter tranpoints accept rejected",
               ".endc", ".end"]
@@ -41,9 +41,8 @@ def segment_power(name, count):
 def main():
     try:
         adc.logic_image()
-        start = adc.start_levels()
         bounds = [(part[0], len(part)) for _, part in adc.split(list(range(COUNT)))]
-        decks = {f"segment{index}": deck(f"segment{index}", first, count, start)
+        decks = {f"segment{index}": deck(f"segment{index}", first, count)
                  for index, (first, count) in enumerate(bounds)}
         adc.run_all(decks)
         codes, energy = [], 0.0

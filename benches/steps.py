@@ -9,8 +9,8 @@ figures as 'name = number'.
    has a band of a few mV where it depends on the last one (the comparator's memory of its
    previous decision): the trip point is the middle of the band, from the first level that reads
    "above" to the last that reads "below".
-2. The whole ADC in four runs side by side, each started near its settled state (adc_bench) with
-   WARMUP conversions of its first level before the levels that count (levels change while CLK is low):
+2. The whole ADC in runs side by side (adc_bench.split: four, or six at ss_cold), each powering up
+   and converting WARMUP conversions before the levels that count (levels change while CLK is low):
    - test mode at the -VR/4 transition (TEST_SEL = 0) and at +VR/4 (TEST_SEL = 1): eight DC
      levels LSB/8 apart about the nominal threshold, two conversions each (d and d + 1);
      DNL = mean(B_d - B_(d+1)) - 256 (measure.step_dnl), the figure dnl_tr_lsb;
@@ -70,7 +70,7 @@ def plans(trips):
     return runs
 
 
-def deck(name, warm, plan, start):
+def deck(name, warm, plan):
     """The whole ADC converting the plan's levels after its warm-up (normal mode where the warm-up
     repeats the plan's first level)."""
     vdd = adc.corner_vdd()
@@ -80,7 +80,7 @@ def deck(name, warm, plan, start):
                f"vten test_en 0 pwl({levels_pwl([p[1] * vdd for p in full], PERIOD, 100e-9)})",
                f"vtsel test_sel 0 pwl({levels_pwl([p[2] * vdd for p in full], PERIOD, 100e-9)})"]
     vectors = f"{adc.CODE_VECTORS} v(dsel) v(xadc.dh1) v(xadc.dl1)"
-    lines = adc.adc_deck(f"steps: {name}", sources, len(full), vectors, start)
+    lines = adc.adc_deck(f"steps: {name}", sources, len(full), vectors)
     lines += [".control", "run", f"linearize {vectors}", f"wrdata codes.txt {vectors}",
               "rusage time traniter tranpoints accept rejected", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -146,10 +146,9 @@ def main():
     try:
         trips = search()
         adc.logic_image()
-        start = adc.start_levels()
         levels = plans(trips)
         runs = runs_of(levels)
-        adc.run_all({name: deck(name, warm, part, start) for name, (warm, part) in runs.items()})
+        adc.run_all({name: deck(name, warm, part) for name, (warm, part) in runs.items()})
         figures = {}
         for name in ("lo", "hi"):
             figures |= judge(name, trips[name], levels, runs)

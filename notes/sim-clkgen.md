@@ -1,27 +1,38 @@
-# whole ADC: with the transistor clock generator ngspice crawls
+# whole ADC: too slow for CI with the transistor clock generator
 
-**Seen.** The whole ADC with ideal phase sources (scratch deck, tt, KLU, xtrtol = 7, 2 ns step
-cap) converted the 64-sample sine in 30 minutes of ngspice time: fit error 0.52 LSB, ENOB 9.89
-bits (a scratch run, not a sign-off; the codes and the deck are not kept). The same deck with
-cells/clkgen.spice in place of the ideal phases advanced 0.2 to 0.3 ns of simulated time a
-second over its first 120 ns (power-up, on a loaded machine), where the ideal-phase deck
-advanced about 3 ns a second on the same machine at the same time. A start from an operating
-point (no `uic`) was as slow. In the CI run (commit f28c244, six jobs on 8 cores) the sine at
-tt printed its progress line for conversion 10 (1.8 us) but not the one for conversion 20
-(3.8 us) before its 15-minute limit: 4 to 8 minutes a simulated microsecond, two to four times
-the ideal-phase deck's 2 minutes, so the 17.6 us sine would need 1 to 2.5 hours on one core. The clock generator alone in its own bench
-(benches/clkgen.sp, 345 ns with its capacitive loads) takes about 20 s.
+**Seen.** In the first CI run (commit f28c244, six jobs on 8 cores) the sine at tt got past
+conversion 10 of 88 but not 20 by its 15-minute limit, and steps and overrange stopped there too:
+4 to 8 minutes a simulated microsecond, so the 17.6 us sine would have needed 1 to 2.5 hours.
 
-**Cause (narrowed, not yet mended).** The slowness comes with the transistor phases driving the
-stages, not with the power-up or the logic. A scratch run with the same clock generator loaded
-by 1 pF on each output, and ideal unity buffers between it and the stages' phase nets, ran at
-about 2 ns a second (316 ns in about 3 minutes, while CI shared the machine), near the
-ideal-phase rate: the cost is in the coupling of the generator's drivers with the stage loads.
-A likely part: the sampling bootstraps take the global phase lines as their EN inputs, and
-their turn-off path (MGD) empties each boosted gate, at V + VDD, into that line's driver, so
-every phase edge becomes one coupled nonlinear event across all the stages.
+**Cause.** Measured on scratch decks of the sine at tt (KLU, gear, xtrtol 7, 2 ns step cap, six
+runs sharing the machine), in the settled window from 1.2 to 2.4 us:
 
-**Fix.** Not yet. Next steps: a local phase buffer in each stage between the clock generator and
-its bootstraps (also what a layout would do), then a short whole-ADC run to compare the step
-count with the ideal-phase deck. Until then the sine, steps and overrange benches run in CI
-with a time limit and stand on signoff/pending.
+| variant | Newton iterations a us | ngspice s a us |
+|---|---|---|
+| first landing (reltol 1e-3) | 11,305 | 185 |
+| clock generator's final drivers at half width | 10,930 | 184 |
+| plain sampling switches in stages 2 to 8 | 11,024 | 171 |
+| both | 10,548 | 166 |
+| reltol 2e-3 | 7,071 | 124 |
+| both, reltol 2e-3 | 7,053 | 113 |
+
+About a quarter of the time points are rejected for truncation error, most of them at the clock
+generator's edges. Halving its drivers' widths removed only 8 % of the rejections, so the edges
+were kept as they are. The steps and overrange decks were slower still for another reason: their
+input came from E sources (notes/sim-input-sources.md). Starting from power-up cost 12
+conversions and a slow first 200 ns in every run.
+
+**Fix.** reltol 2e-3, which keeps the stage-1 residue within 0.1 mV of a run at reltol 5e-4 at
+every corner: 0.070 mV at ff_hot in a scratch run of 3.6 us here, and 0.026 mV at tt and
+0.089 mV at ss_cold as measured for the plan ("What the whole-ADC transient costs, and what makes
+it faster", Simulator settings). Plain sampling switches in stages 2 to 8 (notes/switch-plain-sampling.md).
+Each run powers up with eight warm-up conversions instead of twelve: the 64-sample sine at tt,
+cut into three runs, gave the same 64 codes with 8 and with 12. Each record is cut into runs that
+go side by side within a count of slots shared by every whole-ADC bench (benches/adc_bench.py).
+
+Starting each run from .ic levels (bias lines from the bias block's own operating point, loop
+nodes at their settled levels, the supply up at once) ran the first 200 ns in 35 s against 42 s
+for the power-up, but with four warm-up conversions the first three codes of every run were
+wrong (by up to 136 codes) and only the fourth on matched the long warm-up. Something in the
+ADC needs about seven conversions from either start, so the .ic levels saved nothing and were
+dropped.
