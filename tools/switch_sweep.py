@@ -48,12 +48,12 @@ KINDS = {
     "s2_loop": ("stage 2 feedback and VCM TG (bsw)", ("bsw", dict(wn=1.5, wp=1.5, cw=4.5)), 0.25, "sig", 0.8),
     "s2_vrn":  ("stage 2 VREFN nfet", ("n", dict(w=2)), 0.25, "vrn", 0.8),
     "s2_vrp":  ("stage 2 VREFP pfet", ("pw", dict(w=12)), 0.25, "vrp", 0.8),
-    "s2_sum":  ("stage 2 summing nfet to VCMX", ("n", dict(w=4)), 0.5, "cmx", 0.3),
+    "s2_sum":  ("stage 2 summing nfet to VCMX", ("n", dict(w=1)), 0.5, "cmx", 1.6),
     "s3_samp": ("stage_lsb sampling TG, plain (tg2)", ("tg", dict(wn=7.5, wp=7.5)), 0.125, "sig", 9.5),
     "s3_loop": ("stage_lsb feedback and VCM TG (bsw)", ("bsw", dict(wn=1, wp=1, cw=4)), 0.125, "sig", 0.8),
     "s3_vrn":  ("stage_lsb VREFN nfet", ("n", dict(w=1)), 0.125, "vrn", 0.8),
     "s3_vrp":  ("stage_lsb VREFP pfet", ("pw", dict(w=6)), 0.125, "vrp", 0.8),
-    "s3_sum":  ("stage_lsb summing nfet to VCMX", ("n", dict(w=2)), 0.25, "cmx", 0.3),
+    "s3_sum":  ("stage_lsb summing nfet to VCMX", ("n", dict(w=0.5)), 0.25, "cmx", 1.9),
     "s1_reset": ("stage 1 OTA output reset to VCM, plain (tg2)", ("tg", dict(wn=8, wp=8)), 0.6, "vcm", 19),
     "s2_reset": ("stage 2 OTA output reset to VCM, plain (tg2)", ("tg", dict(wn=4.5, wp=4.5)), 0.32, "vcm", 19),
     "s3_reset": ("stage_lsb OTA output reset to VCM, plain (tg2)", ("tg", dict(wn=2.5, wp=2.5)), 0.175, "vcm", 19),
@@ -87,7 +87,7 @@ conducts better).
 | feedback and VCM TGs (bsw) | wn=3 wp=3 cw=6 | wn=1.5 wp=1.5 cw=4.5 | wn=1 wp=1 cw=4 | RC <= 0.3 ns (budget 0.8): a pole far above the loop's crossover |
 | VREFP pfet, n-well on VREFP | 24 | 12 | 6 | RC <= 0.4 ns at sf 1.62 V -20 C (budget 0.8) |
 | VREFN nfet | 4 | 2 | 1 | RC <= 0.41 ns at ss 1.62 V 85 C (budget 0.8) |
-| summing nfet to VCMX | 8 | 4 | 2 | RC <= 0.26 ns on Ca + Cb; no wider: its charge injection splits with the TGs' level-dependent Ron (notes/stage-summing-injection.md) |
+| summing nfet to VCMX | 8 | 1 | 0.5 | stage 1: RC <= 0.26 ns on Ca + Cb, no wider: its charge injection splits with the TGs' level-dependent Ron (notes/stage-summing-injection.md); stages 2 to 8, in series with the plain TGs: RC within a fifth of theirs, and narrow for the same reason (notes/switch-plain-sampling.md) |
 | OTA output reset to VCM (tg2) | wn=8 wp=8 | wn=4.5 wp=4.5 | wn=2.5 wp=2.5 | RC <= 19 ns at VCM on the OTA's own output load (0.6, 0.32, 0.175 pF, differential MIMs counted twice) |
 
 Widths in um at L = 0.15 um; cw is the side of the square boost capacitor in um (MIM, 2 fF/um^2
