@@ -106,11 +106,12 @@ def split(plan):
 
 
 def slot_count():
-    """Whole-ADC runs allowed at once on this machine: one a core, less one for the other
-    benches, and no more than one per 2.5 GB of memory (each holds about 2 GB)."""
+    """Whole-ADC runs allowed at once on this machine: one a core, and no more than one per
+    2.5 GB of memory (each holds about 1.9 GB). The block benches that share the machine with
+    them run mostly in the first minutes of a sign-off run."""
     cores = len(os.sched_getaffinity(0))
     memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2 ** 30
-    return max(1, min(cores - 1, int(memory / 2.5)))
+    return max(1, min(cores, int(memory / 2.5)))
 
 
 def take_slot():
