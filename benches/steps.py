@@ -16,8 +16,9 @@ figures as 'name = number'.
      DNL = mean(B_d - B_(d+1)) - 256 (measure.step_dnl), the figure dnl_tr_lsb;
    - normal mode over +/-1.5 LSB about each trip point in LSB/8 steps (25 levels): the widths of
      the codes inside the staircase (measure.transition_dnl), the figure dnl_edge_lsb (design
-     review DR-3: errors that follow the comparator's real decision). Stage 1's digit is read at
-     each level, and the run fails if it does not change inside the staircase.
+     review DR-3: errors that follow the comparator's real decision), and how often the code
+     falls as the input rises (reversals_lo, reversals_hi). Stage 1's digit is read at each
+     level, and the run fails if it does not change inside the staircase.
 The model's figures (dnl_model_lsb, match_lsb) come with the model and are not printed here.
 """
 
@@ -25,7 +26,7 @@ import sys
 
 import adc_bench as adc
 from adc_bench import PERIOD, levels_pwl
-from measure import LSB_V, MeasureError, step_dnl, transition_dnl
+from measure import LSB_V, MeasureError, reversals, step_dnl, transition_dnl
 from measure.wave import read_bits
 
 VR = 0.6
@@ -139,7 +140,7 @@ def judge(name, trip, plans, runs):
         raise MeasureError(f"stage 1's digit stays {stage1[0]} over the {name} staircase: its transition lies outside it")
     widths = transition_dnl(levels, codes, LSB_V)
     return {f"dnl_tr_{name}_lsb": step_dnl(pairs).dnl, f"dnl_edge_{name}_lsb": max(widths.values(), key=abs),
-            f"trip_{name}_mv": trip * 1e3}
+            f"reversals_{name}": reversals(codes), f"trip_{name}_mv": trip * 1e3}
 
 
 def main():

@@ -1,11 +1,105 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification (nothing was simulated by the review),
-each with what this project did about it.
+The plan was reviewed twice before and after the first circuits: once against the
+specification before any circuit existed (DR-1 to DR-9, and a note on the comparator's start
+state added in planning), and once on the revised plan after the first landing (DR-10 to
+DR-14, and two cases of its own, R2-1 and R2-2, below the table). Each row names the test or run
+that shows the finding and its status: met, with the run that showed it; pending, with its
+figure (signoff/pending lists it); or not built yet. "CI" is `signoff run` in `.ci/run` on a
+clean clone of the commit named in the README's results; "sim" is
+`signoff sim signoff/megaron.toml BENCH --corner C`. Figures are given as tt / ss_cold / ff_hot.
 
-1. One mismatch seed shared by separate block runs
---------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 30 36
+
+   * - id
+     - failing case (short)
+     - test or run
+     - status
+   * - DR-1
+     - plain transmission gates do not conduct at mid-rail at ss, -20 C, 1.62 V
+     - `make switches` (docs/switches.md); bench `switch`; `sine` at ss_cold; `settle`
+     - @@DR1
+   * - DR-2
+     - stage 2's capacitor mismatch enters the stage-1 transition DNL
+     - a model case with delta1 = 0, delta2 = 0.1 %; `model` dnl_max over 20 draws
+     - not built yet: the model
+   * - DR-3
+     - test-mode steps cannot see errors that follow the comparator's real decision
+     - `steps` prints dnl_edge_lsb (normal-mode staircase, LSB/8 steps over +/-1.5 LSB) beside
+       dnl_tr_lsb; strobe Sx is PxE delayed (bench `clkgen`)
+     - @@DR3
+   * - DR-4
+     - the model-to-transistor match compares noisy and noise-free, both quantised
+     - tests/test_measure.py feeds the step estimator a known drop (256.3 LSB)
+     - estimator met (pytest); the model's noise-free run is not built yet
+   * - DR-5
+     - the lowest phase margin, stage 8's, is not measured
+     - `loops` runs stages 1, 2, 3 to 7 and 8 (with the flash as its only load), each with the next
+       stage's own switches in its load path
+     - met: lowest amplify margin 82.2 / 84.7 / 81.7 deg (stage 8), CMFB 84.6 / 73.3 / 86.5 deg
+       (CI)
+   * - DR-6
+     - stage k+1's capacitors return charge at amplify start
+     - `settle`: a conversion that leaves stage 2 at the opposite full scale, d = -1, 0, +1
+     - met: 0.0134 LSB at -20 C, 0.0032 LSB at 85 C, ss_cold (CI)
+   * - DR-7
+     - the AC decks have no DC operating point, and CMFB start-up is not shown
+     - `loops` holds floating nodes by DC-only elements and prints vocm and itail; `startup`
+       from outputs at 0 V and VDD
+     - met: vocm error 3.1 / 1.6 / 6.0 mV, itail 163 / 161 / 165 uA (loops); start-up error
+       4.7 / 3.2 / 8.2 mV after 10 cycles (startup); CI
+   * - DR-8
+     - 72 dB over +/-0.35 V at 1.62 V is out of reach and the wrong swing
+     - bench `ota_gain`: gain at +/-0.15 V and +/-0.35 V per side
+     - met: 74.9 / 75.0 / 74.2 dB at +/-0.15 V, 71.5 / 68.2 / 72.1 dB at +/-0.35 V (sim)
+   * - DR-9
+     - the CI time budget does not add up
+     - CI's own timing of each bench, in the README with its run
+     - @@DR9
+   * - latch start
+     - an undecided comparator must read an adjacent digit, never last cycle's
+     - bench `comparator`: 0 V input, start_ok
+     - met: start_ok = 1 at every corner, digit defined 3 ns after the strobe (sim)
+   * - DR-10
+     - the model's block runs and its planted fault break the CI budget
+     - model draws on small decks, at most 1 core-minute each; the model's fault aims at a row
+       without samples
+     - not built yet: the model
+   * - DR-11
+     - the steps bench passes the 25-minute run cap
+     - steps runs each transition's test mode and staircase as runs of their own, side by side,
+       and cuts the staircase in two at ss_cold (benches/adc_bench.py, split)
+     - @@DR11
+   * - DR-12
+     - the coupling budget bounded each net alone and missed stage 2
+     - the summed digit-dependent charge from stage 1's extraction and stage 2's wire-load
+       estimate
+     - not built yet: stage 1's layout
+   * - DR-13
+     - a fast simulator setting was not accurate enough at ss_cold
+     - reltol 2e-3 against reltol 5e-4 on the stage-1 residue at each corner, and one whole sine
+       against the default setting
+     - @@DR13
+   * - DR-14
+     - a late digit connected two levels at once
+     - a stage bench with a digit resolving after Py rise, showing no overlap of the two switch
+       controls
+     - not built yet: the decode's break-before-make is open (listed in signoff/pending)
+   * - R2-1
+     - one mismatch seed shared by separate block runs makes capacitor errors cancel
+     - the model's parameters from one deck with every stage as its own instance
+     - not built yet: the model (rule below)
+   * - R2-2
+     - the edge on which FORCE, FDH and FDL change was undefined
+     - adc_logic changes them only at CLK rise; stage 1 latches them at its strobe;
+       tests/test_logic.py checks the timing against an ideal pipeline
+     - @@R22
+
+R2-1. One mismatch seed shared by separate block runs
+-----------------------------------------------------
 
 Held for the plan. If stage 1, stage 2 and the shared later-stage cell were each simulated as a
 block with the same fixed seed, corresponding capacitors of stages of the same topology would
@@ -19,8 +113,8 @@ parameters from one deck that instantiates all eight stages and the flash as sep
 instances, so every capacitor and comparator draws its own error; the model's bench checks that
 delta1 to delta8 are uncorrelated over the 20 draws.
 
-2. The edge on which FORCE, FDH and FDL change
-----------------------------------------------
+R2-2. The edge on which FORCE, FDH and FDL change
+-------------------------------------------------
 
 Held for the plan. Stage 1 amplifies while CLK is low and stage 2 samples that residue until
 P2E falls, a clock-generator delay after CLK rises. Logic that changes FDH/FDL at CLK rise, into

@@ -106,22 +106,31 @@ def transition_dnl(levels, codes, lsb):
     """DNL of each code whose whole width lies inside a staircase of DC levels.
 
     levels: increasing DC inputs (V); codes: the code each gave; lsb: the code width (V).
-    Returns {code: DNL}. A code that the staircase passes over (width 0) has DNL -1.
+    Each level stands for the input from halfway to the level below to halfway to the one above,
+    and a code's width is the sum of its levels' shares, as a histogram of a slow ramp counts it,
+    so a code that comes back after a higher one (a reversal) still counts where it was read.
+    Codes strictly between the lowest and the highest read are judged.
+    Returns {code: DNL}. A code that no level reads has DNL -1.
     """
     values = check_codes(codes, 4, "staircase")
-    steps = np.diff(np.asarray(levels, dtype=float))
-    if len(levels) != len(values):
-        raise MeasureError(f"{len(levels)} levels and {len(values)} codes")
-    if np.any(steps <= 0):
+    points = np.asarray(levels, dtype=float)
+    if len(points) != len(values):
+        raise MeasureError(f"{len(points)} levels and {len(values)} codes")
+    if np.any(np.diff(points) <= 0):
         raise MeasureError("the staircase's levels do not increase")
-    if np.any(np.diff(values) < 0):
-        raise MeasureError("the codes fall as the input rises: the staircase is not monotonic")
-    # where each code starts: the mean of the last level below it and the first level at or above
-    starts = {}
-    for index in range(1, len(values)):
-        for code in range(values[index - 1] + 1, values[index] + 1):
-            starts[code] = (levels[index - 1] + levels[index]) / 2
-    inner = sorted(starts)[:-1]
+    edges = np.concatenate(([points[0]], (points[1:] + points[:-1]) / 2, [points[-1]]))
+    shares = np.diff(edges)
+    inner = range(min(values) + 1, max(values))
     if not inner:
         raise MeasureError("the staircase crosses fewer than two code edges")
-    return {code: (starts[code + 1] - starts[code]) / lsb - 1 for code in inner}
+    widths = {code: 0.0 for code in inner}
+    for code, share in zip(values, shares):
+        if code in widths:
+            widths[code] += share
+    return {code: width / lsb - 1 for code, width in widths.items()}
+
+
+def reversals(codes):
+    """How many times a staircase's code falls as its input rises."""
+    values = check_codes(codes, 2, "staircase")
+    return int(np.sum(np.diff(values) < 0))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import MeasureError, fit_sine, histogram_dnl, step_dnl, supply_power_mw, transition_dnl
+from measure import MeasureError, fit_sine, histogram_dnl, reversals, step_dnl, supply_power_mw, transition_dnl
 
 CASES = Path(__file__).parent / "cases"
 
@@ -108,6 +108,24 @@ def test_staircase_dnl_of_a_wide_and_a_missing_code():
     assert dnl[1] == pytest.approx(0.5)
     assert dnl[2] == pytest.approx(-1)
     assert dnl[3] == pytest.approx(0.5)
+
+
+def test_staircase_dnl_counts_a_code_that_comes_back():
+    lsb = 1.0
+    levels = [k / 4 for k in range(13)]
+    # 11 read five times (once after a 12), 12 three times
+    codes = [10, 10, 11, 11, 12, 11, 11, 11, 12, 12, 13, 13, 13]
+    dnl = transition_dnl(levels, codes, lsb)
+    assert dnl == {11: pytest.approx(0.25), 12: pytest.approx(-0.25)}
+    assert reversals(codes) == 1
+    assert reversals(list(reversed(codes))) == 4
+
+
+def test_staircase_refuses_falling_levels_or_too_few_codes():
+    with pytest.raises(MeasureError, match="do not increase"):
+        transition_dnl([0, 2, 1, 3], [1, 2, 3, 4], 1.0)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        transition_dnl([0, 1, 2, 3], [5, 5, 6, 6], 1.0)
 
 
 def test_power_of_a_steady_current():

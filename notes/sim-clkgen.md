@@ -25,7 +25,10 @@ conversions and a slow first 200 ns in every run.
 **Fix.** reltol 2e-3, which keeps the stage-1 residue within 0.1 mV of a run at reltol 5e-4 at
 every corner: 0.070 mV at ff_hot in a scratch run of 3.6 us here, and 0.026 mV at tt and
 0.089 mV at ss_cold as measured for the plan ("What the whole-ADC transient costs, and what makes
-it faster", Simulator settings). Plain sampling switches in stages 2 to 8 (notes/switch-plain-sampling.md).
+it faster", Simulator settings). The whole 64-sample sine at tt, run by the sine bench once with
+reltol 2e-3 and once with the default 1e-3 on the same cells, gave the same 64 codes (fit error
+0.528 LSB, ENOB 9.90 bits, power 1.965 mW both), in 874 s against 1,632 s of ngspice a run of
+9.05 us. Plain sampling switches in stages 2 to 8 (notes/switch-plain-sampling.md).
 Each run powers up with eight warm-up conversions instead of twelve: the 64-sample sine at tt,
 cut into three runs, gave the same 64 codes with 8 and with 12. Each record is cut into runs that
 go side by side within a count of slots shared by every whole-ADC bench (benches/adc_bench.py).
