@@ -21,7 +21,10 @@ clean clone of the commit named in the README's results; "sim" is
    * - DR-1
      - plain transmission gates do not conduct at mid-rail at ss, -20 C, 1.62 V
      - `make switches` (docs/switches.md); bench `switch`; `sine` at ss_cold; `settle`
-     - @@DR1
+     - partly met: stage-1 sampling path Ron*C 0.22 / 0.27 / 0.23 ns (sim, bench switch), but
+       0.37 ns at ss, 1.62 V, 85 C against 0.3 ns (`make switches`): open. Stages 2 to 8
+       sample through plain TGs sized for 12 and 10 time constants at the worst level
+       (notes/switch-plain-sampling.md). sine_fit 0.53 / 0.75 / 0.52 LSB (CI)
    * - DR-2
      - stage 2's capacitor mismatch enters the stage-1 transition DNL
      - a model case with delta1 = 0, delta2 = 0.1 %; `model` dnl_max over 20 draws
@@ -30,7 +33,9 @@ clean clone of the commit named in the README's results; "sim" is
      - test-mode steps cannot see errors that follow the comparator's real decision
      - `steps` prints dnl_edge_lsb (normal-mode staircase, LSB/8 steps over +/-1.5 LSB) beside
        dnl_tr_lsb; strobe Sx is PxE delayed (bench `clkgen`)
-     - @@DR3
+     - built: dnl_edge_lsb 0.125 / 0.625 / 0.125 LSB beside dnl_tr_lsb 0.25 at every corner
+       (CI); the 0.625 at ss_cold misses the 0.5 LSB goal and is pending. Strobe 0.85 / 1.25 /
+       0.67 ns after PxE (sim)
    * - DR-4
      - the model-to-transistor match compares noisy and noise-free, both quantised
      - tests/test_measure.py feeds the step estimator a known drop (256.3 LSB)
@@ -58,7 +63,9 @@ clean clone of the commit named in the README's results; "sim" is
    * - DR-9
      - the CI time budget does not add up
      - CI's own timing of each bench, in the README with its run
-     - @@DR9
+     - open: the CI run takes 52 minutes on 8 cores, within the 60 minutes of the budget
+       but not the aim of 30; every ngspice run stays under 25 minutes (README, Simulation
+       time)
    * - latch start
      - an undecided comparator must read an adjacent digit, never last cycle's
      - bench `comparator`: 0 V input, start_ok
@@ -72,7 +79,8 @@ clean clone of the commit named in the README's results; "sim" is
      - the steps bench passes the 25-minute run cap
      - steps runs each transition's test mode and staircase as runs of their own, side by side,
        and cuts the staircase in two at ss_cold (benches/adc_bench.py, split)
-     - @@DR11
+     - met: each steps run simulates 5.05 to 7.65 us, the longest taking 1,025 s of
+       ngspice (CI)
    * - DR-12
      - the coupling budget bounded each net alone and missed stage 2
      - the summed digit-dependent charge from stage 1's extraction and stage 2's wire-load
@@ -82,7 +90,10 @@ clean clone of the commit named in the README's results; "sim" is
      - a fast simulator setting was not accurate enough at ss_cold
      - reltol 2e-3 against reltol 5e-4 on the stage-1 residue at each corner, and one whole sine
        against the default setting
-     - @@DR13
+     - met: reltol 2e-3 against 5e-4 moves the stage-1 residue 0.070 mV at ff_hot (scratch
+       run) and 0.026 / 0.089 mV at tt / ss_cold as measured for the plan; the 64-sample sine at
+       tt gave the same 64 codes with reltol 2e-3 and 1e-3 (notes/sim-clkgen.md). settle keeps
+       the default
    * - DR-14
      - a late digit connected two levels at once
      - a stage bench with a digit resolving after Py rise, showing no overlap of the two switch
@@ -96,7 +107,8 @@ clean clone of the commit named in the README's results; "sim" is
      - the edge on which FORCE, FDH and FDL change was undefined
      - adc_logic changes them only at CLK rise; stage 1 latches them at its strobe;
        tests/test_logic.py checks the timing against an ideal pipeline
-     - @@R22
+     - built: the test-mode pairs of every steps run differ by 255 or 256 codes with DSEL
+       alternating (CI); tests/test_logic.py passes
 
 R2-1. One mismatch seed shared by separate block runs
 -----------------------------------------------------

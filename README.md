@@ -16,56 +16,59 @@ moves INL rather than DNL) and a 2-bit flash; full scale 1.2 Vpp differential.
   VREFP VREFN VCM: from the bench (VCM = VDD/2, VREFP/N = VCM +/- 0.3 V)
 ```
 
-Each stage: a pfet-input folded-cascode OTA with switched-capacitor CMFB (input common mode
-VCMX = 0.2 V), bootstrapped transmission gates for every mid-rail switch, a StrongARM
-comparator pair with a latch that starts each decision at "below", and CMOS decode gated by the
-amplify phase. Stage 1 latches the test-mode force at its strobe.
+Each stage has a pfet-input folded-cascode OTA with switched-capacitor CMFB (input common mode
+VCMX = 0.2 V), a StrongARM comparator pair with a latch that starts each decision at "below",
+and CMOS decode gated by the amplify phase. Stage 1 samples the moving input through
+bootstrapped transmission gates, and every switch inside an amplify loop is bootstrapped too.
+Stages 2 to 8 sample a level that the stage before holds, through plain transmission gates sized
+to settle it, and every OTA's outputs are reset to VCM by plain gates. Stage 1 latches the
+test-mode force at its strobe.
 
 ## Results
 
-Status of the locked rows of the specification. "CI signoff run" figures come from `.ci/run`
-on a clean clone of commit f28c244 (2026-12-20, 31 minutes on 8 cores; later commits change
-documents, comments and pending reasons only), whose last line was
-SIGNOFF OPEN: not signed off, everything that failed is on `signoff/pending`. "sim" figures come
-from `signoff sim signoff/megaron.toml BENCH --corner C` on the same cells (tt / ss_cold /
-ff_hot).
+Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
+clone of commit 5f47cad (2026-12-20, 52 minutes on 8 cores; later commits change documents
+only), whose last line was SIGNOFF OPEN: everything that failed is on `signoff/pending`. "sim"
+figures come from `signoff sim signoff/megaron.toml BENCH --corner C` on the same cells. Every
+figure is from the schematic; stage 1 is not drawn yet.
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.2 / 84.7 / 81.7 deg (stage 8 lowest) | CI signoff run | met |
-| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 84.8 / 73.4 / 86.9 deg | CI signoff run | met |
-| noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | CI signoff run | met (an estimate) |
-| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0018 LSB at -20 C, 0.0028 LSB at 85 C | CI signoff run | met |
-| sine_fit: 64-sample sine against its fit | <= 2 LSB | not finished: see below | sine | pending |
-| enob | >= 8.5 bits | not finished | sine | pending |
-| power at tt | <= 4 mW | not finished | sine | pending |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | not finished | steps | pending |
-| dnl_max, missing_codes, model_match, sndr (model) | | model not built yet | model | pending |
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.2 / 84.7 / 81.7 deg (stage 8 lowest) | CI | met |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 84.6 / 73.3 / 86.5 deg | CI | met |
+| noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | CI | met (an estimate) |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0134 LSB at -20 C, 0.0032 LSB at 85 C | CI | met |
+| startup: output CM error of each OTA size 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 4.7 / 3.2 / 8.2 mV | CI | met |
+| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.53 / 0.75 / 0.52 LSB | CI | met |
+| enob, tt | >= 8.5 bits | 9.90 bits (ss_cold 9.29, ff_hot 10.04) | CI | met |
+| power at tt, converting the sine | <= 4 mW | 1.97 mW | CI | met |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.25 / 0.25 LSB (on the 1/8 LSB grid) | CI | met |
+| dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
-The whole ADC in transistors with ideal phase sources in place of the clock generator converted
-the sine at tt in a scratch run (not a sign-off): fit error 0.52 LSB, ENOB 9.89 bits. With the
-transistor clock generator ngspice needs 4 to 8 minutes a simulated microsecond (the CI run's
-sine at tt got past conversion 10 of 88, short of 20), so the sine, steps and overrange benches stop at their
-15-minute limit in CI (notes/sim-clkgen.md).
+The project's own rows (goals, held at every corner where they run):
 
-Block figures (sim runs, tt / ss_cold / ff_hot):
+| row | goal | figure (tt / ss_cold / ff_hot) | run | status |
+|---|---|---|---|---|
+| edge_dnl: normal-mode staircase DNL at the stage-1 transitions (design review DR-3) | <= 0.5 LSB | 0.125 / 0.625 / 0.125 LSB | CI | pending at ss_cold |
+| overrange_wrap: overrange codes on the wrong side of mid-scale, tt | 0 | 0 (every code at its rail) | CI | met |
+| output_cm, tail_current (loop run) | <= 20 mV, >= 120 uA | 3.1 / 1.6 / 6.0 mV; 163 / 161 / 165 uA | CI | met |
 
-| block | figure | value | budget |
-|---|---|---|---|
-| ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB |
-| ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB |
-| ota_s2, ota_lsb | DC gain at +/-0.15 V | 74.9 / 75.0 / 74.2 dB | >= 66, 60 dB |
-| ota | output CM error, CMFB start-up after 10 cycles (CI signoff run) | 4.7 / 3.2 / 8.2 mV | goal <= 20 mV |
-| ota | output CM error and stage-1 tail current in the loop run (CI signoff run) | 3.0 / 1.7 / 6.0 mV; 163 / 161 / 165 uA | goals <= 20 mV, >= 120 uA |
-| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.4 mV | redundancy +/-150 mV |
-| comparator | decision for 1 mV | 0.66 / 1.23 / 0.46 ns | <= 2 ns |
-| flash2 | threshold errors at -VR/2, 0, +VR/2 | within 10.8 mV | <= 30 mV with 3 sigma |
-| clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py | 4.1, 1.7, 0.85, 5.0 ns (tt); 3.3, 1.4, 0.67, 4.1 ns (ff_hot) | 2.5, 1, 0.5, 3 ns |
-| switches | stage-1 sampling path (both TGs and the summing switch on Ca + Cb), Ron*C | 0.23 / 0.29 / 0.23 ns | <= 0.3 ns |
-| switches | the same at ss, 1.62 V, 85 C (`make switches` only) | 0.37 to 0.40 ns | <= 0.3 ns: open, see docs/review.md |
-| switches | in-loop Ron*C, stage 1 | 0.23 / 0.35 / 0.18 ns | <= 0.8 ns |
+Block figures (tt / ss_cold / ff_hot):
 
+| block | figure | value | budget | run |
+|---|---|---|---|---|
+| ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB | sim |
+| ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB | sim |
+| ota_s2, ota_lsb | DC gain at +/-0.15 V | 74.9 / 75.0 / 74.2 dB | >= 66, 60 dB | sim |
+| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.4 mV | redundancy +/-150 mV | sim |
+| comparator | decision for 1 mV | 0.66 / 1.23 / 0.46 ns | <= 2 ns | sim |
+| flash2 | threshold errors at -VR/2, 0, +VR/2 | within 10.8 mV | <= 30 mV with 3 sigma | sim |
+| clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py | 4.1, 1.7, 0.85, 5.0 ns (tt); 3.3, 1.4, 0.67, 4.1 ns (ff_hot) | 2.5, 1, 0.5, 3 ns | sim |
+| switches | stage-1 sampling path (both TGs and the summing switch on Ca + Cb), Ron*C | 0.22 / 0.27 / 0.23 ns | <= 0.3 ns | sim |
+| switches | the same at ss, 1.62 V, 85 C (`make switches` only) | 0.37 ns | <= 0.3 ns: open (doc/design_review.rst, DR-1) | make switches |
+| switches | plain sampling TGs of stages 2 and 3 to 8: worst Ron*C, and time constants in a 95 ns phase | 7.4 and 8.3 ns at ss_cold (0.90 V): 12.9 and 11.5 | >= 12 and 10 | sim |
+| switches | in-loop Ron*C, stage 1 | 0.23 / 0.35 / 0.18 ns | <= 0.8 ns | sim |
 
 ## Commands
 
@@ -91,29 +94,36 @@ docs/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
 | cells/ | one block a file, hand-written SPICE: bias, clkgen, ota, comparator, stage1, stage2, stage_lsb, flash2, switches |
 | netlist/adc.spice | the whole ADC, the top that benches include |
 | rtl/ | adc_logic.sv (alignment, correction, test mode) and its d_cosim wrapper |
-| benches/ | ngspice decks and the post-processing of each bench |
+| benches/ | ngspice decks of the block benches; the whole-ADC benches (sine, steps, overrange) in Python on benches/adc_bench.py |
 | measure/ | Python measurement: sine fit, ENOB, histogram and test-mode DNL, power |
 | sizing/ | gm/ID and switch tables from ngspice sweeps, and the sizing of every device |
 | signoff/ | megaron.toml (benches, cells, own rows and goals), the locked limits, pending |
-| docs/ | the block contract (design.md), review table (review.md), switch sweep (switches.md) |
+| doc/ | the design review table (design_review.rst) |
+| docs/ | the block contract (design.md), the switch sweep (switches.md, made by `make switches`) |
 | notes/ | one short note for each design failure met, with its cause and fix |
 | tests/ | pytest tests and the cases they read (tests/cases/) |
 
 ## Simulation time
 
-Measured on the 8-core machine of 2026-12-20, one ngspice thread a run, while other runs shared
-the machine (so these are upper figures):
+The whole-ADC benches run each record as several ngspice runs side by side, one thread each.
+Each run powers up, converts eight warm-up conversions and then its part of the record, at most
+32 conversions (22 at ss_cold), with `reltol = 2e-3` (notes/sim-clkgen.md). The runs of all
+whole-ADC benches share one count of slots, one a core and at most one per 2.5 GB of memory, so
+a bench's time includes its wait for slots.
 
-| run | ngspice time | per simulated us |
-|---|---|---|
-| whole ADC, ideal phase sources, tt, 15.04 us (scratch deck) | 1,806 s | 120 s |
-| whole ADC with cells/clkgen.spice, tt, first 120 ns from power-up (scratch deck) | about 480 s | |
-| whole ADC with cells/clkgen.spice, tt, sine bench in the CI run: 1.8 to 3.8 us by its limit | 900 s (limit) | 240 to 480 s |
-| loops, ota_gain, startup, noise (each, each corner) | 20 to 25 s | |
-| comparator, clkgen (each corner) | under 1 minute | |
-| settle (ss_cold, each temperature) | about 11 minutes | |
-| CI, `.ci/run` whole on a clean clone (commit f28c244) | 1,883 s wall | |
+Times of the CI run named above (ngspice's own analysis time, without its 30 s of set-up; the
+machine ran eight whole-ADC runs at once):
 
-The whole-ADC benches (sine 17.6 us, steps 2 x 11.8 us, overrange 6.4 us) stop at 15 minutes a
-run in CI until the clock generator's cost in the whole ADC is mended (notes/sim-clkgen.md).
+| bench | runs a corner | simulated us a run | ngspice s a simulated us (tt / ss_cold / ff_hot) | longest run |
+|---|---|---|---|---|
+| sine | 2 (3 at ss_cold) | 9.05 (6.65 to 7.05 at ss_cold) | 114 / 157 / 104 | 1,115 s (ss_cold) |
+| steps | 4 (6 at ss_cold) | 5.85 and 7.65 (5.05 to 5.85 at ss_cold) | 113 / 171 / 124 | 1,025 s (ss_cold) |
+| overrange | 1, tt only | 5.45 | 116 | 632 s |
+| settle | 1 a temperature, ss_cold | 2.4 | | 644 s |
+| loops, noise, startup | 1 | | | 15 to 38 s |
 
+Newton iterations a simulated us: about 7,300 at tt and 6,750 to 7,200 at ff_hot and 10,300 at
+ss_cold, against 11,359 at tt on the first landing's circuit with reltol 1e-3. The whole-ADC runs
+of one CI run add up to 330 core-minutes, and `.ci/run` whole on a clean clone took 3,116 s on 8
+cores. A bench's own time includes its wait for slots (steps at tt: 3,044 s). The aim of the
+specification, 30 minutes of CI, is not reached.

@@ -9,5 +9,7 @@ are expressions of each instance's W and L, so ngspice keeps a model of its own 
 transistor: memory grows with the device count (about 1,700 in the whole ADC), not only with
 the matrix.
 
-**Fix.** `make signoff` (and so CI) runs signoff with `-j` limited to one job per 3.5 GB of memory
-as well as by the cores (6 jobs on 24 GB); nothing else may run beside it on the machine.
+**Fix.** Each whole-ADC run saves only the vectors its bench reads (`.save`: 1.8 GB a run), and
+the whole-ADC benches run their ngspice runs within a count of slots shared by all of them, one a
+core and no more than one per 2.5 GB of memory (benches/adc_bench.py: 8 on this machine).
+`make signoff` (and so CI) runs signoff with one job a core; nothing else may run beside it.

@@ -13,5 +13,5 @@ several solutions or none, and which depends on small differences of the deck.
 **Fix.** The whole-ADC decks (sine, overrange, steps) simulate power-up instead: `.tran ... uic`
 with every node at 0 V and the supply ramped from 0 to VDD in 20 ns; the logic is held in reset
 for 100 ns. The bias block starts by itself (its start-up path, cells/bias.spice) and the CMFB
-loops settle from outputs at 0 V (the startup bench shows both); 12 conversions are given to
-settling before the first sample that counts.
+loops settle from outputs at 0 V (the startup bench shows both); 8 conversions are given to
+settling before the first sample that counts (notes/sim-clkgen.md).

@@ -14,4 +14,4 @@ bias that has stopped being kicked, not of the clocked steady state.
 **Fix.** The bench gives each chain its own bias cell, as one stage 1 with its stage 2 sees it:
 0.003 LSB at ss 85 C for the chain that had 0.099. The sensitivity itself belongs to the bias
 and OTA blocks: in the ADC one bias cell feeds eight OTAs, four of them switching at each edge;
-reported to the lead, with the recovery time above, for the sine and steps benches to watch.
+the recovery time above is for the sine and steps benches to watch.

@@ -14,5 +14,5 @@ is in range.
 
 **Fix.** The stage and settle benches run eight conversions at 0 V before the first one they
 judge, and the stage bench prints the output common mode's distance from VCM at the end
-(vocm_mv: 3.0 mV at tt). The start-up itself is the OTA's (benches/startup.sp): reported to the
-lead, since the whole-ADC benches pay the same eight cycles.
+(vocm_mv: 3.0 mV at tt). The start-up itself is the OTA's (benches/startup.sp), and the whole-ADC benches pay
+the same cycles (notes/sim-clkgen.md).

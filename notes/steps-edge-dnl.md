@@ -1,0 +1,25 @@
+# steps: the normal-mode staircase misses its goal at ss_cold and went backwards at ff_hot
+
+**Seen.** In the CI run of commit 5f47cad the steps bench's normal-mode staircase (LSB/8 steps
+over +/-1.5 LSB about each stage-1 trip point) gave dnl_edge_lsb 0.125 / 0.625 / 0.125 LSB at
+tt / ss_cold / ff_hot, against the goal of 0.5 LSB. At ss_cold, about the -VR/4 transition,
+code 376 read 12 levels (1.5 LSB wide) and code 377 three (3/8 LSB). Test mode at the same
+transitions reads -0.25 LSB at every corner. Over each staircase stage 1's digit does not
+change once: it alternates between its two values over 1 to 2 LSB of input (the comparator's
+decision band: the bench's search finds it 0.25 to 9.5 mV wide, depending on the corner and
+the threshold). In the rehearsal run before it,
+at ff_hot the +VR/4 staircase read 639 640 639 640 where the digit alternated, and the staircase
+DNL function refused a code that falls as the input rises, so the bench stopped and the row
+had no figure at that corner.
+
+**Cause.** Not traced yet. With a noise-free comparator whose decision depends on its last one,
+stage 1 takes either digit over a band of inputs, and every level in the band is converted
+through whichever path the comparator chose. Any difference between the two paths (the
+-0.25 LSB that test mode sees, plus what follows the real decision: kickback and digit-line
+coupling onto the summing nodes, design review DR-3) then widens one code and narrows its
+neighbour.
+
+**Fix.** The staircase DNL now counts each level's share of the input, as a histogram of a slow
+ramp does, so a code that comes back still counts and the bench prints a figure at every corner;
+steps prints the falls as reversals_lo and reversals_hi (one at ff_hot). The 0.625 LSB at
+ss_cold stays on signoff/pending until the coupling onto the summing nodes is measured.
