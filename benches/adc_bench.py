@@ -23,14 +23,14 @@ READ_AFTER = 30e-9   # D is read this long after its CLK rise (the logic's outpu
 RUN_COUNT = {"ss_cold": 22}
 RUN_COUNT_DEFAULT = 32
 
-# reltol 2e-3 keeps the stage-1 residue within 0.1 mV of a run at 5e-4 at every corner, once the
-# loops have settled (notes/sim-speed.md), and takes 40 % fewer Newton iterations than 1e-3.
+# reltol 2e-3 keeps the stage-1 residue within 0.1 mV of a run at 5e-4 at every corner once the
+# loops have settled, gave the sine's codes of 1e-3, and takes 37 % fewer Newton iterations
+# (notes/sim-clkgen.md).
 # KLU and a 2 ns step cap as before; xtrtol restores the truncation test that the XSPICE logic
 # would otherwise tighten sevenfold.
 OPTIONS = ".options method=gear klu xtrtol=7 reltol=2e-3"
 
 CODE_VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)"
-STAGES = {1: "stage1", 2: "stage2", **{k: "stage_lsb" for k in range(3, 9)}}
 SLOT_FOLDER = Path("/tmp/megaron-ngspice-slots")
 
 

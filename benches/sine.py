@@ -24,7 +24,7 @@ def deck(name, first, count):
                "vten test_en 0 0", "vtsel test_sel 0 0"]
     lines = adc.adc_deck(f"sine: record samples {first} to {first + count - 1}", sources,
                          adc.WARMUP + count, f"{adc.CODE_VECTORS} i(vdd)")
-    lines += [".control", "run", f"wrdata supply.txt i(vdd)", f"linearize {adc.CODE_VECTORS}",
+    lines += [".control", "run", "wrdata supply.txt i(vdd)", f"linearize {adc.CODE_VECTORS}",
               f"wrdata codes.txt {adc.CODE_VECTORS}", "rusage time traniter tranpoints accept rejected",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

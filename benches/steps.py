@@ -64,11 +64,11 @@ def search():
 
 def plans(trips):
     """{run name: [(differential level, TEST_EN, TEST_SEL), ...]}, one entry a counted conversion."""
-    runs = {}
+    found = {}
     for name, sel, nominal in (("lo", 0, -VR / 4), ("hi", 1, VR / 4)):
-        runs[f"{name}_test"] = [(nominal + (j - 3.5) * LSB_V / 8, 1, sel) for j in range(8) for _ in range(2)]
-        runs[f"{name}_edge"] = [(trips[name] + (j - 12) * LSB_V / 8, 0, 0) for j in range(25)]
-    return runs
+        found[f"{name}_test"] = [(nominal + (j - 3.5) * LSB_V / 8, 1, sel) for j in range(8) for _ in range(2)]
+        found[f"{name}_edge"] = [(trips[name] + (j - 12) * LSB_V / 8, 0, 0) for j in range(25)]
+    return found
 
 
 def deck(name, warm, plan):
@@ -87,10 +87,10 @@ def deck(name, warm, plan):
     return "\n".join(lines) + "\n"
 
 
-def runs_of(plans):
+def runs_of(levels):
     """{run name: (warm-up, counted part)} of every plan, each cut to the corner's run length."""
     runs = {}
-    for name, plan in plans.items():
+    for name, plan in levels.items():
         for index, (warm, part) in enumerate(adc.split(plan)):
             if index == 0:
                 warm = [(level, 0, 0) for level, _, _ in warm]
@@ -116,7 +116,7 @@ def code(row):
     return int("".join(map(str, row[:10])), 2)
 
 
-def judge(name, trip, plans, runs):
+def judge(name, trip, levels, runs):
     """dnl_tr and dnl_edge of one transition from its runs."""
     reads, _ = rows_of(f"{name}_test", runs)
     for index, row in enumerate(reads):
@@ -129,16 +129,15 @@ def judge(name, trip, plans, runs):
             raise MeasureError(f"test mode gave DSEL = {a[11]} twice at one level ({name} transition)")
         pairs.append((code(a), code(b)) if a[11] == 0 else (code(b), code(a)))
     print(f"{name} test-mode pairs (B_d, B_d+1): {pairs}")
-    plan = plans[f"{name}_edge"]
+    inputs = [level for level, _, _ in levels[f"{name}_edge"]]
     reads, digits = rows_of(f"{name}_edge", runs)
-    levels = [level for level, _, _ in plan]
     codes = [code(row) for row in reads]
     stage1 = [row[12] + row[13] - 1 for row in digits]
     print(f"{name} staircase codes: {' '.join(map(str, codes))}")
     print(f"{name} stage-1 digits: {' '.join(map(str, stage1))}")
     if len(set(stage1)) < 2:
         raise MeasureError(f"stage 1's digit stays {stage1[0]} over the {name} staircase: its transition lies outside it")
-    widths = transition_dnl(levels, codes, LSB_V)
+    widths = transition_dnl(inputs, codes, LSB_V)
     return {f"dnl_tr_{name}_lsb": step_dnl(pairs).dnl, f"dnl_edge_{name}_lsb": max(widths.values(), key=abs),
             f"reversals_{name}": reversals(codes), f"trip_{name}_mv": trip * 1e3}
 
