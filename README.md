@@ -27,8 +27,8 @@ test-mode force at its strobe.
 ## Results
 
 Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
-clone of commit 5f47cad (2026-12-20, 52 minutes on 8 cores; later commits change documents
-only), whose last line was SIGNOFF OPEN: everything that failed is on `signoff/pending`. "sim"
+clone of commit 5f47cad (2026-12-20, 52 minutes on 8 cores; later commits change documents,
+comments and local names only), whose last line was SIGNOFF OPEN: everything that failed is on `signoff/pending`. "sim"
 figures come from `signoff sim signoff/megaron.toml BENCH --corner C` on the same cells. Every
 figure is from the schematic; stage 1 is not drawn yet.
 
