@@ -119,11 +119,12 @@ machine ran eight whole-ADC runs at once):
 | sine | 2 (3 at ss_cold) | 9.05 (6.65 to 7.05 at ss_cold) | 114 / 157 / 104 | 1,115 s (ss_cold) |
 | steps | 4 (6 at ss_cold) | 5.85 and 7.65 (5.05 to 5.85 at ss_cold) | 113 / 171 / 124 | 1,025 s (ss_cold) |
 | overrange | 1, tt only | 5.45 | 116 | 632 s |
-| settle | 1 a temperature, ss_cold | 2.4 | | 644 s |
-| loops, noise, startup | 1 | | | 15 to 38 s |
+| settle | 1 a temperature, ss_cold | 2.4 | | 644 s, with set-up |
+| loops, noise, startup | 1 | | | 15 to 38 s, with set-up |
 
 Newton iterations a simulated us: about 7,300 at tt and 6,750 to 7,200 at ff_hot and 10,300 at
-ss_cold, against 11,359 at tt on the first landing's circuit with reltol 1e-3. The whole-ADC runs
+ss_cold, against 11,359 at tt on the first landing's circuit with reltol 1e-3 (measured for the
+plan, "What the whole-ADC transient costs, and what makes it faster"). The whole-ADC runs
 of one CI run add up to 330 core-minutes, and `.ci/run` whole on a clean clone took 3,116 s on 8
 cores. A bench's own time includes its wait for slots (steps at tt: 3,044 s). The aim of the
 specification, 30 minutes of CI, is not reached.
