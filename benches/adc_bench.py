@@ -20,7 +20,7 @@ READ_AFTER = 30e-9   # D is read this long after its CLK rise (the logic's outpu
 
 # Counted conversions a run at most, so that each ngspice run stays within 25 minutes on a shared
 # machine: ss_cold takes about 1.5 times as long a conversion as tt and ff_hot.
-RUN_COUNT = {"ss_cold": 22}
+RUN_COUNT = {"ss_cold": 18}
 RUN_COUNT_DEFAULT = 32
 
 # reltol 2e-3 keeps the stage-1 residue within 0.1 mV of a run at 5e-4 at every corner once the
@@ -29,6 +29,13 @@ RUN_COUNT_DEFAULT = 32
 # KLU and a 2 ns step cap as before; xtrtol restores the truncation test that the XSPICE logic
 # would otherwise tighten sevenfold.
 OPTIONS = ".options method=gear klu xtrtol=7 reltol=2e-3"
+
+# Board around the IP: the driver requirements of doc/design.md, each at its worst allowed value.
+SOURCE_OHMS = 200        # input source resistance, each side
+REFERENCE_OHMS = 10      # output resistance of VREFP, VREFN and VCM
+DECOUPLING = 100e-9      # at each reference pin
+BIAS_OHMS = 10e6         # output resistance of the 20 uA bias source
+BIAS_FARADS = 2e-12      # at the IBIAS pin
 
 CODE_VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)"
 SLOT_FOLDER = Path("/tmp/megaron-ngspice-slots")
@@ -75,15 +82,37 @@ def adc_deck(title, sources, conversions, saves):
     100 ns; the bias and CMFB loops settle in the WARMUP conversions (the sine's codes were the
     same after 8 and after 12, notes/sim-clkgen.md)."""
     stop = (conversions - 1 + LATENCY) * PERIOD + READ_AFTER + 20e-9
-    lines = header(title) + ['.include "../adc_top.spice"',
-                             "vdd vdd 0 pwl(0 0 20n {vdd})", "vbias_sup vb_sup 0 {vdd}", "ib vb_sup ibias 20u",
-                             "vrp vrefp 0 {vrefp}", "vrn vrefn 0 {vrefn}", "vcm vcm 0 {vcm}",
-                             "vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n {100n-0.2n} 200n)",
-                             "vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})"]
+    lines = header(title) + ['.include "../adc_top.spice"', "vdd vdd 0 pwl(0 0 20n {vdd})"]
+    lines += board() + ["vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})"]
     lines += sources
     lines += ["xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel",
               "+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc"]
     lines += [OPTIONS, f".save {saves}", f".tran 10n {stop:.6e} 0 2n uic"]
+    return lines
+
+
+def board():
+    """The board around the IP at the driver requirements of doc/design.md: references and bias
+    with their output impedance and decoupling, the clock through a CMOS buffer of kit devices on
+    a supply of its own (outside the IP's power), and the input's source resistance. The input
+    sources drive vinp_src and vinn_src."""
+    lines = [f"* references: {REFERENCE_OHMS:g} ohm each, {DECOUPLING * 1e9:g} nF at the pin, charged from t = 0"]
+    for name, level in (("vrefp", "{vrefp}"), ("vrefn", "{vrefn}"), ("vcm", "{vcm}")):
+        lines += [f"v_{name} {name}_src 0 {level}", f"r_{name} {name}_src {name} {REFERENCE_OHMS:g}",
+                  f"c_{name} {name} 0 {DECOUPLING:g} ic={level}"]
+    lines += ["* bias: 20 uA with the bench mirror's output resistance and the pin's capacitance",
+              "vbias_sup vb_sup 0 {vdd}", "ib vb_sup ibias 20u", f"rib vb_sup ibias {BIAS_OHMS:g}",
+              f"cib ibias 0 {BIAS_FARADS:g}"]
+    lines += ["* clock: 1 ns edges into two inverters of kit devices",
+              "vclk_sup clk_sup 0 {vdd}", "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {100n-1n} 200n)",
+              "xclk1 clk_src clk_mid clk_sup board_inverter w=1",
+              "xclk2 clk_mid clk clk_sup board_inverter w=4"]
+    lines += ["* input: the driver's source resistance on each side",
+              f"r_vinp vinp_src vinp {SOURCE_OHMS:g}", f"r_vinn vinn_src vinn {SOURCE_OHMS:g}"]
+    lines += [".subckt board_inverter a y sup w=1",
+              "xn y a 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}",
+              "xp y a sup sup sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd={4*w+0.58} ps={4*w+0.58}",
+              ".ends board_inverter"]
     return lines
 
 
@@ -187,8 +216,8 @@ def input_sources(levels, lead):
     source of its own (with E sources at the input the whole ADC ran tenfold slower,
     notes/sim-input-sources.md)."""
     vcm = float(env("VCM"))
-    return [f"vinp vinp 0 pwl({levels_pwl([vcm + level / 2 for level in levels], PERIOD, lead)})",
-            f"vinn vinn 0 pwl({levels_pwl([vcm - level / 2 for level in levels], PERIOD, lead)})"]
+    return [f"vinp vinp_src 0 pwl({levels_pwl([vcm + level / 2 for level in levels], PERIOD, lead)})",
+            f"vinn vinn_src 0 pwl({levels_pwl([vcm - level / 2 for level in levels], PERIOD, lead)})"]
 
 
 def levels_pwl(levels, period, lead):

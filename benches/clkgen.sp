@@ -1,25 +1,18 @@
 clkgen bench: phase timing and edges on the ADC's loads
-* CLK 5 MHz, 0.5 ns edges. Loads: P1, P2, P1B, P2B 1.5 pF; P1E, P2E, P1EB, P2EB 0.4 pF;
-* S1 0.3 pF; S2 0.25 pF. Both transitions of the second period are measured (CLK rise at
-* 220 ns ends P2, CLK fall at 320 ns ends P1); times between 50 % crossings.
-* Prints:
-*   t_nov_ns      least time from the end of one phase (Px falls, PxB rises) to the start of
-*                 the other (Py, PyE rise; PyB, PyEB fall)                     >= 2.5
-*   t_early_ns    least time from PxE falling to Px falling                      >= 1
-*   t_strobe_ns   least time from PxE falling to Sx rising                       >= 0.5
-*   t_s2p_ns      least time from Sx rising to Py rising                         >= 3
-*   t_dead_ns     largest time from a CLK edge to the next phase's rise         about <= 12
-*   t_sfall_ns    largest time from a CLK edge to the strobe that ends there falling
-*   t_skew_ns     largest skew between Px and PxB (fall of one to rise of the other)
-*   t_edge_p_ns, t_edge_e_ns, t_edge_s_ns  slowest 10-90 % edge of Px/PxB, PxE/PxEB, Sx
-*   i_clk_ua      supply current averaged over one period
-
 .include ../cells/clkgen.spice
 
 .csparam pvdd={vdd}
 
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 20n 0.5n 0.5n 99.5n 200n)
+* clock from the board: 1 ns edges through two inverters of kit devices on their own supply
+vclk_sup clk_sup 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 99n 200n)
+xclk1 clk_src clk_mid clk_sup board_inverter w=1
+xclk2 clk_mid clk clk_sup board_inverter w=4
+.subckt board_inverter a y sup w=1
+xn y a 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xp y a sup sup sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd={4*w+0.58} ps={4*w+0.58}
+.ends board_inverter
 xdut clk p1 p1b p1e p1eb s1 p2 p2b p2e p2eb s2 vdd 0 clkgen
 cp1 p1 0 1.5p
 cp2 p2 0 1.5p

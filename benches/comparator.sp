@@ -1,25 +1,4 @@
 comparator bench: thresholds, 1 mV decision time, start state, supply current, kickback
-* Stage comparator (cells/comparator.spice) as the stages connect it: DH with (VRP, VRN) =
-* (VREFP, VREFN), threshold +VR/4 = +150 mV; DL with (VREFN, VREFP), -150 mV. The flash's
-* comparators (cells/flash2.spice) as flash2 connects them: -300, 0, +300 mV.
-* Prints:
-*   thr_h_mv, thr_l_mv          threshold error of DH, DL from +150 / -150 mV (bisection)
-*   thr_f0_mv .. thr_f2_mv      threshold error of T0, T1, T2 from -300, 0, +300 mV
-*   thr_h_cm_mv                 shift of DH's threshold when the input common mode is 20 mV
-*                               above VCM (the references stay put)
-*   t_decide_ns                 CLK rise to OP rise at 1 mV above threshold, worse of DH, DL
-*   start_ok                    1 if, after a cycle that read "above" everywhere, a 0 V input
-*                               gives a defined digit 3 ns after the strobe: DH 0, DL 1, T0 1,
-*                               T2 0, and the balanced (metastable) comparator and T1 at one
-*                               rail with their complement at the other
-*   hold_ok                     1 if DH and DL, having read "above", hold it through 99 ns
-*                               of precharge (5 MHz strobe)
-*   i_comp_ua, i_flash_ua       supply current of one stage comparator and of the whole
-*                               flash, strobed at 5 MHz
-*   q_kick_fc, q_kick_cm_fc     charge the DH comparator draws from its inputs during a
-*                               1 mV decision (differential, common mode), first 3 ns
-* Each bisection starts the comparators from a precharged state with CLK low and strobes
-* once (CLK rises at 1 ns, 0.3 ns edges); 15 steps over +/-100 mV resolve 6 uV.
 
 .include ../cells/comparator.spice
 .include ../cells/flash2.spice
@@ -116,6 +95,8 @@ let vlo = pvdd*0.1
 let vhi = pvdd*0.9
 
 * ---- start state: first strobe reads "above" everywhere, second strobe at 0 V ----
+* Every comparator must give a defined digit 3 ns after the second strobe, the balanced
+* (metastable) one at either rail.
 tran 10p 25n 0 20p
 meas tran s_oph find v(oph) at=24.15n
 meas tran s_onh find v(onh) at=24.15n
@@ -144,6 +125,8 @@ echo "start_metastable_op = $&s_opm"
 destroy all
 
 * ---- bisections, all six comparators at once ----
+* Each step strobes once from precharge; 15 steps over +/-100 mV resolve 6 uV. Figures are
+* errors from +150, -150 mV (DH, DL) and -300, 0, +300 mV (flash T0, T1, T2).
 alter @vs[pwl] = [ 0 0 1n 0 ]
 let lh = 0.05
 let hh = 0.25

@@ -1,20 +1,4 @@
 megaron-pipe noise: input-referred noise, an estimate from .noise
-* An estimate, not a transient noise run: each part's integrated noise (10 kHz to 10 GHz) from
-* .noise at its own operating point, referred to the ADC input and summed in power.
-* Sampling (kT/C): per side an nfet W 10 / L 0.15 with its gate at VDD (the stand-in for the
-* bootstrapped input switch) from VCM, the side's two capacitors, and the stage's summing-node
-* nfet (W 8 / L 0.15) to VCMX; the noise is the differential capacitor voltage (both sides drawn).
-* Amplify: the OTA (cells/ota.spice, built from ota_fc and ota_cmfb as in loops) in its amplify
-* network with the next stage's load; the noise is that of VOP - VON, which the next stage
-* samples. Operating point as in loops (design review DR-7): 14.5 cycles of switched-capacitor
-* operation, then the summing nodes and the CMFB capacitors held at DC by 1 GH inductors at
-* their settled values. Bench switches and holds are noiseless; the OTA's and the sampling
-* switches' devices are not. No KLU: it breaks .noise.
-* Referred to the input: stage k's sampling noise / 2^(k-1), its amplify noise / 2^k. Stages 3
-* to 8 use stage 3's figures times sum over k = 3..8 of those factors.
-* Figures (uV rms at the ADC input): in_samp1_uv, in_amp1_uv, in_stage2_uv (sampling and
-* amplify), in_rest_uv (stages 3 to 8), input_uvrms (all, in power); out_amp1_uv (stage 1's
-* output noise, differential, uV rms) and samp1_uv (its sampled kT/C, differential).
 .include ../cells/ota.spice
 .include ../cells/bias.spice
 .options sparse

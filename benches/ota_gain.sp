@@ -1,13 +1,4 @@
-megaron-pipe OTA DC gain against output level: ota, ota_s2, ota_lsb
-* Each OTA (cells/ota.spice) in its amplify state (CK2 high, CK1 low), bias from cells/bias.spice
-* at 20 uA. Inputs at VCMX -/+ vid/2, vid swept (.dc); the gain is d(VOP - VON)/d(vid) read at
-* differential outputs of +/-0.3 V (VCM +/- 0.15 V per side) and +/-0.7 V (+/-0.35 V per side),
-* the lower of the two signs. The SC CMFB has no DC path: its control node is held by a DC
-* servo with the settled CMFB's own relation, V(CMC) = VBP + (Vocm - VCM) (bounded at 0.05 V so
-* that no start guess turns a CK1 switch on), which leaves the differential gain untouched.
-* Figures: gain_s1_015_db, gain_s1_035_db, gain_s1_0_db, gain_s2_015_db, gain_s2_035_db,
-* gain_lsb_015_db, gain_lsb_035_db (dB); itail_s1_ua, itail_s2_ua, itail_lsb_ua (supply current
-* of each OTA / 2 = its tail current, uA, at vid = 0); vocm_s1_mv (output CM - VCM at vid = 0).
+megaron-pipe OTA DC gain against output level
 .include ../cells/ota.spice
 .include ../cells/bias.spice
 
@@ -28,9 +19,9 @@ vid vid 0 0
 eip vip vcmx vid 0 0.5
 ein vin vcmx vid 0 -0.5
 
-x1 vip vin op1 on1 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd1 0 ota
-x2 vip vin op2 on2 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd2 0 ota_s2
-x3 vip vin op3 on3 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd3 0 ota_lsb
+x1 vip vin op1 on1 op1 on1 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd1 0 ota
+x2 vip vin op2 on2 op2 on2 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd2 0 ota_s2
+x3 vip vin op3 on3 op3 on3 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd3 0 ota_lsb
 * DC servo on each CMFB control node (DC analysis only)
 ecm1 x1.cmc 0 vol='max(0.05, v(vbp) + 0.5*(v(op1)+v(on1)) - v(vcm))'
 ecm2 x2.cmc 0 vol='max(0.05, v(vbp) + 0.5*(v(op2)+v(on2)) - v(vcm))'

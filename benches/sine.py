@@ -19,8 +19,8 @@ def deck(name, first, count):
     shift = (FIRST + first - adc.WARMUP) * CYCLES / COUNT     # input cycles before this run starts
     phase = (360 * shift) % 360
     frequency = CYCLES / COUNT / adc.PERIOD
-    sources = [f"vinp vinp 0 sin({{vcm}} {AMPLITUDE:.6e} {frequency:.6e} 0 0 {phase:.4f})",
-               f"vinn vinn 0 sin({{vcm}} {-AMPLITUDE:.6e} {frequency:.6e} 0 0 {phase:.4f})",
+    sources = [f"vinp vinp_src 0 sin({{vcm}} {AMPLITUDE:.6e} {frequency:.6e} 0 0 {phase:.4f})",
+               f"vinn vinn_src 0 sin({{vcm}} {-AMPLITUDE:.6e} {frequency:.6e} 0 0 {phase:.4f})",
                "vten test_en 0 0", "vtsel test_sel 0 0"]
     lines = adc.adc_deck(f"sine: record samples {first} to {first + count - 1}", sources,
                          adc.WARMUP + count, f"{adc.CODE_VECTORS} i(vdd)")

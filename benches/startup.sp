@@ -1,14 +1,4 @@
-megaron-pipe startup: each OTA size with its CMFB running from outputs at 0 V and at VDD, bias from zero
-* The three OTAs of cells/ota.spice, each twice: outputs starting at 0 V (case ..z) and at VDD
-* (case ..v); every other node, the bias block's included, starts at 0 V (uic), VDD and the 20 uA
-* IBIAS on from t = 0. Each OTA sits in its stage's network as an odd stage (docs/design.md):
-* CK1 = P1 (CLK high first: sampling; Ca, Cb to the input, summing nodes to VCMX, outputs
-* shorted to VCM), CK2 = P2 (amplify, d = 0: Ca feeds back, Cb to VCM), T = 200 ns, 2.5 ns
-* between phases; ideal pulse phases, 100 ohm bench switches; next-stage load as in loops.
-* Input +0.1 V differential, so the outputs leave VCM by +/-0.1 V per side in amplify.
-* Figures: cm_err_<case>_mv, the largest |(VOP + VON)/2 - VCM| over the second half of the 11th
-* cycle's amplify phase (2150 to 2197 ns, where the next stage samples), and cm_error_mv, the
-* largest of those; vod_<case> (V, at 2197 ns, expect 0.2); vcmx_end, vbn_end, vbp_end (V).
+megaron-pipe startup: OTA common mode from both rails
 .include ../cells/ota.spice
 .include ../cells/bias.spice
 
@@ -17,18 +7,21 @@ vddb vddb 0 {vdd}
 vcm vcm 0 {vcm}
 ib vddb ibias 20u
 xbias ibias vbn vbnc vbp vbpc vcmx vddb 0 bias
+* phases: CK1 samples first, CK2 amplifies with d = 0
 vck1  ck1  0 pulse(0 {vdd} 0 0.2n 0.2n 97.3n 200n)
 vck1b ck1b 0 pulse({vdd} 0 0 0.2n 0.2n 97.3n 200n)
 vck2  ck2  0 pulse(0 {vdd} 100n 0.2n 0.2n 97.3n 200n)
 vck2b ck2b 0 pulse({vdd} 0 100n 0.2n 0.2n 97.3n 200n)
+* input +0.1 V differential
 vinp inp vcm 0.05
 vinn inn vcm -0.05
+* bench switch, 100 ohm on
 .subckt swb a b c
 b1 a b i = v(a,b)*(1e-12 + 1e-2*0.5*(1 + tanh((v(c) - {vdd/2})/0.02)))
 .ends swb
 
 * ---- s1z: ota, outputs from 0
-x_s1z sp_s1z sn_s1z op_s1z on_s1z vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota
+x_s1z sp_s1z sn_s1z op_s1z on_s1z op_s1z on_s1z vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota
 .ic v(op_s1z)=0 v(on_s1z)=0
 cap_s1z sn_s1z ap_s1z 0.5p
 cbp_s1z sn_s1z bp_s1z 0.5p
@@ -52,7 +45,7 @@ clp_s1z op_s1z 0 0.58p
 cln_s1z on_s1z 0 0.58p
 
 * ---- s1v: ota, outputs from {vdd}
-x_s1v sp_s1v sn_s1v op_s1v on_s1v vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota
+x_s1v sp_s1v sn_s1v op_s1v on_s1v op_s1v on_s1v vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota
 .ic v(op_s1v)={vdd} v(on_s1v)={vdd}
 cap_s1v sn_s1v ap_s1v 0.5p
 cbp_s1v sn_s1v bp_s1v 0.5p
@@ -76,7 +69,7 @@ clp_s1v op_s1v 0 0.58p
 cln_s1v on_s1v 0 0.58p
 
 * ---- s2z: ota_s2, outputs from 0
-x_s2z sp_s2z sn_s2z op_s2z on_s2z vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_s2
+x_s2z sp_s2z sn_s2z op_s2z on_s2z op_s2z on_s2z vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_s2
 .ic v(op_s2z)=0 v(on_s2z)=0
 cap_s2z sn_s2z ap_s2z 0.25p
 cbp_s2z sn_s2z bp_s2z 0.25p
@@ -100,7 +93,7 @@ clp_s2z op_s2z 0 0.31p
 cln_s2z on_s2z 0 0.31p
 
 * ---- s2v: ota_s2, outputs from {vdd}
-x_s2v sp_s2v sn_s2v op_s2v on_s2v vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_s2
+x_s2v sp_s2v sn_s2v op_s2v on_s2v op_s2v on_s2v vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_s2
 .ic v(op_s2v)={vdd} v(on_s2v)={vdd}
 cap_s2v sn_s2v ap_s2v 0.25p
 cbp_s2v sn_s2v bp_s2v 0.25p
@@ -124,7 +117,7 @@ clp_s2v op_s2v 0 0.31p
 cln_s2v on_s2v 0 0.31p
 
 * ---- lsbz: ota_lsb, outputs from 0
-x_lsbz sp_lsbz sn_lsbz op_lsbz on_lsbz vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_lsb
+x_lsbz sp_lsbz sn_lsbz op_lsbz on_lsbz op_lsbz on_lsbz vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_lsb
 .ic v(op_lsbz)=0 v(on_lsbz)=0
 cap_lsbz sn_lsbz ap_lsbz 0.125p
 cbp_lsbz sn_lsbz bp_lsbz 0.125p
@@ -148,7 +141,7 @@ clp_lsbz op_lsbz 0 0.31p
 cln_lsbz on_lsbz 0 0.31p
 
 * ---- lsbv: ota_lsb, outputs from {vdd}
-x_lsbv sp_lsbv sn_lsbv op_lsbv on_lsbv vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_lsb
+x_lsbv sp_lsbv sn_lsbv op_lsbv on_lsbv op_lsbv on_lsbv vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vdd 0 ota_lsb
 .ic v(op_lsbv)={vdd} v(on_lsbv)={vdd}
 cap_lsbv sn_lsbv ap_lsbv 0.125p
 cbp_lsbv sn_lsbv bp_lsbv 0.125p
@@ -172,7 +165,10 @@ clp_lsbv op_lsbv 0 0.31p
 cln_lsbv on_lsbv 0 0.31p
 
 .control
+* start every node but the outputs from 0 V
 tran 0.1n 2197n 0 0.5n uic
+
+* CM error over the second half of the 11th amplify phase
 let vcmv = v(vcm)
 let voc_s1z = (v(op_s1z) + v(on_s1z))/2 - vcmv
 meas tran hi_s1z max voc_s1z from=2150n to=2197n
@@ -216,6 +212,8 @@ let vd_lsbv = v(op_lsbv) - v(on_lsbv)
 meas tran vod_lsbv find vd_lsbv at=2197n
 let cm_err_lsbv_mv = 1000*max(abs(hi_lsbv), abs(lo_lsbv))
 echo "cm_err_lsbv_mv = $&cm_err_lsbv_mv"
+
+* worst case and bias levels
 compose cme values cm_err_s1z_mv cm_err_s1v_mv cm_err_s2z_mv cm_err_s2v_mv cm_err_lsbz_mv cm_err_lsbv_mv
 let cm_error_mv = vecmax(cme)
 echo "cm_error_mv = $&cm_error_mv"

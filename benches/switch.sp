@@ -1,28 +1,4 @@
-megaron-pipe switch bench: Ron of every stage switch against level, at one corner
-* Each bootstrapped TG (cells/switches.spice) is clocked as in a stage: 10 ns off to charge its
-* boost capacitor, then on; Ron = 1 mV / I read 30 ns after turn-on, one side at the level and
-* the other 1 mV above it, at 0.45..1.25 V in 0.1 V steps (inputs, outputs, VCM). The plain
-* sampling TGs of stage 2 and stage_lsb are read at 0.45..1.25 V in 25 mV steps (their Ron peaks
-* sharply near mid-rail), the plain output resets at VCM. The reference switches are read at this
-* corner's VREFP and VREFN, the summing-node switches at 0.35 V (VCMX as docs/design.md states
-* it; the bias cell gives 0.2 V, where the nfet conducts better).
-* RC is Ron times the capacitance the switch charges: one capacitor of its stage (0.5, 0.25,
-* 0.125 pF) for the TGs and reference switches, both (1 pF) for stage 1's summing switch,
-* and the OTA's own output load (0.6, 0.32, 0.175 pF) for the output reset.
-* Budgets (architecture section 2): stage-1 sampling path RC <= 0.3 ns and its variation over
-* the level range <= 0.1 ns; in-loop switches RC <= 0.8 ns. The plain TGs need a number of time
-* constants in a 95 ns phase: 12 (stage 2) and 10 (stage_lsb) for the sampling TGs, 5 for the
-* output resets.
-* A stress probe (a stage-1 feedback bsw passing VCM + 0.35 V, above any level it meets) prints
-* the largest voltage between two terminals of any of its devices, at rest on and off
-* (stress_v, to stay <= vdd) and including the switching edges (stress_peak_v).
-* Figures: ron_max_ohm, ron_var_ohm, rc_ns, rc_var_ns (stage-1 sampling TG, also rc_samp_ns
-* and rc_var_samp_ns); rc_loop_ns (worst in-loop switch), rc_sum_ns (stage-1 summing switch),
-* rc_path_ns (stage-1 sampling path: both TGs of a side in parallel, in series with the summing
-* switch, on Ca + Cb); ron_samp1..3_ohm, ron_loop1..3_ohm, ron_vrefp1..3_ohm, ron_vrefn1..3_ohm,
-* ron_sum1..3_ohm (stage 1, stage 2, stage_lsb); for the plain TGs lv_samp2_v and lv_samp3_v
-* (level of the largest Ron), tau_samp2_ns, tau_samp3_ns, ntau_samp2, ntau_samp3 (time
-* constants in 95 ns), ron_reset1..3_ohm, ntau_reset1..3; stress_v, stress_peak_v.
+megaron-pipe switch bench: Ron of every stage switch against level
 .include ../cells/switches.spice
 .options method=gear
 

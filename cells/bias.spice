@@ -1,29 +1,4 @@
-* megaron-pipe bias: cascode-mirror gate voltages and VCMX for the eight OTAs, from 20 uA.
-*
-* IBIAS: 20 uA pushed into the pin. Every mirror device has its OTA role's length and finger
-* (cells/ota.spice): nfet sink L 2, 5 um at 5 uA; nfet cascode L 1, 5 um at 10 uA; pfet
-* load/tail/cascode L 1, 10 um at 5 uA. Same finger width, same current per finger: the OTA
-* currents copy IBIAS to mismatch only (the kit's models differ by a few % between 10 um and
-* 100 um single fingers). Low-voltage cascode diodes set the mirror devices' Vds as in the OTA.
-*   VBN   nfet sink gate: a copy of IBIAS (20 uA through a pfet mirror) into a cascoded diode;
-*         IBIAS's own node stays off the long, heavily loaded VBN line.
-*   VBNC  nfet cascode gate: 5 uA into a weak diode, W/L 0.42/2: sink Vds 0.27 V ss -20 C,
-*         0.28 V tt, 0.29 V ff 85 C (0.23 to 0.36 V over every process and -20/85 C; it rises
-*         with temperature like the sink's Vdsat, 0.11 -> 0.15 V). Gain 68 dB at VCM - 0.35 V at
-*         ss -20 C; at ss 85 C (not a budget corner) it falls to 50 dB there, 72 dB at -0.15 V.
-*   VBP   pfet load and tail gate: cascoded pfet diode at 20 uA.
-*   VBPC  pfet cascode gate: 10 uA out of a pfet diode, W/L 1.2/1: load Vsd 0.24 V ss -20 C,
-*         0.27 V tt, 0.29 V ff 85 C (0.30 V at ss 85 C).
-*   VCMX  Vgs(strong-inversion diode) - Vgs(wide follower): 0.20 V +/- 0.01 V over the three
-*         corners (0.18 ff -20 C, 0.23 ss 85 C). The input pair's tail then keeps 0.30 V at
-*         ss -20 C 1.62 V (input Vsg 1.12 V).
-*         2 pF MIM to VSS: VCMX is the reset level of 16 summing nodes (common-mode kicks).
-* Supply current 95 uA including IBIAS (A 20, B 5 + 5, C 20, N 20, D 10, E 5 + 10). C and N
-* run at 20 uA because they charge the VBP and VBN lines (8 and 10 pF of OTA gates in the ADC):
-* the lines settle within 0.6 us from zero, and the CMFBs within 10 clock cycles.
-* Start-up: no state without current. IBIAS is forced; if VBNC is low the cascodes are off, the
-* IBIAS node rises and the uncascoded path B' pulls a pfet diode that feeds the VBNC diode.
-* VBP and VBPC are pulled down by nfet sinks, so a pfet that is off only starts them.
+* megaron-pipe bias
 
 .subckt bias IBIAS VBN VBNC VBP VBPC VCMX VDD VSS
 * A: input, low-voltage cascode diode at IBIAS (20 uA)

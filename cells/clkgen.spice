@@ -1,26 +1,4 @@
-* megaron-pipe clkgen: non-overlapping phases, early phases and comparator strobes.
-*
-* From CLK (5 MHz, T = 200 ns): P1 ~ CLK high, P2 ~ CLK low (docs/design.md, Phases). At the
-* end of phase x (x = 1 at CLK fall, x = 2 at CLK rise; y is the other phase):
-*   PxE falls first; Sx rises >= 0.5 ns after PxE falls; Px falls >= 1 ns after PxE;
-*   Py (with PyE) rises >= 2.5 ns after Px falls, and >= 3 ns after Sx rises.
-* Sx falls at the next opposite CLK edge (CLK rise for S1), so the comparators precharge during
-* their stage's sampling phase. PxB and PxEB are the complements of Px and PxE.
-*
-* Logic of phase x (phase 2 is the same with CLK inverted and 1, 2 exchanged):
-*   ex   = ck AND nyoff            nyoff: Py has been low for the delay Dn (from the loaded Py)
-*   PxE  = ex AND Px               rises after Px, falls with ex (first)
-*   Px   = ex OR D1(PxE)           rises with ex, falls D1 after the loaded PxE falls
-*   Sx   = ckb AND D2(PxEB)        rises D2 after the loaded PxEB rises, falls with CLK
-* Every delay starts from a loaded output, so each rule is measured from the real edge.
-* Delays are inverters of long devices (0.42/0.84 um wide; L sets the delay). They are sized at
-* the fastest corner of the range, ff 1.98 V -20 C (faster than ff_hot for these devices):
-* there Px-Py 2.79 ns, PxE-Px 1.23 ns, PxE-Sx 0.63 ns, Sx-Py 3.44 ns. At ss_cold CLK edge to
-* Py is 9.4 ns (limit about 12 ns).
-* Drivers: final pfet three times the nfet (rise and fall alike at ss_cold); fan-out about 4
-* a stage. Edges (10-90 %) <= 0.43 ns at ss_cold on the loads: Px, PxB 1.5 pF; PxE, PxEB
-* 0.4 pF; S1 0.3 pF; S2 0.25 pF.
-* 112 devices.
+* megaron-pipe clock generator
 
 .subckt clkgen CLK P1 P1B P1E P1EB S1 P2 P2B P2E P2EB S2 VDD VSS
 

@@ -1,30 +1,4 @@
-* megaron-pipe OTA: fully differential folded cascode with switched-capacitor CMFB.
-*
-* VOP - VON = A (VIP - VIN). pfet input pair at VCMX (about 0.2 V, from `bias`), nfet folded
-* branch, pfet cascode loads; half of each pfet load is the CMFB device (gate CMC). Three sizes
-* share the bias lines VBN VBNC VBP VBPC, so every device of a role has the bias device's
-* length and current per finger (finger widths below); sizes differ only in finger count k:
-*   ota      k = 4   supply 320 uA (tail 160, cascode branches 2 x 80)    stage 1
-*   ota_s2   k = 2   supply 160 uA                                        stage 2
-*   ota_lsb  k = 1   supply  80 uA                                        stages 3 to 8
-* Per side at k = 1: tail/2 = 20 uA in the input device, 40 uA in the nfet sink, 20 uA in each
-* cascode (slew current tail/2 = 20 uA both ways), pfet load 2 x 10 uA (fixed + CMFB).
-* Roles and densities (what the bias block copies):
-*   nfet sink     L 2   5 um fingers at 5 uA   (gm/ID 14, Vds 0.27-0.29 V from VBNC)
-*   nfet cascode  L 1   5 um fingers at 10 uA  (gm/ID 14)
-*   pfet load     L 1  10 um fingers at 5 uA   (gm/ID 13, Vsd 0.24-0.29 V from VBPC)
-*   pfet cascode  L 1  10 um fingers at 5 uA
-*   pfet tail     L 1  10 um fingers at 5 uA   (gate VBP)
-*   pfet input    L 0.5 10 um fingers at 5 uA  (gm/ID 15-17, weak inversion; own n-well at
-*                                               the tail: no body effect, the kit's pfet
-*                                               |Vt| is 1.1 V at ss -20 C)
-* SC CMFB (ota_cmfb): per side Cc from the output to CMC, and Cs refreshed in CK1 (the stage's
-* sampling phase) between VCM and VBP, put across Cc in CK2 (amplify). Settled, the caps hold
-* VCM - VBP, so Vocm - VCM = V(CMC) - VBP: the output CM is off VCM only by the CMFB device's
-* gate offset from VBP (1 to 6 mV over the corners). Cs = 5 Cc: a charge error shrinks 3x a
-* clock cycle (1/6 ideally; switch and gate parasitics), so from power-up the output CM is within
-* 5 mV of its final value after 10 cycles, bias start included (benches/startup.sp).
-* Ports as docs/design.md; ota_fc and ota_cmfb are the two halves, also used by the loop bench.
+* megaron-pipe OTA: folded cascode with SC CMFB
 
 * ---- folded cascode, k = number of 80 uA units (1, 2, 4); VDDT feeds the tail (a separate
 * pin so benches can measure the tail current; tied to VDD in the OTAs) ----
@@ -67,9 +41,9 @@ xcd2 VON  VOP  sky130_fd_pr__cap_mim_m3_1 w={sqrt(15.625*k)-0.15} l={sqrt(15.625
 * is 6x better), and the output-side Ron*Cs (4.3 ns) keeps its pole at 37 MHz or more, above
 * the CMFB loop's crossover (7 to 25 MHz). The bottom plates swing only between VBP and CMC
 * (0.4 to 1.0 V): one nfet each, gate at VDD. ----
-.subckt ota_cmfb VOP VON CMC VCM VBP CK1 CK1B CK2 CK2B VDD VSS cc=3.01 cs=6.92 wv=4 wo=8
-xcc1 CMC VOP sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
-xcc2 CMC VON sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
+.subckt ota_cmfb FBP FBN CMC VCM VBP CK1 CK1B CK2 CK2B VDD VSS cc=3.01 cs=6.92 wv=4 wo=8
+xcc1 CMC FBP sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
+xcc2 CMC FBN sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 xcs1 b1  t1  sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
 xcs2 b2  t2  sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
 * CK1: Cs top plate to VCM (TG), bottom plate to VBP (nfet, 1 um: 0.4 fC of charge kick)
@@ -79,33 +53,35 @@ xa2n t2 CK1  VCM VSS sky130_fd_pr__nfet_01v8 w={wv}   l=0.15 ad={0.29*wv} as={0.
 xa2p t2 CK1B VCM VDD sky130_fd_pr__pfet_01v8 w={2*wv} l=0.15 ad={0.58*wv} as={0.58*wv} pd={4*wv+0.58} ps={4*wv+0.58}
 xb1  b1 CK1  VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2  b2 CK1  VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CK2: Cs across Cc, top plate to the output (TG), bottom plate to CMC (nfet)
-xc1n t1 CK2  VOP VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
-xc1p t1 CK2B VOP VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
-xc2n t2 CK2  VON VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
-xc2p t2 CK2B VON VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
+* CK2: Cs across Cc, top plate to the output's sense end (TG), bottom plate to CMC (nfet)
+xc1n t1 CK2  FBP VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+xc1p t1 CK2B FBP VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
+xc2n t2 CK2  FBN VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+xc2p t2 CK2B FBN VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
 xd1  b1 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2  b2 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ota_cmfb
+
+* FBP/FBN carry the CMFB sense: the far ends of the outputs, joined to VOP/VON one level up.
 
 * ---- stage 1: 320 uA. Cc 20 fF, Cs 100 fF per side. In amplify: Ca 0.5 pF in feedback
 * (beta 0.35 with Cin 0.36 pF), 0.58 pF next stage. Over tt, ss -20 C, ff 85 C: 74.2 to 75.0 dB
 * at VCM +/- 0.15 V, 68 to 72 dB at +/- 0.35 V; tau 3.7 to 4.2 ns; phase margin 84 deg, CMFB
 * 85 to 89 deg; a 0.73 V step settles to 0.12 mV in 31 ns at ss -20 C.
-.subckt ota VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+.subckt ota VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=4
-xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
+xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
 .ends ota
 
 * ---- stage 2: 160 uA. Cc 10 fF, Cs 50 fF per side.
-.subckt ota_s2 VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+.subckt ota_s2 VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=2
-xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
+xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
 .ends ota_s2
 
 * ---- stages 3 to 8: 80 uA. Cc 5 fF, Cs 25 fF per side (1.43 um: the MIM's minimum is 1 um).
 * Stage 8 drives only the flash (65 fF): the fastest loops, 82 deg amplify, 73 deg CMFB.
-.subckt ota_lsb VIP VIN VOP VON VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+.subckt ota_lsb VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=1
-xcm VOP VON cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
+xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 .ends ota_lsb

@@ -1,24 +1,6 @@
-* megaron-pipe stage 1: 1.5-bit CFCS stage, Ca = Cb = 0.5 pF per side, with test-mode force.
-*
-* Residue Vres = 2 Vin - d VR, d = DH + DL - 1 (docs/design.md). Per side, during PS the
-* bottom plates of Ca and Cb track the input through bootstrapped TGs and the top plates (the
-* summing node, OTA input) sit at VCMX; PSE opens the summing node first (bottom-plate
-* sampling). During PA, by digit:
-*   d = +1: Ca feeds back, Cb to VREFP (P side) / VREFN (N side)
-*   d =  0: Cb feeds back, Ca to VCM
-*   d = -1: Ca feeds back, Cb to VREFN (P side) / VREFP (N side)
-* The OTA's outputs are shorted to VCM during PS. Comparators strobed by SS, on the stage
-* input: DH at +VR/4 with (VRP, VRN) = (VREFP, VREFN), DL at -VR/4 with (VREFN, VREFP), the
-* comparator's threshold being (VRP - VRN)/4 (docs/design.md).
-* Test mode: FORCE, FDH, FDL are latched at SS rise and held to the next SS rise; with FORCE
-* latched high the latched FDH/FDL replace the comparators' digit. DH/DL report the digit used.
-*
-* Needs cells/switches.spice (bsw, bsw2, tg2, swctl), cells/ota.spice (ota), cells/comparator.spice.
-* Node names: ap/bp (an/bn) bottom plates of Ca/Cb of the P (N) side, xp/xn summing nodes.
-* OTA pins: the P-side summing node goes to its VIN pin, so Ca/Cb of the P side feed back
-* from VOP (negative feedback: VIN up drives VOP down).
+* megaron-pipe stage 1 with test-mode force
 
-.subckt stage1 VIP VIN VOP VON VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
+.subckt stage1 VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
 + PS PSB PSE PSEB SS PA PAB FORCE FDH FDL DH DL VDD VSS
 
 * ---- capacitors: 4 units of 0.125 pF each (7.76 um drawn, 7.91 um with the kit's edge
@@ -42,7 +24,7 @@ xcbn4 xn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * ---- sampling (PS) ----
 * one boost per side for both TGs; 5/5 um: Ron <= 300 ohm over 0.45..1.25 V at every sweep
-* corner (worst ss 1.62 V 85 C), 0.15 ns on 0.5 pF, flat within 35 ohm (docs/switches.md)
+* corner (worst ss 1.62 V 85 C), 0.15 ns on 0.5 pF, flat within 35 ohm (doc/switches.md)
 xsp VIP ap bp PS PSB VDD VSS bsw2 wn=5 wp=5 cw=8
 xsn VIN an bn PS PSB VDD VSS bsw2 wn=5 wp=5 cw=8
 * summing nodes to VCMX (0.2 V from bias; read at 0.35 V, the worse): 8 um, 230 ohm on 1 pF
@@ -55,11 +37,13 @@ xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 xsho VCM VOP VON PS PSB VDD VSS tg2 wn=8 wp=8
 
 * ---- amplify (PA and digit) ----
+* The feedback TGs and the OTA's CMFB sense sit on FBP/FBN, the far ends of the outputs, which
+* the parent joins to VOP/VON; the loop bench cuts both loops there.
 * feedback and VCM TGs, in the loop: 3/3 um, Ron <= 480 ohm, 0.24 ns on 0.5 pF (budget 0.8)
-xfap VOP ap FA FAB VDD VSS bsw wn=3 wp=3 cw=6
-xfan VON an FA FAB VDD VSS bsw wn=3 wp=3 cw=6
-xfbp VOP bp ZZ ZZB VDD VSS bsw wn=3 wp=3 cw=6
-xfbn VON bn ZZ ZZB VDD VSS bsw wn=3 wp=3 cw=6
+xfap FBP ap FA FAB VDD VSS bsw wn=3 wp=3 cw=6
+xfan FBN an FA FAB VDD VSS bsw wn=3 wp=3 cw=6
+xfbp FBP bp ZZ ZZB VDD VSS bsw wn=3 wp=3 cw=6
+xfbn FBN bn ZZ ZZB VDD VSS bsw wn=3 wp=3 cw=6
 * Ca of both sides to VCM (d = 0): one boost for both TGs, both pass VCM
 xva VCM ap an ZZ ZZB VDD VSS bsw2 wn=3 wp=3 cw=6
 * VREFP (1.11..1.29 V): pfet, gate to VSS, n-well on VREFP (no body effect; no node it meets
@@ -71,7 +55,7 @@ xrnp bp MM VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xrnn bn PP VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- OTA (P-side summing node on its VIN pin) ----
-xota xn xp VOP VON VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota
+xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota
 
 * ---- comparators on the stage input ----
 xch VIP VIN VREFP VREFN SS chp chn VDD VSS comparator

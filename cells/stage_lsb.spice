@@ -1,24 +1,6 @@
-* megaron-pipe stage_lsb: 1.5-bit CFCS stage, Ca = Cb = 0.125 pF per side.
-*
-* Residue Vres = 2 Vin - d VR, d = DH + DL - 1 (docs/design.md). Per side, during PS the
-* bottom plates of Ca and Cb track the input through plain TGs and the top plates (the
-* summing node, OTA input) sit at VCMX; PSE opens the summing node first (bottom-plate
-* sampling). During PA, by digit:
-*   d = +1: Ca feeds back, Cb to VREFP (P side) / VREFN (N side)
-*   d =  0: Cb feeds back, Ca to VCM
-*   d = -1: Ca feeds back, Cb to VREFN (P side) / VREFP (N side)
-* The OTA's outputs are shorted to VCM during PS. Comparators strobed by SS, on the stage
-* input: DH at +VR/4 with (VRP, VRN) = (VREFP, VREFN), DL at -VR/4 with (VREFN, VREFP), the
-* comparator's threshold being (VRP - VRN)/4 (docs/design.md).
-* Their outputs are DH and DL.
-* Stages 3 to 8. The circuit of stage1 without the test-mode force, in-loop switch widths a
-* third to a quarter of stage 1's (1 um TGs), boost capacitors scaled with the TG gates they
-* lift; sampling and output reset by plain TGs.
-* Needs cells/switches.spice (bsw, bsw2, tg2, swctl), cells/ota.spice (ota_lsb), cells/comparator.spice.
-* Node names: ap/bp (an/bn) bottom plates of Ca/Cb of the P (N) side, xp/xn summing nodes.
-* OTA pins: the P-side summing node goes to its VIN pin, so the P side feeds back from VOP.
+* megaron-pipe stages 3 to 8
 
-.subckt stage_lsb VIP VIN VOP VON VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
+.subckt stage_lsb VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
 + PS PSB PSE PSEB SS PA PAB DH DL VDD VSS
 
 * ---- capacitors: 1 unit of 0.125 pF each (7.76 um drawn), every unit its own instance;
@@ -42,11 +24,13 @@ xmxn xn PSE VCMX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xsho VCM VOP VON PS PSB VDD VSS tg2 wn=2.5 wp=2.5
 
 * ---- amplify (PA and digit) ----
+* The feedback TGs and the OTA's CMFB sense sit on FBP/FBN, the far ends of the outputs, which
+* the parent joins to VOP/VON; the loop bench cuts both loops there.
 * feedback and VCM TGs, in the loop: 1/1 um, Ron <= 1.7 kohm, 0.22 ns on 0.125 pF (budget 0.8)
-xfap VOP ap FA FAB VDD VSS bsw wn=1 wp=1 cw=4
-xfan VON an FA FAB VDD VSS bsw wn=1 wp=1 cw=4
-xfbp VOP bp ZZ ZZB VDD VSS bsw wn=1 wp=1 cw=4
-xfbn VON bn ZZ ZZB VDD VSS bsw wn=1 wp=1 cw=4
+xfap FBP ap FA FAB VDD VSS bsw wn=1 wp=1 cw=4
+xfan FBN an FA FAB VDD VSS bsw wn=1 wp=1 cw=4
+xfbp FBP bp ZZ ZZB VDD VSS bsw wn=1 wp=1 cw=4
+xfbn FBN bn ZZ ZZB VDD VSS bsw wn=1 wp=1 cw=4
 * Ca of both sides to VCM (d = 0): one boost for both TGs, both pass VCM
 xva VCM ap an ZZ ZZB VDD VSS bsw2 wn=1 wp=1 cw=4
 * VREFP: pfet, gate to VSS, n-well on VREFP: 6 um, 0.38 ns on 0.125 pF at sf 1.62 V -20 C
@@ -57,7 +41,7 @@ xrnp bp MM VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xrnn bn PP VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- OTA (P-side summing node on its VIN pin) ----
-xota xn xp VOP VON VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota_lsb
+xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota_lsb
 
 * ---- comparators on the stage input; their outputs are the digit ----
 xch VIP VIN VREFP VREFN SS DH dhn VDD VSS comparator
@@ -65,4 +49,40 @@ xcl VIP VIN VREFN VREFP SS DL dln VDD VSS comparator
 
 * ---- switch control ----
 xctl DH DL dln PA FA FAB ZZ ZZB PP PPB MM MMB VDD VSS swctl
+
+* ---- estimated wire loads: met3 tracks at 0.13 fF/um (the stage-1 extraction) over a compact
+* floorplan of this cell; dropped once the cell is drawn ----
+cw_xp xp VSS 10f
+cw_xn xn VSS 10f
+cw_vop VOP VSS 15f
+cw_von VON VSS 15f
+cw_fbp FBP VSS 10f
+cw_fbn FBN VSS 10f
+cw_vip VIP VSS 25f
+cw_vin VIN VSS 25f
+cw_dh DH VSS 25f
+cw_dl DL VSS 25f
+cw_ps PS VSS 25f
+cw_psb PSB VSS 25f
+cw_pse PSE VSS 25f
+cw_pseb PSEB VSS 25f
+cw_ss SS VSS 25f
+cw_pa PA VSS 25f
+cw_pab PAB VSS 25f
+cw_vrefp VREFP VSS 25f
+cw_vrefn VREFN VSS 25f
+cw_vcm VCM VSS 25f
+cw_vcmx VCMX VSS 25f
+cw_vbn VBN VSS 25f
+cw_vbnc VBNC VSS 25f
+cw_vbp VBP VSS 25f
+cw_vbpc VBPC VSS 25f
+cw_fa FA VSS 10f
+cw_fab FAB VSS 10f
+cw_zz ZZ VSS 10f
+cw_zzb ZZB VSS 10f
+cw_pp PP VSS 10f
+cw_ppb PPB VSS 10f
+cw_mm MM VSS 10f
+cw_mmb MMB VSS 10f
 .ends stage_lsb

@@ -1,28 +1,8 @@
-* megaron-pipe: bootstrapped transmission gates (sky130, 1.62..1.98 V)
-*
-* A TG whose nfet gate G is held at V(A) + k*VDD while on (k about 0.9), from a MIM capacitor
-* charged to VDD while off. The pfet of the TG takes ENB directly. No device sees more than
-* VDD between gate and channel or across its channel in either steady state (the edges:
-* notes/switch-stress.md):
-*   off: G = 0, T = VDD, B = 0, Z = VDD            on: G = T = V + kVDD, B = V, Z = V
-* Node names: T, B top and bottom plate of the boost capacitor, G boosted gate, Z gate of the
-* pfet that joins T to G.
-*
-* Sequence at EN rise: MGD lets G follow EN up to VDD - Vth; MZA pulls Z to B (still 0), MTG
-* joins T to G, the gate reaches VDD, MIN pulls B up to V(A) and lifts T and G by V(A); MZB
-* keeps Z on B above VDD - Vth, where MZA gives up. At EN fall: MGD (gate at VDD) empties G into
-* the EN driver (the nfet of the local gate: Abo-Gray's cascode with the driver as the lower
-* device, so at rest its drain sits at V(A) above its source, not V(A)+VDD); MZ1 lifts Z to VDD,
-* MB empties B, MT recharges T to VDD.
-*
-* A is the level side: B follows A, so the bootstrap draws its charge from A at turn-on.
-* EN, ENB: CMOS control and complement (ENB drives the TG pfet and MB).
-*
-* Parameters: wn, wp TG widths (um, L = 0.15), cw side of the square boost capacitor (um, MIM
-* 2 fF/um^2 on (cw+0.15)^2). Helper devices are minimum-ish: they charge 30..60 fF nodes in
-* well under 1 ns.
+* megaron-pipe switches: bootstrapped and plain TGs, switch control
 
 * ---- one bootstrap, one TG ----
+* While on, the nfet gate G sits at V(A) plus about 0.9 VDD from a MIM charged to VDD while off;
+* no device sees more than VDD across its channel or oxide.
 .subckt bsw A Y EN ENB VDD VSS wn=4 wp=4 cw=8
 xcb  T B sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 * T charger: pfet, gate G (0 while off), its n-well on T so it blocks when T rises above VDD
@@ -73,22 +53,30 @@ xmp2 A ENB Y2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 .ends tg2
 
 * ---- switch control of a CFCS stage: amplify phase AND digit ----
-* d = DH + DL - 1, decoded one-hot so that exactly one level reaches each Cb for any DH, DL:
-*   p = DH (+1), z = DL & !DH (0), m = !DL & !DH (-1).
-* Outputs (each with its complement for the TG pfets and the boosts):
+* d = DH + DL - 1, decoded one-hot: p = DH (+1), z = DL & !DH (0), m = !DL & !DH (-1).
 *   FA = PA & !z   Ca feeds back (d = +1, -1)
 *   ZZ = PA & z    Cb feeds back, Ca to VCM (d = 0)
 *   PP = PA & p    P side Cb to VREFP, N side Cb to VREFN
 *   MM = PA & m    P side Cb to VREFN, N side Cb to VREFP
-* With PA low all four are low: nothing connects before PA, whatever the digit does.
+* Break before make: each output also waits for a clear, a slow NOR of the outputs it conflicts
+* with (FA-ZZ, ZZ-PP, ZZ-MM, PP-MM), so a digit that changes during PA opens the old path and
+* its boost before the new one closes. At PA rise every output has long been low, so the clears
+* are already high and add no delay.
 .subckt swctl DH DL DLN PA FA FAB ZZ ZZB PP PPB MM MMB VDD VSS
+* decode
 xz   DH DLN ZD VDD VSS sw_nor2
 xm   DH DL MD VDD VSS sw_nor2
 xzn  ZD ZDN VDD VSS sw_inv wn=0.42 wp=0.84
-xfa  PA ZDN FAB VDD VSS sw_nand2
-xzz  PA ZD ZZB VDD VSS sw_nand2
-xpp  PA DH PPB VDD VSS sw_nand2
-xmm  PA MD MMB VDD VSS sw_nand2
+* clears
+xcf  ZZ FCL VDD VSS sw_inv_slow
+xcz  FA PP MM ZCL VDD VSS sw_nor3_slow
+xcp  ZZ MM PCL VDD VSS sw_nor2_slow
+xcm  ZZ PP MCL VDD VSS sw_nor2_slow
+* PA on top of each stack, so the normal make stays one gate from PA
+xfa  PA ZDN FCL FAB VDD VSS sw_nand3
+xzz  PA ZD ZCL ZZB VDD VSS sw_nand3
+xpp  PA DH PCL PPB VDD VSS sw_nand3
+xmm  PA MD MCL MMB VDD VSS sw_nand3
 * drivers: each output loads two or four boosts (EN) or TG pfets and reference switches (ENB)
 xfa2 FAB FA VDD VSS sw_inv wn=1 wp=2
 xzz2 ZZB ZZ VDD VSS sw_inv wn=1 wp=2
@@ -114,3 +102,31 @@ xpb Y B p1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends sw_nor2
+* NAND3 for the switch control: 2 um nfets, so PA to the output is as fast as through a NAND2
+.subckt sw_nand3 A B C Y VDD VSS
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna Y A n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sw_nand3
+* slow clear gates: L = 0.5 um, so a clear rises well after the conflicting boost has emptied
+.subckt sw_inv_slow A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends sw_inv_slow
+.subckt sw_nor2_slow A B Y VDD VSS
+xpa p1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb Y B p1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends sw_nor2_slow
+.subckt sw_nor3_slow A B C Y VDD VSS
+xpa p1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb p2 B p1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc Y C p2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends sw_nor3_slow

@@ -20,7 +20,7 @@ clean clone of the commit named in the README's results; "sim" is
      - status
    * - DR-1
      - plain transmission gates do not conduct at mid-rail at ss, -20 C, 1.62 V
-     - `make switches` (docs/switches.md); bench `switch`; `sine` at ss_cold; `settle`
+     - `make switches` (doc/switches.md); bench `switch`; `sine` at ss_cold; `settle`
      - partly met: stage-1 sampling path Ron*C 0.22 / 0.27 / 0.23 ns (sim, bench switch), but
        0.37 ns at ss, 1.62 V, 85 C against 0.3 ns (`make switches`): open. Stages 2 to 8
        sample through plain TGs sized for 12 and 10 time constants at the worst level

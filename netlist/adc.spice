@@ -1,27 +1,41 @@
-* megaron-pipe: the whole ADC. Benches .include this file; the cells come from cells/.
-* Eight 1.5-bit CFCS stages and a 2-bit flash (architecture, section 1), the bias and clock
-* blocks, and adc_logic (rtl/adc_logic.sv) acting during the run through ngspice's d_cosim
-* (Icarus; the compiled build/rtl/adc_logic.vvp comes from `make rtl`).
-*
-* Ports: VINP VINN analog input; CLK 5 MHz clock; IBIAS 20 uA bias current in; VREFP VREFN VCM
-* references; RST_N TEST_EN TEST_SEL logic controls (CMOS levels); D9..D0 code; DSEL VALID
-* logic flags; VDD VSS supply. The logic's outputs are CMOS levels at VDD.
+* megaron-pipe top: the whole ADC
 .subckt adc VINP VINN CLK IBIAS VREFP VREFN VCM RST_N TEST_EN TEST_SEL
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DSEL VALID VDD VSS
 xbias IBIAS vbn vbnc vbp vbpc vcmx VDD VSS bias
 xclk CLK p1 p1b p1e p1eb s1 p2 p2b p2e p2eb s2 VDD VSS clkgen
-* stage 1 samples the input in P1 and amplifies in P2
-x1 VINP VINN r1p r1n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b force fdh fdl dh1 dl1 VDD VSS stage1
+* stage 1 samples the input in P1 and amplifies in P2; every stage's FBP/FBN joins its VOP/VON here
+x1 VINP VINN r1p r1n r1p r1n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b force fdh fdl dh1 dl1 VDD VSS stage1
 * stage 2 samples stage 1's residue in P2 and amplifies in P1
-x2 r1p r1n r2p r2n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh2 dl2 VDD VSS stage2
-x3 r2p r2n r3p r3n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh3 dl3 VDD VSS stage_lsb
-x4 r3p r3n r4p r4n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh4 dl4 VDD VSS stage_lsb
-x5 r4p r4n r5p r5n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh5 dl5 VDD VSS stage_lsb
-x6 r5p r5n r6p r6n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh6 dl6 VDD VSS stage_lsb
-x7 r6p r6n r7p r7n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh7 dl7 VDD VSS stage_lsb
-x8 r7p r7n r8p r8n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh8 dl8 VDD VSS stage_lsb
+x2 r1p r1n r2p r2n r2p r2n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh2 dl2 VDD VSS stage2
+x3 r2p r2n r3p r3n r3p r3n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh3 dl3 VDD VSS stage_lsb
+x4 r3p r3n r4p r4n r4p r4n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh4 dl4 VDD VSS stage_lsb
+x5 r4p r4n r5p r5n r5p r5n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh5 dl5 VDD VSS stage_lsb
+x6 r5p r5n r6p r6n r6p r6n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh6 dl6 VDD VSS stage_lsb
+x7 r6p r6n r7p r7n r7p r7n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh7 dl7 VDD VSS stage_lsb
+x8 r7p r7n r8p r8n r8p r8n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh8 dl8 VDD VSS stage_lsb
 * the flash samples stage 8's residue in P1 and decides at S1, like an odd stage
 xflash r8p r8n VREFP VREFN VCM s1 t0 t1 t2 VDD VSS flash2
+* estimated wire loads of the digit lines to adc_logic, which runs in a strip beside the stages
+* (150 um of met3 at 0.13 fF/um each)
+cw_dh1 dh1 VSS 20f
+cw_dh2 dh2 VSS 20f
+cw_dh3 dh3 VSS 20f
+cw_dh4 dh4 VSS 20f
+cw_dh5 dh5 VSS 20f
+cw_dh6 dh6 VSS 20f
+cw_dh7 dh7 VSS 20f
+cw_dh8 dh8 VSS 20f
+cw_dl1 dl1 VSS 20f
+cw_dl2 dl2 VSS 20f
+cw_dl3 dl3 VSS 20f
+cw_dl4 dl4 VSS 20f
+cw_dl5 dl5 VSS 20f
+cw_dl6 dl6 VSS 20f
+cw_dl7 dl7 VSS 20f
+cw_dl8 dl8 VSS 20f
+cw_t0 t0 VSS 20f
+cw_t1 t1 VSS 20f
+cw_t2 t2 VSS 20f
 *
 * adc_logic by d_cosim: one input vector and one output vector, most significant bit first
 * (rtl/adc_logic_cosim.sv). Bridges switch at VDD/2 with 10 ps delays, so the logic sees each

@@ -1,22 +1,5 @@
-// megaron-pipe: alignment, digital correction and production test mode.
-//
-// Timing (architecture, sections 1 and 4): the clock period is one conversion. Odd stages and the
-// flash sample while CLK is high and decide at their strobe just after CLK falls; their digits are
-// read here at the next CLK rise. Even stages decide just after CLK rises and are read at CLK fall.
-// Sample n (taken by stage 1 while CLK is high in cycle n) therefore arrives as
-//   d1 at rise n+1, d2 at fall n+1, d3 at rise n+2, ... d8 at fall n+4, flash at rise n+5,
-// and its code is registered on D at rise n+6.
-//
-// Correction: D = 510 + sum(k=1..8) d_k * 2^(9-k) + f, f = T0 + T1 + T2, clipped to 0..1023,
-// with d_k = DH_k + DL_k - 1 from each stage's thermometer digit.
-//
-// Test mode (TEST_EN = 1): stage 1 is forced to digit d and d + 1 on alternate conversions,
-// d = -1 (TEST_SEL = 0, the -VR/4 transition) or d = 0 (TEST_SEL = 1, the +VR/4 transition).
-// FORCE, FDH and FDL change only at CLK rise; stage 1 latches them at its strobe, after CLK
-// falls, so they apply to the sample taken in that same cycle. D then carries the raw backend
-// code B = 254 + sum(k=2..8) d_k * 2^(9-k) + f, and DSEL tells which digit that code used
-// (0: d, 1: d + 1), read from stage 1's reported digit. Each sample carries its own test flag
-// down the pipeline, so D's format follows the sample and the mode may change at any rise.
+// megaron-pipe alignment, correction and test mode
+
 `timescale 1ns / 1ps
 
 module adc_logic (

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Ron of every megaron-pipe switch kind against the level it passes, over process, supply and
-temperature; writes the table to docs/switches.md.
+temperature; writes the table to doc/switches.md.
 
-    python3 tools/switch_sweep.py [--jobs 2] [--out docs/switches.md] [--quick]
+    python3 tools/switch_sweep.py [--jobs 2] [--out doc/switches.md] [--quick]
 
 Each corner is one ngspice run of the kit's own models (combined library, section tt/ss/ff/sf/fs)
 holding one instance of each switch kind at every level 0.30..1.40 V. A switch is measured the

@@ -77,7 +77,7 @@ Block figures (tt / ss_cold / ff_hot):
 
 Also: `make sizes` (gm/ID tables from ngspice, then every device's W/L with its reason),
 `make switches` (Ron against level over tt, ss, ff, sf, fs x 1.62/1.98 V x -20/85 C, written to
-docs/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
+doc/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
 
 ## Tools it needs
 
@@ -99,7 +99,7 @@ docs/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
 | sizing/ | gm/ID and switch tables from ngspice sweeps, and the sizing of every device |
 | signoff/ | megaron.toml (benches, cells, own rows and goals), the locked limits, pending |
 | doc/ | the design review table (design_review.rst) |
-| docs/ | the block contract (design.md), the switch sweep (switches.md, made by `make switches`) |
+| doc/ | the block contract (design.md), the switch sweep (switches.md, made by `make switches`) |
 | notes/ | one short note for each design failure met, with its cause and fix |
 | tests/ | pytest tests and the cases they read (tests/cases/) |
 

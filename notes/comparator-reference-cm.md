@@ -31,6 +31,6 @@ finger width (1.09 um for 1 um) centres (notes/comparator-ratio.md). Errors: -7.
 tt, +7.9/-7.9 at ss_cold, +1.4/-1.3 at ff_hot; within +/-10.4 mV over tt, ss, ff, sf, fs at
 -20 and 85 C.
 
-**Contract change needed** (docs/design.md, the stages, benches/steps.py): comparator rule
+**Contract change needed** (doc/design.md, the stages, benches/steps.py): comparator rule
 (VRP - VRN)/4; stages connect (VREFP, VREFN) for DH and (VREFN, VREFP) for DL. The flash uses
 the same centring with ratio 1/2 (cells/flash2.spice). The ports are unchanged.

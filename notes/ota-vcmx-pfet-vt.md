@@ -11,4 +11,4 @@ the kit's pfet_01v8 needs Vsg = 1.13 V at ss, -20 C for 0.5 uA/um at L 0.5 (weak
 = 0.20 V (0.18 to 0.23 V over process and -20/85 C) from the difference of two nfet Vgs. The
 tail keeps 0.30 V at ss -20 C 1.62 V; the input devices stay saturated (their drains are at
 0.3 V, far below VCMX + |Vt|), and the summing-node nfet switch to VCMX is stronger for it.
-The contract's "about 0.35 V" reads 0.2 V now (docs/design.md).
+The contract's "about 0.35 V" reads 0.2 V now (doc/design.md).

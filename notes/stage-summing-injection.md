@@ -18,4 +18,4 @@ The injected charge grows with the switch's width, the difference with it.
 and 1.5 um. At ff_hot the error at +/-0.30 V is -0.10 / +0.11 mV. A half-width dummy (PSEB,
 shorted on the summing node) beside a 14 um switch only brought it to -0.13 / +0.14 mV. The
 path RC is then 0.27 ns at ss_cold (0.37 ns at ss 1.62 V 85 C, a sweep corner, where the TG
-alone still has 0.15 ns on one capacitor); docs/switches.md lists both readings.
+alone still has 0.15 ns on one capacitor); doc/switches.md lists both readings.

@@ -12,4 +12,4 @@ Vsg = 1.11 V.
 meets goes above VREFP by more than a residue overshoot (the sampled inputs and the residues
 stay within VCM +/- 0.3 V = VREFP), so the drain junction never conducts. With the body effect
 gone, 24 um gives 780 Ohm at sf 1.62 V -20 C (0.39 ns on 0.5 pF) and 200 Ohm at ff 1.98 V 85 C;
-stage 2 and stage_lsb use 12 and 6 um. docs/switches.md has the sweep.
+stage 2 and stage_lsb use 12 and 6 um. doc/switches.md has the sweep.
