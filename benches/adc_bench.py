@@ -39,6 +39,7 @@ BIAS_FARADS = 2e-12      # at the IBIAS pin
 
 CODE_VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)"
 SLOT_FOLDER = Path("/tmp/megaron-ngspice-slots")
+RUN_GB = 2.3         # free memory a whole-ADC run needs to start (it grows to about 1.95 GB)
 
 
 def env(name):
@@ -135,9 +136,8 @@ def split(plan):
 
 
 def slot_count():
-    """Whole-ADC runs allowed at once on this machine: one a core, and no more than one per
-    2.5 GB of memory (each holds about 1.9 GB). The block benches that share the machine with
-    them run mostly in the first minutes of a sign-off run."""
+    """Whole-ADC runs allowed at once on this machine: one a core, and one per 2.5 GB of memory.
+    Memory is also checked at each start (start_run)."""
     cores = len(os.sched_getaffinity(0))
     memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2 ** 30
     return max(1, min(cores, int(memory / 2.5)))
@@ -161,26 +161,74 @@ def take_slot():
         time.sleep(2)
 
 
+def available_gb():
+    """MemAvailable of the machine, in GB."""
+    for line in Path("/proc/meminfo").read_text().split("\n"):
+        if line.startswith("MemAvailable:"):
+            return int(line.split()[1]) / 2 ** 20
+    raise MeasureError("/proc/meminfo has no MemAvailable line")
+
+
+def resident_gb(pid):
+    """Resident memory of a process, in GB (0 once it has ended)."""
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except FileNotFoundError:
+        return 0.0
+    for line in status.split("\n"):
+        if line.startswith("VmRSS:"):
+            return int(line.split()[1]) / 2 ** 20
+    return 0.0
+
+
+def start_run(command, folder_path, stream):
+    """Starts one whole-ADC ngspice once the machine has room for it. The loop, settle and stage-1
+    runs beside the whole-ADC runs take 1.5 to 1.8 GB each, and eight whole-ADC runs of 1.95 GB
+    beside them ran the machine out of memory (notes/sim-memory.md). Starts go one at a time
+    under a lock: wait for RUN_GB of available memory, start, and hold the lock until the new
+    run has taken most of its memory (it does so while it reads the netlist)."""
+    with open(SLOT_FOLDER / "start", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        waited = False
+        while available_gb() < RUN_GB:
+            if not waited:
+                print(f"waiting for {RUN_GB} GB of free memory", flush=True)
+                waited = True
+            time.sleep(5)
+        process = subprocess.Popen(command, cwd=folder_path, stdout=stream, stderr=subprocess.STDOUT)
+        for _ in range(60):
+            if process.poll() is not None or resident_gb(process.pid) > 0.6 * RUN_GB:
+                break
+            time.sleep(1)
+    return process
+
+
 def ngspice(name, text, slot=False):
     """Runs one deck in its own folder (one ngspice thread) and returns its log; any error raises."""
     run_folder = folder() / name
     run_folder.mkdir(exist_ok=True)
     (run_folder / f"{name}.sp").write_text(text)
     log = run_folder / f"{name}.log"
+    command = ["ngspice", "-b", f"{name}.sp"]
     handle = take_slot() if slot else None
     try:
         started = time.time()
-        print(f"{name}: ngspice started", flush=True)
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_folder, stdout=stream, stderr=subprocess.STDOUT)
+            if slot:
+                process = start_run(command, run_folder, stream)
+                print(f"{name}: ngspice started", flush=True)
+                returncode = process.wait()
+            else:
+                print(f"{name}: ngspice started", flush=True)
+                returncode = subprocess.run(command, cwd=run_folder, stdout=stream, stderr=subprocess.STDOUT).returncode
     finally:
         if handle:
             handle.close()
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    if returncode or bad:
+        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % returncode])[0]}")
     if slot:
         print(f"{name}: ngspice done in {time.time() - started:.0f} s", flush=True)
     return text

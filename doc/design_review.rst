@@ -1,114 +1,221 @@
 Design review
 =============
 
-The plan was reviewed twice before and after the first circuits: once against the
-specification before any circuit existed (DR-1 to DR-9, and a note on the comparator's start
-state added in planning), and once on the revised plan after the first landing (DR-10 to
-DR-14, and two cases of its own, R2-1 and R2-2, below the table). Each row names the test or run
-that shows the finding and its status: met, with the run that showed it; pending, with its
-figure (signoff/pending lists it); or not built yet. "CI" is `signoff run` in `.ci/run` on a
-clean clone of the commit named in the README's results; "sim" is
+The plan was reviewed three times: against the specification before any circuit existed (DR-1
+to DR-9, and the comparator's start state added in planning), on the revised plan after the
+first landing (DR-10 to DR-14, with two cases of its own, R2-1 and R2-2, below the table), and
+on the first landing itself (L-1 to L-8). Each row gives the failing case, its severity, the fix,
+the test or run that covers it and its status. "CI" is `signoff run` in `.ci/run` on the clean
+clone named in the README's results, and "sim" is
 `signoff sim signoff/megaron.toml BENCH --corner C`. Figures are given as tt / ss_cold / ff_hot.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 26 30 36
+   :widths: 6 6 20 24 20 24
 
    * - id
-     - failing case (short)
+     - severity
+     - failing case
+     - fix
      - test or run
      - status
    * - DR-1
+     - major
      - plain transmission gates do not conduct at mid-rail at ss, -20 C, 1.62 V
-     - `make switches` (doc/switches.md); bench `switch`; `sine` at ss_cold; `settle`
-     - partly met: stage-1 sampling path Ron*C 0.22 / 0.27 / 0.23 ns (sim, bench switch), but
-       0.37 ns at ss, 1.62 V, 85 C against 0.3 ns (`make switches`): open. Stages 2 to 8
-       sample through plain TGs sized for 12 and 10 time constants at the worst level
-       (notes/switch-plain-sampling.md). sine_fit 0.53 / 0.75 / 0.52 LSB (CI)
+     - bootstrapped gates for stage 1's sampling and every switch in an amplify loop; plain
+       gates where a held level only has to settle (stages 2 to 8 sampling, output resets),
+       sized in time constants
+     - `make switches` (doc/switches.md); testbench `switch`; sine at ss_cold
+     - partly met: stage-1 sampling path Ron*C 0.22 / 0.27 / 0.23 ns (sim), but 0.37 ns at ss,
+       1.62 V, 85 C against 0.3 ns (`make switches`): open. sine_fit 0.68 / 0.74 / 0.59 LSB (CI)
    * - DR-2
+     - major
      - stage 2's capacitor mismatch enters the stage-1 transition DNL
+     - budget 256 sqrt(sigma1^2 + sigma2^2); the same shield rules for stage 2
      - a model case with delta1 = 0, delta2 = 0.1 %; `model` dnl_max over 20 draws
      - not built yet: the model
    * - DR-3
+     - major
      - test-mode steps cannot see errors that follow the comparator's real decision
-     - `steps` prints dnl_edge_lsb (normal-mode staircase, LSB/8 steps over +/-1.5 LSB) beside
-       dnl_tr_lsb; strobe Sx is PxE delayed (bench `clkgen`)
-     - built: dnl_edge_lsb 0.125 / 0.625 / 0.125 LSB beside dnl_tr_lsb 0.25 at every corner
-       (CI); the 0.625 at ss_cold misses the 0.5 LSB goal and is pending. Strobe 0.85 / 1.25 /
-       0.67 ns after PxE (sim)
+     - strobe Sx is PxE delayed past the summing switch's opening; a normal-mode staircase
+       beside test mode
+     - steps prints dnl_edge_lsb beside dnl_tr_lsb; testbench `clkgen` for the strobe delay
+     - built: dnl_edge_lsb 0.5 at ss_cold LSB beside dnl_tr_lsb 0.375 at ss_cold LSB (sim; the
+       CI run lost its steps runs to the memory limit)
    * - DR-4
+     - medium
      - the model-to-transistor match compares noisy and noise-free, both quantised
+     - the model runs the test-mode procedure noise-free at the transistors' DC levels
      - tests/test_measure.py feeds the step estimator a known drop (256.3 LSB)
      - estimator met (pytest); the model's noise-free run is not built yet
    * - DR-5
+     - major
      - the lowest phase margin, stage 8's, is not measured
-     - `loops` runs stages 1, 2, 3 to 7 and 8 (with the flash as its only load), each with the next
-       stage's own switches in its load path
-     - met: lowest amplify margin 82.2 / 84.7 / 81.7 deg (stage 8), CMFB 84.6 / 73.3 / 86.5 deg
-       (CI)
+     - every stage type with its own load, stage 8 with the flash
+     - `loops` runs stage 1 into stage 2, stage 2 into a stage_lsb, a stage_lsb into a stage_lsb
+       and stage 8 into the flash
+     - met: lowest amplify margin 82.5 / 84.0 / 81.4 (sim; ss_cold and ff_hot before the wire-
+       load estimates) deg, CMFB 85.7 / 71.1 / 87.4 (the same) deg (CI)
    * - DR-6
+     - medium
      - stage k+1's capacitors return charge at amplify start
+     - the settling budget includes it
      - `settle`: a conversion that leaves stage 2 at the opposite full scale, d = -1, 0, +1
-     - met: 0.0134 LSB at -20 C, 0.0032 LSB at 85 C, ss_cold (CI)
+     - met: 0.0161 LSB at -20 C, 0.0038 LSB at 85 C, ss_cold (CI)
    * - DR-7
-     - the AC decks have no DC operating point, and CMFB start-up is not shown
-     - `loops` holds floating nodes by DC-only elements and prints vocm and itail; `startup`
-       from outputs at 0 V and VDD
-     - met: vocm error 3.1 / 1.6 / 6.0 mV, itail 163 / 161 / 165 uA (loops); start-up error
-       4.7 / 3.2 / 8.2 mV after 10 cycles (startup); CI
+     - major
+     - the AC testbenches have no DC operating point, and CMFB start-up is not shown
+     - floating nodes held by DC-only elements at values from a settled transient; a start-up
+       testbench from both rails
+     - `loops` prints vocm and itail; `startup` from outputs at 0 V and VDD
+     - start-up met: 4.7 / 3.2 / 8.2 mV after 10 cycles (CI); itail 163 / 162 / 165 uA. The
+       output CM of stage 8 misses its 20 mV goal (L-4 below)
    * - DR-8
+     - major
      - 72 dB over +/-0.35 V at 1.62 V is out of reach and the wrong swing
-     - bench `ota_gain`: gain at +/-0.15 V and +/-0.35 V per side
-     - met: 74.9 / 75.0 / 74.2 dB at +/-0.15 V, 71.5 / 68.2 / 72.1 dB at +/-0.35 V (sim)
+     - 72 dB at +/-0.15 V and 61 dB at +/-0.35 V per side
+     - testbench `ota_gain`
+     - met at the three corners: 74.9 / 75.0 / 74.2 dB and 71.5 / 68.2 / 72.1 dB (sim). At the
+       crossing ff, 1.62 V, 85 C: 71.5 and 59.2 dB, open (doc/crossings.md)
    * - DR-9
+     - medium
      - the CI time budget does not add up
-     - CI's own timing of each bench, in the README with its run
-     - open: the CI run takes 52 minutes on 8 cores, within the 60 minutes of the budget
-       but not the aim of 30; every ngspice run stays under 25 minutes (README, Simulation
-       time)
+     - faults aimed at short rows; a budget that counts them
+     - CI's own timing, in the README with its run
+     - open: the CI run of 876021a took 64 minutes and failed (five whole-ADC runs killed for
+       want of memory, loops past its 30-minute cap); with every run completed it will take
+       longer than the 60 minutes of the budget (README, Simulation time)
    * - latch start
+     - major
      - an undecided comparator must read an adjacent digit, never last cycle's
-     - bench `comparator`: 0 V input, start_ok
-     - met: start_ok = 1 at every corner, digit defined 3 ns after the strobe (sim)
+     - every decision starts from a defined state
+     - testbench `comparator`: 0 V input, start_ok
+     - met: start_ok = 1 at every corner and every crossing (sim)
    * - DR-10
+     - medium
      - the model's block runs and its planted fault break the CI budget
-     - model draws on small decks, at most 1 core-minute each; the model's fault aims at a row
-       without samples
+     - small decks, at most 1 core-minute a draw; the model's fault on a row without samples
+     - CI's timing of the model testbench
      - not built yet: the model
    * - DR-11
-     - the steps bench passes the 25-minute run cap
-     - steps runs each transition's test mode and staircase as runs of their own, side by side,
-       and cuts the staircase in two at ss_cold (benches/adc_bench.py, split)
-     - met: each steps run simulates 5.05 to 7.65 us, the longest taking 1,025 s of
-       ngspice (CI)
+     - major
+     - the steps testbench passes the 25-minute run cap
+     - each transition as its own run, side by side
+     - steps' runs in CI's log
+     - open: steps still runs each transition as its own runs, but under CI's full machine the
+       longest run that ended took 1,723 s at tt, past the 25-minute aim (README, Simulation
+       time); the runs that the kernel killed did not end
    * - DR-12
+     - medium
      - the coupling budget bounded each net alone and missed stage 2
-     - the summed digit-dependent charge from stage 1's extraction and stage 2's wire-load
+     - the digit-dependent charge, P minus N, summed over every aggressor net, at most 50 aC for
+       stage 1 and for stage 2
+     - `signoff/stage1.toml` row summing_charge from the extraction; stage 2 from its wire-load
        estimate
-     - not built yet: stage 1's layout
+     - stage 1 met: 0.00 aC, no capacitance from any switch-drive, comparator, latch or digit
+       net to xp or xn in the extraction (signoff run of stage1). Stage 2: its wire-load
+       estimate places no aggressor beside its summing nodes, so the estimate is 0 aC; not
+       drawn, not extracted
    * - DR-13
+     - medium
      - a fast simulator setting was not accurate enough at ss_cold
-     - reltol 2e-3 against reltol 5e-4 on the stage-1 residue at each corner, and one whole sine
-       against the default setting
-     - met: reltol 2e-3 against 5e-4 moves the stage-1 residue 0.070 mV at ff_hot (scratch
-       run) and 0.026 / 0.089 mV at tt / ss_cold as measured for the plan; the 64-sample sine at
-       tt gave the same 64 codes with reltol 2e-3 and 1e-3 (notes/sim-clkgen.md). settle keeps
-       the default
+     - a setting only where it keeps the residue within 0.1 mV of a tighter reference at that
+       corner, and after one whole sine; settle keeps the default
+     - reltol 2e-3 against 5e-4 on the stage-1 residue; the 64-sample sine with 2e-3 and 1e-3
+     - met: 0.070 mV at ff_hot (scratch run), 0.026 / 0.089 mV at tt / ss_cold as measured for
+       the plan; the same 64 codes at tt (notes/sim-clkgen.md). settle keeps the default
    * - DR-14
+     - major
      - a late digit connected two levels at once
-     - a stage bench with a digit resolving after Py rise, showing no overlap of the two switch
+     - each decode NAND also waits for a slow clear of the outputs it conflicts with, so the old
+       switch opens before the new one closes
+     - testbench `stage`: a strobe 2 ns after P2 rise, overlap_ns of the conflicting switch
        controls
-     - not built yet: the decode's break-before-make is open (listed in signoff/pending)
+     - met: overlap_ns 0 at tt, ss_cold and ff_hot (0.48 / 0.67 / 0.45 ns before the fix);
+       normal make 0.23 / 0.30 / 0.18 ns, as before (sim; notes/stage-decode-late-digit.md)
    * - R2-1
+     - major
      - one mismatch seed shared by separate block runs makes capacitor errors cancel
-     - the model's parameters from one deck with every stage as its own instance
+     - each draw's parameters from one deck with every stage as its own instance
+     - the model testbench, with the correlation of the capacitor errors
      - not built yet: the model (rule below)
    * - R2-2
+     - medium
      - the edge on which FORCE, FDH and FDL change was undefined
-     - adc_logic changes them only at CLK rise; stage 1 latches them at its strobe;
-       tests/test_logic.py checks the timing against an ideal pipeline
-     - built: the test-mode pairs of every steps run differ by 255 or 256 codes with DSEL
-       alternating (CI); tests/test_logic.py passes
+     - they change only at CLK rise; stage 1 latches them at its strobe
+     - tests/test_logic.py against an ideal pipeline; steps' test-mode pairs
+     - met: pytest passes; the test-mode pairs of every steps run differ by 255 or 256 codes
+       with DSEL alternating (CI)
+   * - L-1
+     - major
+     - the testbenches drove the IP from ideal sources, so a driver's impedance and real clock
+       edges were never seen
+     - the whole-ADC testbenches build the board: 200 ohm source resistance on each input, the
+       clock through two inverters of kit devices with 1 ns edges, references through 10 ohm
+       with 100 nF, the bias with 10 Mohm and 2 pF; the values are the board requirements in
+       doc/design.md
+     - sine, steps and overrange (benches/adc_bench.py); `clkgen` and `settle` take the same
+       clock buffer
+     - built: every whole-ADC row of this CI run (CI) ran on the board; overrange at ss_cold 0
+       wraps, every code at its rail (sim)
+   * - L-2
+     - major
+     - no estimated wire loads in any schematic
+     - wire-load capacitors on the long nets of stage 2 and stages 3 to 8 (summing nodes,
+       outputs, phases, digits, references, bias, switch drives) at 0.13 fF/um, the met3 figure
+       of the stage-1 extraction, over a compact floorplan; the digit lines to the logic at the
+       top
+     - every whole-ADC row and `loops`, `settle` include them
+     - built for stage 2, stages 3 to 8 and the digit lines: every whole-ADC row and loops
+       include them (they add about 10 % to the whole ADC's Newton iterations, notes/sim-rate-
+       fixes.md). Stage 1's schematic, which the whole ADC still simulates, has none, because
+       the drawn cell's LVS takes no ideal capacitor and its extraction is not in the whole ADC
+       yet (pending)
+   * - L-3
+     - medium
+     - the comparator ended in a clocked latch with a keeper, not an SR latch
+     - an SR latch of cross-coupled NOR gates, held at below by a clear from each strobe rise
+       until the StrongARM resolves
+     - testbench `comparator`: start_ok, thresholds and the 1 mV decision at every corner; the
+       crossings
+     - met: start_ok = 1, 1 mV decision 0.69 / 1.30 / 0.45 ns against 2 ns, thresholds unchanged
+       within 0.6 mV (sim; notes/comparator-sr-latch.md)
+   * - L-4
+     - major
+     - the loop testbench rebuilt each OTA with ideal parts, so no layout could reach pm_amplify
+       and pm_cmfb
+     - stage cells with FBP/FBN pins (feedback switches and CMFB sense), joined to VOP/VON in
+       netlist/adc.spice; `loops` runs the stage cells and cuts both loops there
+     - `loops` at every corner
+     - built: pm_amplify 82.5 / 84.0 / 81.4 (sim; ss_cold and ff_hot before the wire-load
+       estimates) deg, pm_cmfb 85.7 / 71.1 / 87.4 (the same) deg (CI). The real loads showed a
+       new fault: the next stage's comparators kick the outputs at their strobe and the CMFB
+       stores it, so stage 8's output CM sits 114 / 12 / 216 mV from VCM against the 20 mV goal
+       (pending; notes/loops-stage-cells.md)
+   * - L-5
+     - minor
+     - settle drove stage 1 from ideal pulse phases
+     - phases from clkgen, fed through the board's clock buffer
+     - `settle` at ss_cold, -20 and 85 C
+     - met: 0.0161 LSB at -20 C, 0.0038 LSB at 85 C, ss_cold (CI)
+   * - L-6
+     - minor
+     - two review tables and two document folders
+     - one table, this one, and one doc/ folder
+     - this file
+     - done
+   * - L-7
+     - medium
+     - the lock gained a start-up row that the project duplicated
+     - the lock copied; the project's own start-up row dropped
+     - `signoff run` compares the lock
+     - done: startup 4.7 / 3.2 / 8.2 mV (CI)
+   * - L-8
+     - minor
+     - files opened with long blocks restating ports, sequences and figures
+     - a short title, with reasons beside the devices; the explanations moved to doc/design.md
+     - reading the heads of cells/, benches/, netlist/, rtl/ and layout/
+     - done for every file in those folders
 
 R2-1. One mismatch seed shared by separate block runs
 -----------------------------------------------------

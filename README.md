@@ -13,36 +13,47 @@ moves INL rather than DNL) and a 2-bit flash; full scale 1.2 Vpp differential.
             ┌──────────── adc_logic (SystemVerilog): align, correct, test mode ──► D[9:0]
   CLK 5 MHz─►[clkgen]─► P1 P1E S1 P2 P2E S2 (+ complements) to every stage
   IBIAS 20 uA─►[bias]─► VBN VBNC VBP VBPC VCMX to every OTA
-  VREFP VREFN VCM: from the bench (VCM = VDD/2, VREFP/N = VCM +/- 0.3 V)
+  VREFP VREFN VCM: from the board (VCM = VDD/2, VREFP/N = VCM +/- 0.3 V)
 ```
 
 Each stage has a pfet-input folded-cascode OTA with switched-capacitor CMFB (input common mode
-VCMX = 0.2 V), a StrongARM comparator pair with a latch that starts each decision at "below",
-and CMOS decode gated by the amplify phase. Stage 1 samples the moving input through
-bootstrapped transmission gates, and every switch inside an amplify loop is bootstrapped too.
-Stages 2 to 8 sample a level that the stage before holds, through plain transmission gates sized
-to settle it, and every OTA's outputs are reset to VCM by plain gates. Stage 1 latches the
-test-mode force at its strobe.
+VCMX = 0.2 V), two StrongARM comparators with SR latches that start each decision at "below",
+and CMOS decode gated by the amplify phase that breaks one switch path before it makes the
+next. Stage 1 samples the moving input through bootstrapped transmission gates, and every
+switch inside an amplify loop is bootstrapped too. Stages 2 to 8 sample a level that the stage
+before holds, through plain transmission gates sized to settle it, and every OTA's outputs are
+reset to VCM by plain gates. Stage 1 latches the test-mode force at its strobe. Stage 1 is drawn
+(`layout/stage1.py`, below); the other blocks are schematics with estimated wire loads.
+
+The board must meet the requirements in doc/design.md (Board requirements): at most 200 ohm of
+source resistance on each input, a CMOS clock with edges of at most 1 ns, references with at
+most 10 ohm and 100 nF of decoupling, and the 20 uA bias with at least 10 Mohm. The whole-ADC
+testbenches build exactly that board.
 
 ## Results
 
 Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
-clone of commit 5f47cad (2026-12-20, 52 minutes on 8 cores; later commits change documents,
-comments and local names only), whose last line was SIGNOFF OPEN: everything that failed is on `signoff/pending`. "sim"
-figures come from `signoff sim signoff/megaron.toml BENCH --corner C` on the same cells. Every
-figure is from the schematic; stage 1 is not drawn yet.
+clone of commit 876021a (64 minutes on 8 cores). That run ended SIGNOFF FAIL: the kernel killed
+the steps runs of every corner for want of memory, and loops passed signoff's 30-minute cap at
+every corner, so transition_dnl, pm_amplify and pm_cmfb were not measured there. The commit after
+it starts a whole-ADC run only when 2.3 GB of memory are free and gives loops a 60-minute cap
+(notes/sim-memory.md); no whole CI run was made on it. Those rows' figures come from
+`signoff sim signoff/megaron.toml BENCH --corner C` ("sim"), on the final cells unless the row
+says otherwise. Every figure of the whole ADC and of the block testbenches is from the
+schematic: stage 1 is drawn and signed off on its own, but its extraction is not yet in the
+whole ADC (below).
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.2 / 84.7 / 81.7 deg (stage 8 lowest) | CI | met |
-| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 84.6 / 73.3 / 86.5 deg | CI | met |
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.5 / 84.0 / 81.4 deg (ss_cold and ff_hot before the wire-load estimates) | sim | met |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.7 / 71.1 / 87.4 deg (the same) | sim | met |
 | noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | CI | met (an estimate) |
-| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0134 LSB at -20 C, 0.0032 LSB at 85 C | CI | met |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0161 LSB at -20 C, 0.0038 LSB at 85 C | CI | met on the schematic |
 | startup: output CM error of each OTA size 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 4.7 / 3.2 / 8.2 mV | CI | met |
-| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.53 / 0.75 / 0.52 LSB | CI | met |
-| enob, tt | >= 8.5 bits | 9.90 bits (ss_cold 9.29, ff_hot 10.04) | CI | met |
-| power at tt, converting the sine | <= 4 mW | 1.97 mW | CI | met |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.25 / 0.25 LSB (on the 1/8 LSB grid) | CI | met |
+| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.68 / 0.74 / 0.59 LSB | CI | met |
+| enob, tt | >= 8.5 bits | 9.77 bits (ss_cold 9.72, ff_hot 9.76) | CI | met |
+| power at tt, converting the sine | <= 4 mW | 2.00 mW | CI | met |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.375 LSB at ss_cold (on the 1/8 LSB grid); tt and ff_hot not run on the final cells | sim | met at ss_cold |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
@@ -50,9 +61,30 @@ The project's own rows (goals, held at every corner where they run):
 
 | row | goal | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| edge_dnl: normal-mode staircase DNL at the stage-1 transitions (design review DR-3) | <= 0.5 LSB | 0.125 / 0.625 / 0.125 LSB | CI | pending at ss_cold |
-| overrange_wrap: overrange codes on the wrong side of mid-scale, tt | 0 | 0 (every code at its rail) | CI | met |
-| output_cm, tail_current (loop run) | <= 20 mV, >= 120 uA | 3.1 / 1.6 / 6.0 mV; 163 / 161 / 165 uA | CI | met |
+| edge_dnl: normal-mode staircase DNL at the stage-1 transitions (design review DR-3) | <= 0.5 LSB | 0.5 LSB at ss_cold (0.625 on the cells before this landing); tt and ff_hot not run on the final cells | sim | met at ss_cold |
+| overrange_wrap: overrange codes on the wrong side of mid-scale | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
+| output_cm: output CM of every stage type in the loop run | <= 20 mV | 114 / 12 / 216 mV (printed before the cap) | CI | pending: the next stage's comparators kick the outputs and the CMFB stores it |
+| tail_current (loop run) | >= 120 uA | 163 / 162 / 165 uA (printed before the cap) | CI | met |
+| offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws, tt | <= 10 mV | 7.19 (DH), 7.11 (DL) mV | CI | met |
+| flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws, tt; flash_worst | within +/-30 mV | T0 -1.6 to 23.2, T1 -9.8 to 10.4, T2 -24.8 to 3.9 mV; worst draw 25.3 mV | CI | met |
+
+Stage 1's layout, from `signoff run signoff/stage1.toml` in the same CI run (extracted):
+
+| item | figure (tt / ss_cold / ff_hot) | limit | status |
+|---|---|---|---|
+| drc (KLayout deck and Magic), lvs | 0 errors; match | zero errors, a match | met |
+| comparator_threshold: larger systematic error of DH and DL | 14.9 / 8.9 / 4.1 mV | <= 30 mV | met |
+| summing_charge: digit-dependent charge onto the summing nodes, P minus N (design review DR-12) | 0.00 / 0.00 / 0.00 aC | <= 50 aC | met |
+| residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.245 / 0.220 / 0.322 mV | <= 0.3 mV | pending at ff_hot |
+| area | 377,670 um2 (1,580 x 239 um) | | |
+
+The first floorplan is a single row of blocks, so every wire climbs the height of the OTA stack
+and each summing node carries about 317 fF of wiring. With that extraction in place of the
+schematic, `settle` gave 0.287 and 0.406 LSB at ss_cold (-20 and 85 C) against the locked 0.25
+LSB, so the whole-ADC rows still simulate stage 1's schematic until a compact floorplan exists
+(notes/layout-stage1.md).
+
+![stage 1 layout](doc/stage1_layout.png)
 
 Block figures (tt / ss_cold / ff_hot):
 
@@ -60,22 +92,26 @@ Block figures (tt / ss_cold / ff_hot):
 |---|---|---|---|---|
 | ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB | sim |
 | ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB | sim |
-| ota_s2, ota_lsb | DC gain at +/-0.15 V | 74.9 / 75.0 / 74.2 dB | >= 66, 60 dB | sim |
-| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.4 mV | redundancy +/-150 mV | sim |
-| comparator | decision for 1 mV | 0.66 / 1.23 / 0.46 ns | <= 2 ns | sim |
-| flash2 | threshold errors at -VR/2, 0, +VR/2 | within 10.8 mV | <= 30 mV with 3 sigma | sim |
-| clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py | 4.1, 1.7, 0.85, 5.0 ns (tt); 3.3, 1.4, 0.67, 4.1 ns (ff_hot) | 2.5, 1, 0.5, 3 ns | sim |
+| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.9 mV | redundancy +/-150 mV | sim |
+| comparator | decision for 1 mV | 0.69 / 1.30 / 0.45 ns | <= 2 ns | sim |
+| stage | overlap of conflicting switch controls at a late digit (DR-14) | 0 / 0 / 0 ns | 0 | sim |
+| clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py, ss_cold | 5.9, 2.5, 1.25, 7.2 ns | 2.5, 1, 0.5, 3 ns | sim |
 | switches | stage-1 sampling path (both TGs and the summing switch on Ca + Cb), Ron*C | 0.22 / 0.27 / 0.23 ns | <= 0.3 ns | sim |
 | switches | the same at ss, 1.62 V, 85 C (`make switches` only) | 0.37 ns | <= 0.3 ns: open (doc/design_review.rst, DR-1) | make switches |
-| switches | plain sampling TGs of stages 2 and 3 to 8: worst Ron*C, and time constants in a 95 ns phase | 7.4 and 8.3 ns at ss_cold (0.90 V): 12.9 and 11.5 | >= 12 and 10 | sim |
-| switches | in-loop Ron*C, stage 1 | 0.23 / 0.35 / 0.18 ns | <= 0.8 ns | sim |
+
+The crossed corners (ss at 1.98 V, ff at 1.62 V, sf and fs at 1.62 V and -20 C, the passives
+against the devices) are in doc/crossings.md, from `make crossings`. It ran while this landing's
+cells were being changed, before the wire-load estimates; its misses (the output CM above, the
+stage-1 OTA gain and the flash thresholds at ff, 1.62 V, 85 C) are on `signoff/pending`.
 
 ## Commands
 
     make sim     # the whole ADC, transistors and logic, converting the 64-sample sine at tt
     make test    # pytest, then `signoff run` on each configuration in signoff/ (what CI runs)
 
-Also: `make sizes` (gm/ID tables from ngspice, then every device's W/L with its reason),
+Also: `make layout` (stage 1's GDS in build/gds, with Magic's device cells), `make crossings`
+(every block testbench at the crossed corners, written to doc/crossings.md; not run in CI),
+`make sizes` (gm/ID tables from ngspice, then every device's W/L with its reason),
 `make switches` (Ron against level over tt, ss, ff, sf, fs x 1.62/1.98 V x -20/85 C, written to
 doc/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
 
@@ -84,47 +120,50 @@ doc/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
 - `signoff`, the project's sign-off command (installed on the chip machine). Its last line is
   the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
   is on the pending list, `signoff/pending`, which CI prints.
-- ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus Verilog 13, the SKY130
-  kit in $PDK_ROOT, Python 3 with numpy and pytest (`.ci/run` installs what is missing).
+- ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus Verilog 13, Magic (device
+  generators, extraction) and the SKY130 kit in $PDK_ROOT, Python 3 with numpy, gdstk and pytest
+  (`.ci/run` installs what is missing).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: bias, clkgen, ota, comparator, stage1, stage2, stage_lsb, flash2, switches |
-| netlist/adc.spice | the whole ADC, the top that benches include |
+| netlist/adc.spice | the whole ADC, the top that testbenches include |
 | rtl/ | adc_logic.sv (alignment, correction, test mode) and its d_cosim wrapper |
-| benches/ | ngspice decks of the block benches; the whole-ADC benches (sine, steps, overrange) in Python on benches/adc_bench.py |
+| benches/ | ngspice decks of the block testbenches; the whole-ADC testbenches (sine, steps, overrange) in Python on benches/adc_bench.py |
+| layout/ | stage1.py (gdstk), its device generator script, the extracted-layout testbenches and the picture's generator |
 | measure/ | Python measurement: sine fit, ENOB, histogram and test-mode DNL, power |
 | sizing/ | gm/ID and switch tables from ngspice sweeps, and the sizing of every device |
-| signoff/ | megaron.toml (benches, cells, own rows and goals), the locked limits, pending |
-| doc/ | the design review table (design_review.rst) |
-| doc/ | the block contract (design.md), the switch sweep (switches.md, made by `make switches`) |
+| signoff/ | megaron.toml and stage1.toml, the locked limits, the planted faults, pending |
+| doc/ | the block contract and board requirements (design.md), the design review (design_review.rst), the switch sweep and the crossed corners (generated) |
 | notes/ | one short note for each design failure met, with its cause and fix |
 | tests/ | pytest tests and the cases they read (tests/cases/) |
+| tools/ | the crossed-corner runner, the switch sweep, the progress line of `make sim` |
 
 ## Simulation time
 
-The whole-ADC benches run each record as several ngspice runs side by side, one thread each.
-Each run powers up, converts eight warm-up conversions and then its part of the record, at most
-32 conversions (22 at ss_cold), with `reltol = 2e-3` (notes/sim-clkgen.md). The runs of all
-whole-ADC benches share one count of slots, one a core and at most one per 2.5 GB of memory, so
-a bench's time includes its wait for slots.
+The whole-ADC testbenches run each record as several ngspice runs side by side, one thread
+each. Each run powers up, converts eight warm-up conversions and then its part of the record,
+at most 32 conversions (18 at ss_cold), with `reltol = 2e-3` (notes/sim-clkgen.md). The runs of
+all whole-ADC testbenches share one count of slots, one a core, and a run starts only when the
+machine has 2.3 GB of memory free, so a testbench's time includes its wait for slots.
 
-Times of the CI run named above (ngspice's own analysis time, without its 30 s of set-up; the
-machine ran eight whole-ADC runs at once):
+Times of the CI run named above (ngspice's own analysis time; eight whole-ADC runs at once
+beside the block testbenches and the stage-1 checks):
 
-| bench | runs a corner | simulated us a run | ngspice s a simulated us (tt / ss_cold / ff_hot) | longest run |
+| testbench | runs a corner | simulated us a run | Newton iterations a simulated us (tt / ss_cold / ff_hot) | ngspice time of a run |
 |---|---|---|---|---|
-| sine | 2 (3 at ss_cold) | 9.05 (6.65 to 7.05 at ss_cold) | 114 / 157 / 104 | 1,115 s (ss_cold) |
-| steps | 4 (6 at ss_cold) | 5.85 and 7.65 (5.05 to 5.85 at ss_cold) | 113 / 171 / 124 | 1,025 s (ss_cold) |
-| overrange | 1, tt only | 5.45 | 116 | 632 s |
-| settle | 1 a temperature, ss_cold | 2.4 | | 644 s, with set-up |
-| loops, noise, startup | 1 | | | 15 to 38 s, with set-up |
+| sine | 2 (4 at ss_cold) | 9.05 (6.05 at ss_cold) | 9,340 / 10,700 / 7,490 | 1,779 to 1,833 s at tt, 928 to 1,178 s at ss_cold, 1,107 to 1,207 s at ff_hot |
+| steps | 4 (6 at ss_cold) | 5.85 and 7.65 | | 1,433 to 1,723 s for the runs that ended; the others were killed |
+| overrange | 1 | 5.45 | 9,060 / 11,100 / 7,720 | 805 to 987 s |
+| loops | 1 | | | stopped at 30 minutes; 18.6 minutes at tt beside other work (sim) |
+| settle | 1 a temperature, ss_cold | | | under 30 minutes |
 
-Newton iterations a simulated us: about 7,300 at tt and 6,750 to 7,200 at ff_hot and 10,300 at
-ss_cold, against 11,359 at tt on the first landing's circuit with reltol 1e-3 (measured for the
-plan, "What the whole-ADC transient costs, and what makes it faster"). The whole-ADC runs
-of one CI run add up to 330 core-minutes, and `.ci/run` whole on a clean clone took 3,116 s on 8
-cores. A bench's own time includes its wait for slots (steps at tt: 3,044 s). The aim of the
-specification, 30 minutes of CI, is not reached.
+The review's fixes raised the Newton iterations of the whole ADC by 28 % (the board's clock
+buffer and the wire-load estimates about 10 % each, the break-before-make decode 4 %,
+notes/sim-rate-fixes.md), and the machine ran more than eight processes at once for most of the
+run, so the runs at tt took up to 31 minutes against the 25-minute aim, and CI would take more
+than the 60 minutes of the budget once every run completes. The aim of the specification, 30
+minutes of CI, is not reached. The cost of loops on the real stage cells (true gmin stepping
+before each of its AC runs) and the slot count are the next things to mend.

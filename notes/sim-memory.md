@@ -13,3 +13,15 @@ the matrix.
 the whole-ADC benches run their ngspice runs within a count of slots shared by all of them, one a
 core and no more than one per 2.5 GB of memory (benches/adc_bench.py: 8 on this machine).
 `make signoff` (and so CI) runs signoff with one job a core; nothing else may run beside it.
+
+**Seen again.** In the CI run of commit 876021a the kernel killed five whole-ADC runs (the
+steps runs of every corner) about five minutes in, while eight whole-ADC runs of 1.95 GB shared
+the machine with loops on the stage cells at three corners, settle at two temperatures and the
+stage-1 checks (drc, lvs, extraction, its own testbenches), which now run beside the whole-ADC
+configuration.
+
+**Fix.** Loops and settle now take 1.76 and 1.54 GB a run, so a fixed count of slots either
+wastes cores or runs out of memory. A whole-ADC run now starts only when the machine has 2.3 GB
+of memory available, and starts go one at a time, each holding a lock until the new run has
+read its netlist and taken most of its memory (about 5 s; benches/adc_bench.py, start_run). The
+slot count stays one a core.

@@ -23,3 +23,8 @@ neighbour.
 ramp does, so a code that comes back still counts and the bench prints a figure at every corner;
 steps prints the falls as reversals_lo and reversals_hi (one at ff_hot). The 0.625 LSB at
 ss_cold stays on signoff/pending until the coupling onto the summing nodes is measured.
+
+**Later.** On the cells with the SR latch, the break-before-make decode, the wire-load estimates
+and the board around the IP, the steps testbench at ss_cold (`signoff sim`, one run) gave
+dnl_edge_lsb 0.5 LSB (-0.25 at -VR/4, -0.5 at +VR/4) and dnl_tr_lsb 0.375 LSB, so the goal of
+0.5 LSB is met there, at its edge. tt and ff_hot were not run on those cells in that session.
