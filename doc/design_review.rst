@@ -54,8 +54,8 @@ clone named in the README's results, and "sim" is
      - every stage type with its own load, stage 8 with the flash
      - `loops` runs stage 1 into stage 2, stage 2 into a stage_lsb, a stage_lsb into a stage_lsb
        and stage 8 into the flash
-     - met: lowest amplify margin 82.5 / 84.0 / 81.4 (sim; ss_cold and ff_hot before the wire-
-       load estimates) deg, CMFB 85.7 / 71.1 / 87.4 (the same) deg (CI)
+     - met: lowest amplify margin 82.5 / 84.0 / 81.4 (sim; ss_cold and ff_hot before the
+       wire-load estimates) deg, CMFB 85.7 / 71.1 / 87.4 (the same) deg (CI)
    * - DR-6
      - medium
      - stage k+1's capacitors return charge at amplify start
@@ -156,8 +156,8 @@ clone named in the README's results, and "sim" is
        doc/design.md
      - sine, steps and overrange (benches/adc_bench.py); `clkgen` and `settle` take the same
        clock buffer
-     - built: every whole-ADC row of this CI run (CI) ran on the board; overrange at ss_cold 0
-       wraps, every code at its rail (sim)
+     - built: every whole-ADC run of the CI run of 876021a ran on the board; overrange 0 wraps
+       at all three corners, every code at its rail (CI)
    * - L-2
      - major
      - no estimated wire loads in any schematic
@@ -167,10 +167,10 @@ clone named in the README's results, and "sim" is
        top
      - every whole-ADC row and `loops`, `settle` include them
      - built for stage 2, stages 3 to 8 and the digit lines: every whole-ADC row and loops
-       include them (they add about 10 % to the whole ADC's Newton iterations, notes/sim-rate-
-       fixes.md). Stage 1's schematic, which the whole ADC still simulates, has none, because
-       the drawn cell's LVS takes no ideal capacitor and its extraction is not in the whole ADC
-       yet (pending)
+       include them (they add about 10 % to the whole ADC's Newton iterations,
+       notes/sim-rate-fixes.md). Stage 1's schematic, which the whole ADC still simulates, has
+       none, because the drawn cell's LVS takes no ideal capacitor and its extraction is not in
+       the whole ADC yet (pending)
    * - L-3
      - medium
      - the comparator ended in a clocked latch with a keeper, not an SR latch
