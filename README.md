@@ -53,7 +53,7 @@ whole ADC (below).
 | sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.68 / 0.74 / 0.59 LSB | CI | met |
 | enob, tt | >= 8.5 bits | 9.77 bits (ss_cold 9.72, ff_hot 9.76) | CI | met |
 | power at tt, converting the sine | <= 4 mW | 2.00 mW | CI | met |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.375 LSB at ss_cold (on the 1/8 LSB grid); tt and ff_hot not run on the final cells | sim | met at ss_cold |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.375 LSB at ss_cold (on the 1/8 LSB grid); at tt the testbench stopped, its -VR/4 staircase missing the whole ADC's trip; ff_hot not run | sim | pending |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
@@ -61,7 +61,7 @@ The project's own rows (goals, held at every corner where they run):
 
 | row | goal | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| edge_dnl: normal-mode staircase DNL at the stage-1 transitions (design review DR-3) | <= 0.5 LSB | 0.5 LSB at ss_cold (0.625 on the cells before this landing); tt and ff_hot not run on the final cells | sim | met at ss_cold |
+| edge_dnl: normal-mode staircase DNL at the stage-1 transitions (design review DR-3) | <= 0.5 LSB | 0.5 LSB at ss_cold (0.625 on the cells before this landing); none at tt (the same stop); ff_hot not run | sim | pending |
 | overrange_wrap: overrange codes on the wrong side of mid-scale | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
 | output_cm: output CM of every stage type in the loop run | <= 20 mV | 114 / 12 / 216 mV (printed before the cap) | CI | pending: the next stage's comparators kick the outputs and the CMFB stores it |
 | tail_current (loop run) | >= 120 uA | 163 / 162 / 165 uA (printed before the cap) | CI | met |
