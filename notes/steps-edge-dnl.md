@@ -28,3 +28,10 @@ ss_cold stays on signoff/pending until the coupling onto the summing nodes is me
 and the board around the IP, the steps testbench at ss_cold (`signoff sim`, one run) gave
 dnl_edge_lsb 0.5 LSB (-0.25 at -VR/4, -0.5 at +VR/4) and dnl_tr_lsb 0.375 LSB, so the goal of
 0.5 LSB is met there, at its edge. tt and ff_hot were not run on those cells in that session.
+
+**Open.** The same testbench at tt on those cells stopped with "stage 1's digit stays 0 over the
+lo staircase": the -VR/4 staircase, centred on the threshold that a search finds on a comparator
+alone (band +9.0 to +9.25 mV about it), never crossed the whole ADC's transition, so the trip in
+the converter lies more than 1.5 LSB away. The likely causes are the board's 200 ohm sources and
+the comparators' kickback through them, or the SR latch's load; not traced. The testbench should
+find the trip in the whole ADC, with a wider coarse staircase first.
