@@ -110,10 +110,7 @@ def board():
               "xclk2 clk_mid clk clk_sup board_inverter w=4"]
     lines += ["* input: the driver's source resistance on each side",
               f"r_vinp vinp_src vinp {SOURCE_OHMS:g}", f"r_vinn vinn_src vinn {SOURCE_OHMS:g}"]
-    lines += [".subckt board_inverter a y sup w=1",
-              "xn y a 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}",
-              "xp y a sup sup sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd={4*w+0.58} ps={4*w+0.58}",
-              ".ends board_inverter"]
+    lines += [f'.include "{ROOT}/benches/board.spice"']
     return lines
 
 

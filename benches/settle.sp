@@ -31,10 +31,7 @@ vclkr clk_reg 0 pulse(0 {vdd} 0 1n 1n {100n-1n} 200n)
 bclk clk_src 0 v = time < 1950n ? v(clk_reg) : 0
 xclk1 clk_src clk_mid clk_sup board_inverter w=1
 xclk2 clk_mid clk clk_sup board_inverter w=4
-.subckt board_inverter a y sup w=1
-xn y a 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-xp y a sup sup sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd={4*w+0.58} ps={4*w+0.58}
-.ends board_inverter
+.include $ROOT/benches/board.spice
 
 * phases for the three chains from one clock generator, as in the ADC
 xcg clk p1 p1b p1e p1eb s1 p2 p2b p2e p2eb s2 vdd 0 clkgen
