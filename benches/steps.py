@@ -1,26 +1,4 @@
-"""Steps bench: DNL at the two stage-1 transitions of the whole ADC, in transistors.
-
-A command bench: its decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and it prints its
-figures as 'name = number'.
-
-1. Search. Stage 1's two comparators, as stage 1 connects them ((VREFP, VREFN) and (VREFN, VREFP)),
-   strobed once a 200 ns period (high for its second half, as S1) while the input climbs in
-   0.25 mV steps over +/-20 mV about each nominal threshold (+/-VR/4 = +/-150 mV). The decision
-   has a band of a few mV where it depends on the last one (the comparator's memory of its
-   previous decision): the trip point is the middle of the band, from the first level that reads
-   "above" to the last that reads "below".
-2. The whole ADC in runs side by side (adc_bench.split: four, or six at ss_cold), each powering up
-   and converting WARMUP conversions before the levels that count (levels change while CLK is low):
-   - test mode at the -VR/4 transition (TEST_SEL = 0) and at +VR/4 (TEST_SEL = 1): eight DC
-     levels LSB/8 apart about the nominal threshold, two conversions each (d and d + 1);
-     DNL = mean(B_d - B_(d+1)) - 256 (measure.step_dnl), the figure dnl_tr_lsb;
-   - normal mode over +/-1.5 LSB about each trip point in LSB/8 steps (25 levels): the widths of
-     the codes inside the staircase (measure.transition_dnl), the figure dnl_edge_lsb (design
-     review DR-3: errors that follow the comparator's real decision), and how often the code
-     falls as the input rises (reversals_lo, reversals_hi). Stage 1's digit is read at each
-     level, and the run fails if it does not change inside the staircase.
-The model's figures (dnl_model_lsb, match_lsb) come with the model and are not printed here.
-"""
+"""Steps testbench: DNL at the two stage-1 transitions of the whole ADC"""
 
 import sys
 
@@ -30,72 +8,94 @@ from measure import LSB_V, MeasureError, reversals, step_dnl, transition_dnl
 from measure.wave import read_bits
 
 VR = 0.6
-SEARCH_STEP, SEARCH_SPAN, SEARCH_PERIOD = 0.25e-3, 20e-3, 200e-9
+
+# The staircase about each transition is centred on the trip of the converter itself, found in the
+# same run: over the warm-up, stage 1's digit of each conversion moves the input by the next step
+# of a binary search with redundancy (each step but the last two is smaller than the sum of those
+# after it, so a wrong early decision is recovered). A comparator searched alone missed the
+# converter's trip by more than 1.5 LSB at tt (notes/steps-edge-dnl.md).
+SEARCH_STEPS = [10e-3, 6e-3, 3.5e-3, 2e-3, 1.2e-3, 0.7e-3, 0.4e-3]
+SEARCH_WINDOW = (130e-9, 170e-9)   # after the strobe that decides, before the next sample starts
+TRANSITIONS = (("lo", 0, -VR / 4, "xadc.dl1"), ("hi", 1, VR / 4, "xadc.dh1"))
 
 
-def search():
-    """The differential input at which each stage-1 comparator first reads 'above'."""
-    count = int(round(2 * SEARCH_SPAN / SEARCH_STEP)) + 1
-    offsets = [-SEARCH_SPAN + k * SEARCH_STEP for k in range(count)]
-    lines = adc.header("steps: stage-1 comparator trip points")
-    lines += ["vdd vdd 0 {vdd}", "vrp vrefp 0 {vrefp}", "vrn vrefn 0 {vrefn}", "vcm vcm 0 {vcm}"]
-    for name, nominal, ref in (("hi", VR / 4, "vrefp vrefn"), ("lo", -VR / 4, "vrefn vrefp")):
-        levels = [nominal + offset for offset in offsets]
-        # strobe rises at k*T + T/2 and the level changes at k*T + 2 ns, while the strobe is low
-        lines += [f"vx_{name} lev_{name} 0 pwl({levels_pwl(levels, SEARCH_PERIOD, -2e-9)})",
-                  f"ep_{name} inp_{name} vcm lev_{name} 0 0.5", f"en_{name} inn_{name} vcm 0 lev_{name} 0.5",
-                  f"x_{name} inp_{name} inn_{name} {ref} s op_{name} on_{name} vdd 0 comparator"]
-    lines += [f"vs s 0 pulse(0 {{vdd}} {SEARCH_PERIOD / 2:.4e} 0.2n 0.2n {SEARCH_PERIOD / 2 - 0.4e-9:.4e} {SEARCH_PERIOD:.4e})",
-              ".options klu", f".tran 1n {count * SEARCH_PERIOD:.4e} 0 2n", ".control", "run",
-              "linearize v(op_hi) v(op_lo)", "wrdata search.txt v(op_hi) v(op_lo)", ".endc", ".end"]
-    adc.ngspice("search", "\n".join(lines) + "\n")
-    times = [k * SEARCH_PERIOD + 0.95 * SEARCH_PERIOD for k in range(count)]
-    rows = read_bits(adc.read_at("search", "search.txt"), times, adc.corner_vdd(), 2)
-    trips = {}
-    for column, (name, nominal) in enumerate((("hi", VR / 4), ("lo", -VR / 4))):
-        above = [row[column] for row in rows]
-        if above[0] or not above[-1]:
-            raise MeasureError(f"the {name} comparator does not trip inside +/-{SEARCH_SPAN * 1e3:g} mV of its threshold: {above}")
-        first, last = above.index(1), len(above) - 1 - above[::-1].index(0)
-        trips[name] = nominal + (offsets[first] + offsets[last]) / 2
-        print(f"{name} comparator: band {offsets[first] * 1e3:+.2f} .. {offsets[last] * 1e3:+.2f} mV about its threshold")
-    return trips
-
-
-def plans(trips):
-    """{run name: [(differential level, TEST_EN, TEST_SEL), ...]}, one entry a counted conversion."""
+def plans():
+    """{plan: [(level, TEST_EN, TEST_SEL), ...]}, one entry a counted conversion; the levels of
+    the edge plans are offsets from the trip found in the run."""
     found = {}
-    for name, sel, nominal in (("lo", 0, -VR / 4), ("hi", 1, VR / 4)):
+    for name, sel, nominal, _ in TRANSITIONS:
         found[f"{name}_test"] = [(nominal + (j - 3.5) * LSB_V / 8, 1, sel) for j in range(8) for _ in range(2)]
-        found[f"{name}_edge"] = [(trips[name] + (j - 12) * LSB_V / 8, 0, 0) for j in range(25)]
+        found[f"{name}_edge"] = [((j - 12) * LSB_V / 8, 0, 0) for j in range(25)]
     return found
 
 
+def search_sources(name, offsets):
+    """VINP and VINN at the searched trip plus the plan's offsets. The trip node holds the
+    search's level on 1 nF; each window moves it by one step, down where stage 1 read 'above'."""
+    vcm, vdd = float(adc.env("VCM")), adc.corner_vdd()
+    _, _, nominal, digit = next(t for t in TRANSITIONS if t[0] == name)
+    start, stop = SEARCH_WINDOW
+    points = [(0.0, 0.0)]
+    for n, step in enumerate(SEARCH_STEPS, start=adc.WARMUP - len(SEARCH_STEPS)):
+        amps = step * 1e-9 / (stop - start)
+        points += [(n * PERIOD + start, 0.0), (n * PERIOD + start + 1e-9, amps),
+                   (n * PERIOD + stop, amps), (n * PERIOD + stop + 1e-9, 0.0)]
+    return [f"vofs offset 0 pwl({levels_pwl(offsets, PERIOD, 80e-9)})",
+            f"vsearch search 0 pwl({adc.pwl(points)})",
+            f"ctrip trip 0 1n ic={nominal:.6e}",
+            f"btrip 0 trip i = -v(search) * tanh(20 * (v({digit}) - {vdd / 2:.4f}))",
+            f"bvinp vinp_src 0 v = {vcm:.6e} + (v(trip) + v(offset)) / 2",
+            f"bvinn vinn_src 0 v = {vcm:.6e} - (v(trip) + v(offset)) / 2"]
+
+
 def deck(name, warm, plan):
-    """The whole ADC converting the plan's levels after its warm-up (normal mode where the warm-up
-    repeats the plan's first level)."""
+    """The whole ADC converting the plan's levels after its warm-up."""
     vdd = adc.corner_vdd()
     full = warm + plan
+    levels = [p[0] for p in full]
+
     # levels change 80 ns before each rise (CLK low); test controls 100 ns before (mid cycle)
-    sources = adc.input_sources([p[0] for p in full], 80e-9) + [
-               f"vten test_en 0 pwl({levels_pwl([p[1] * vdd for p in full], PERIOD, 100e-9)})",
-               f"vtsel test_sel 0 pwl({levels_pwl([p[2] * vdd for p in full], PERIOD, 100e-9)})"]
+    if "_edge" in name:
+        sources = search_sources(name.split("_")[0], levels)
+    else:
+        sources = adc.input_sources(levels, 80e-9)
+    sources += [f"vten test_en 0 pwl({levels_pwl([p[1] * vdd for p in full], PERIOD, 100e-9)})",
+                f"vtsel test_sel 0 pwl({levels_pwl([p[2] * vdd for p in full], PERIOD, 100e-9)})"]
     vectors = f"{adc.CODE_VECTORS} v(dsel) v(xadc.dh1) v(xadc.dl1)"
-    lines = adc.adc_deck(f"steps: {name}", sources, len(full), vectors)
-    lines += [".control", "run", f"linearize {vectors}", f"wrdata codes.txt {vectors}",
-              "rusage time traniter tranpoints accept rejected", ".endc", ".end"]
+    saves = vectors + (" v(trip)" if "_edge" in name else "")
+    lines = adc.adc_deck(f"steps: {name}", sources, len(full), saves)
+    lines += [".control", "run", f"linearize {saves}", f"wrdata codes.txt {vectors}"]
+    if "_edge" in name:
+        lines += [f"meas tran trip_v find v(trip) at={len(warm) * PERIOD:.6e}",
+                  "echo \"trip_v = $&trip_v\" > trip.txt"]
+    lines += ["rusage time traniter tranpoints accept rejected", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def runs_of(levels):
-    """{run name: (warm-up, counted part)} of every plan, each cut to the corner's run length."""
+    """{run name: (warm-up, counted part)} of every plan, each cut to the corner's run length.
+    An edge run searches the trip over its warm-up, at offset 0."""
     runs = {}
     for name, plan in levels.items():
         for index, (warm, part) in enumerate(adc.split(plan)):
-            if index == 0:
+            if "_edge" in name:
+                warm = [(0.0, 0, 0)] * len(warm)
+            elif index == 0:
                 warm = [(level, 0, 0) for level, _, _ in warm]
             runs[f"{name}{index}"] = (warm, part)
     return runs
+
+
+def trips_of(name, runs):
+    """The trip each edge run of the transition found, in volts."""
+    found = []
+    for run in runs:
+        if run.rstrip("0123456789") == f"{name}_edge":
+            text = adc.read_at(run, "trip.txt").read_text().split()
+            if len(text) != 3 or text[0] != "trip_v":
+                raise MeasureError(f"{run}: no trip in trip.txt: {' '.join(text)}")
+            found.append(float(text[2]))
+    return found
 
 
 def rows_of(name, runs):
@@ -116,8 +116,8 @@ def code(row):
     return int("".join(map(str, row[:10])), 2)
 
 
-def judge(name, trip, levels, runs):
-    """dnl_tr and dnl_edge of one transition from its runs."""
+def test_mode(name, runs):
+    """dnl_tr of one transition from its test-mode pairs."""
     reads, _ = rows_of(f"{name}_test", runs)
     for index, row in enumerate(reads):
         if not row[10]:
@@ -129,6 +129,16 @@ def judge(name, trip, levels, runs):
             raise MeasureError(f"test mode gave DSEL = {a[11]} twice at one level ({name} transition)")
         pairs.append((code(a), code(b)) if a[11] == 0 else (code(b), code(a)))
     print(f"{name} test-mode pairs (B_d, B_d+1): {pairs}")
+    return step_dnl(pairs).dnl
+
+
+def edge(name, levels, runs):
+    """dnl_edge of one transition from its normal-mode staircase about the trip its runs found."""
+    trips = trips_of(name, runs)
+    print(f"{name} trip found by each run: {' '.join(f'{t * 1e3:+.3f}' for t in trips)} mV")
+    if max(trips) - min(trips) > LSB_V / 16:
+        raise MeasureError(f"the {name} runs found trips {max(trips) - min(trips):.2e} V apart, more than LSB/16")
+
     inputs = [level for level, _, _ in levels[f"{name}_edge"]]
     reads, digits = rows_of(f"{name}_edge", runs)
     codes = [code(row) for row in reads]
@@ -138,26 +148,31 @@ def judge(name, trip, levels, runs):
     if len(set(stage1)) < 2:
         raise MeasureError(f"stage 1's digit stays {stage1[0]} over the {name} staircase: its transition lies outside it")
     widths = transition_dnl(inputs, codes, LSB_V)
-    return {f"dnl_tr_{name}_lsb": step_dnl(pairs).dnl, f"dnl_edge_{name}_lsb": max(widths.values(), key=abs),
-            f"reversals_{name}": reversals(codes), f"trip_{name}_mv": trip * 1e3}
+    return {f"dnl_edge_{name}_lsb": max(widths.values(), key=abs), f"reversals_{name}": reversals(codes),
+            f"trip_{name}_mv": trips[0] * 1e3}
 
 
 def main():
     try:
-        trips = search()
         adc.logic_image()
-        levels = plans(trips)
+        levels = plans()
         runs = runs_of(levels)
         adc.run_all({name: deck(name, warm, part) for name, (warm, part) in runs.items()})
+
+        # test mode first, so its figure stands even where a staircase misses
+        dnl = {name: test_mode(name, runs) for name in ("lo", "hi")}
+        for name, value in dnl.items():
+            print(f"dnl_tr_{name}_lsb = {value:.4f}")
+        print(f"dnl_tr_lsb = {max(abs(value) for value in dnl.values()):.4f}")
+
         figures = {}
         for name in ("lo", "hi"):
-            figures |= judge(name, trips[name], levels, runs)
+            figures |= edge(name, levels, runs)
     except MeasureError as error:
         print(f"Error: steps: {error}")
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
-    print(f"dnl_tr_lsb = {max(abs(figures['dnl_tr_lo_lsb']), abs(figures['dnl_tr_hi_lsb'])):.4f}")
     print(f"dnl_edge_lsb = {max(abs(figures['dnl_edge_lo_lsb']), abs(figures['dnl_edge_hi_lsb'])):.4f}")
     return 0
 

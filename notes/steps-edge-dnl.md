@@ -29,9 +29,27 @@ and the board around the IP, the steps testbench at ss_cold (`signoff sim`, one 
 dnl_edge_lsb 0.5 LSB (-0.25 at -VR/4, -0.5 at +VR/4) and dnl_tr_lsb 0.375 LSB, so the goal of
 0.5 LSB is met there, at its edge. tt and ff_hot were not run on those cells in that session.
 
-**Open.** The same testbench at tt on those cells stopped with "stage 1's digit stays 0 over the
-lo staircase": the -VR/4 staircase, centred on the threshold that a search finds on a comparator
-alone (band +9.0 to +9.25 mV about it), never crossed the whole ADC's transition, so the trip in
-the converter lies more than 1.5 LSB away. The likely causes are the board's 200 ohm sources and
-the comparators' kickback through them, or the SR latch's load; not traced. The testbench should
-find the trip in the whole ADC, with a wider coarse staircase first.
+**Staircase off the converter's trip.** The same testbench at tt on those cells stopped with
+"stage 1's digit stays 0 over the lo staircase": the -VR/4 staircase, centred on the threshold
+that a search found on a comparator alone (+9.1 mV from -VR/4), never crossed the whole ADC's
+transition. Stage 1's digit read 0 over both staircases, so the converter's trips lay more than
+1.5 LSB nearer to +/-VR/4 than the lone comparator's. The lone search strobes an ideal pulse into
+a comparator driven from ideal sources, so it sees neither the board's 200 ohm sources nor the
+stage's decode load and phases.
+
+**Fix.** The edge runs now find the trip in the converter itself. Over the warm-up, stage 1's
+digit of each conversion moves the input by the next step of a binary search with redundancy
+(10, 6, 3.5, 2, 1.2, 0.7 and 0.4 mV), in a window after the strobe that decides and before the
+next sample starts. The staircase is then laid about the level that the search reached. Runs of
+one transition share their warm-up, so they reach the same level, and the testbench stops if
+they differ by more than LSB/16. The lone comparator search was dropped.
+
+| steps at tt (`signoff sim`, one run) | lo | hi |
+| --- | --- | --- |
+| trip found in the converter | -146.8 mV | +146.8 mV |
+| dnl_tr (test mode) | -0.25 LSB | -0.25 LSB |
+| dnl_edge (staircase) | -0.125 LSB | -0.125 LSB |
+| reversals | 0 | 0 |
+
+Over each staircase the digit alternates for about 1 LSB before it settles, and the codes rise
+without a fall.
