@@ -42,6 +42,13 @@ b1 k h i = v(k,h)*(1e-12 + 1e-2*0.5*(1 + tanh((v(c) - {vdd/2})/0.02)))
 * ---- s1: stage1 loaded by stage2 ----
 x_s1 vcm vcm op_s1 on_s1 fp_s1 fn_s1 vrefp vrefn vcm vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b
 + 0 0 0 dh_s1 dl_s1 vdd 0 stage1
+* stage-1 tail current: a copy of the tail device at the tail's own gate and drain voltages, on a
+* supply of its own, because the extraction renumbers devices and a device probe fails there
+vtail_supply tail_supply 0 {vdd}
+btail_gate tail_gate 0 v = v(vbp)
+btail_drain tail_copy 0 v = v(x_s1.xota.xfc.tail)
+vtail_sense tail_copy tail_drain 0
+xtail tail_drain tail_gate tail_supply tail_supply sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * cut at VOP/FBP and VON/FBN: differential and common-mode voltage in series, current into
 * the junction; ammeters on the OTA side
 vmxp_s1 jp_s1 op_s1 0
@@ -596,7 +603,7 @@ let vocm_s8 = (v(op_s8) + v(on_s8))/2
 let vocm_op_tr_s8 = (vocm_s8 - tran1.octr_s8)*1000
 echo "vocm_s8 = $&vocm_s8"
 let vocm = vocm_s1
-let itail_ua = @m.x_s1.xota.xfc.xmt.msky130_fd_pr__pfet_01v8[id]*1e6
+let itail_ua = -i(vtail_sense)*1e6
 compose vocms values vocm_s1 vocm_s2 vocm_s37 vocm_s8
 compose vocmd values vocm_op_tr_s1 vocm_op_tr_s2 vocm_op_tr_s37 vocm_op_tr_s8
 let vocm_err_mv = 1000*vecmax(abs(vocms - vcmv))

@@ -52,3 +52,12 @@ Stage 8 is worst because the flash hangs three comparators on its outputs. This 
 of the circuit, not of the bench, and is still open.
 
 The run takes 15 to 18 minutes at each corner on a shared machine (8 cycles of transient).
+
+## Tail current without a device probe
+
+With stage 1's extraction in place of its schematic, loops stopped on its device probe of the
+stage-1 tail current, because the extraction renumbers devices. The tail current is now read
+from a copy of the tail device in the testbench, on a supply of its own, with its gate and drain
+driven to the voltages of the tail device's own gate (VBP) and drain (the tail node) by B sources,
+so nothing loads the stage. At tt (`signoff sim`, one run) the copy gave 163.294 uA, the same as
+the device probe in that run.
