@@ -44,12 +44,16 @@ next sample starts. The staircase is then laid about the level that the search r
 one transition share their warm-up, so they reach the same level, and the testbench stops if
 they differ by more than LSB/16. The lone comparator search was dropped.
 
-| steps at tt (`signoff sim`, one run) | lo | hi |
-| --- | --- | --- |
-| trip found in the converter | -146.8 mV | +146.8 mV |
-| dnl_tr (test mode) | -0.25 LSB | -0.25 LSB |
-| dnl_edge (staircase) | -0.125 LSB | -0.125 LSB |
-| reversals | 0 | 0 |
+| steps (`signoff sim`, one run a corner), lo / hi | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| trip found in the converter (mV) | -146.8 / +146.8 | -164.4 / +162.8 | -154.8 / +152.4 |
+| dnl_tr, test mode (LSB) | -0.25 / -0.25 | -0.375 / -0.375 | -0.25 / -0.25 |
+| dnl_edge, staircase (LSB) | -0.125 / -0.125 | -0.5 / -0.6875 | -0.125 / -0.125 |
+| reversals | 0 / 0 | 0 / 1 | 2 / 2 |
 
-Over each staircase the digit alternates for about 1 LSB before it settles, and the codes rise
-without a fall.
+The transition DNL row is met at every corner. Over each staircase the digit alternates for 1
+to 2 LSB before it settles. At ss_cold the +VR/4 staircase gives code 649, just below the trip,
+0.31 LSB and code 651 1.375 LSB, so the edge goal of 0.5 LSB is missed there. The cause is not
+traced yet: the alternating digit is expected (the redundancy absorbs it), so a code that
+narrows on one side of it means the two paths convert differently by about 0.7 LSB there, which
+is more than test mode sees (-0.375 LSB).
