@@ -1,6 +1,7 @@
 # Kit device cells for the stage 1 layout
 
-# Read the list written by stage1.py: one line "name kind w l" for each device size
+# Read the list written by stage1.py: one line "name kind w l" for each device size, then any
+# generator parameters that override the defaults below
 set folder $env(DEVICE_DIR)
 set list_file [open $folder/devices.txt]
 set lines [split [read $list_file] "\n"]
@@ -16,6 +17,9 @@ foreach line $lines {
     if {$kind ne "cap_mim_m3_1"} {
         dict set params guard 0
         dict set params topc 0
+    }
+    foreach {key value} [lrange $line 4 end] {
+        dict set params $key $value
     }
     load $name
     box 0 0 0 0

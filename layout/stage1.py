@@ -1,5 +1,6 @@
 # Stage 1 layout
 
+import math
 import os
 import subprocess
 import sys
@@ -29,7 +30,11 @@ PSDM = (94, 20)
 PIN = {MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
 LABEL = {MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
-KIND = {"n": "nfet_01v8", "p": "pfet_01v8", "c": "cap_mim_m3_1"}
+KIND = {"n": "nfet_01v8", "p": "pfet_01v8", "c": "cap_mim_m3_1",
+        "pt": "pfet_01v8", "ce": "cap_mim_m3_1"}
+# Variants: the input pair takes its gate contact above the channel, and the array's units a
+# top-plate contact strip along one edge only (see cap_array)
+VARIANT = {"pt": ("top", "topc 1 botc 0"), "ce": ("edge5", "ccov -5")}
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.34
 SLOT_GAP = 1.45
@@ -81,7 +86,8 @@ def size_text(value):
 
 
 def device_name(kind, w, l):
-    return f"{KIND[kind]}_w{size_text(w)}_l{size_text(l)}"
+    suffix = "_" + VARIANT[kind][0] if kind in VARIANT else ""
+    return f"{KIND[kind]}_w{size_text(w)}_l{size_text(l)}{suffix}"
 
 
 class Devices:
@@ -93,7 +99,8 @@ class Devices:
         self.recording = False
 
     def want(self, kind, w, l):
-        self.wanted[device_name(kind, w, l)] = (KIND[kind], w, l)
+        options = VARIANT[kind][1] if kind in VARIANT else ""
+        self.wanted[device_name(kind, w, l)] = (KIND[kind], w, l, options)
 
     def generate(self):
         os.makedirs(DEVICE_DIR, exist_ok=True)
@@ -101,8 +108,8 @@ class Devices:
                    if not os.path.exists(os.path.join(DEVICE_DIR, name + ".gds"))}
         if missing:
             with open(os.path.join(DEVICE_DIR, "devices.txt"), "w") as listing:
-                for name, (kind, w, l) in sorted(missing.items()):
-                    listing.write(f"{name} {kind} {w:.3f} {l:.3f}\n")
+                for name, (kind, w, l, options) in sorted(missing.items()):
+                    listing.write(f"{name} {kind} {w:.3f} {l:.3f} {options}\n")
             rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic",
                                   "sky130A.magicrc")
             print(f"stage1: Magic draws {len(missing)} device cells", flush=True)
@@ -188,12 +195,15 @@ def channel(cell, drops, order, ports, y_start):
             high = low + 1.0
         rect(cell, MET3, low - 0.2, track_y[net] - TRACK_WIDTH / 2,
              high + 0.2, track_y[net] + TRACK_WIDTH / 2)
+    channel.span = span
     return exits, track_y
 
 
-def leaf(name, ports, devices, order=(), spread=0.0):
-    """One row of kit devices, each terminal dropped straight onto its net's track. spread
-    (um) moves the gate riser that much further from the tap's and from the source's."""
+def leaf(name, ports, devices, order=(), below=()):
+    """One row of kit devices, each terminal dropped straight onto its net's track. Nets in
+    below take tracks under the row, lowest first, the nearest to the row a whole number of
+    pitches under the lowest track above; a net that has a track above too is dropped both
+    ways."""
     cell = gdstk.Cell(name)
     if DEVICES.recording:
         for slot in expand(devices):
@@ -220,18 +230,19 @@ def leaf(name, ports, devices, order=(), spread=0.0):
 
         _, kind, d, g, s, b, w, l = slot
         # Slots of one kind sit close; pfets on one body share their n-well
-        x0 += 0.35 if (kind, b) == well else SLOT_GAP
+        x0 += 0.35 if (kind[0], b) == well else SLOT_GAP
         device = DEVICES.get(kind, w, l)
         (dx0, dy0), (dx1, dy1) = shapes(device, (65, 20))[0]
         metal = shapes(device, MET1)
-        strips = sorted([r for r in metal if r[1][1] > dy0 + 0.1], key=lambda r: r[0][0])
-        gate = [r for r in metal if r[1][1] <= dy0 + 0.1][0]
-        x_tap, x_gate = x0 + 0.3, x0 + 0.9 + spread
-        ox = x_gate + 0.45 + spread - (strips[0][0][0] + strips[0][1][0]) / 2
+        outside = [r for r in metal if r[1][1] <= dy0 + 0.1 or r[0][1] >= dy1 - 0.1]
+        strips = sorted([r for r in metal if r not in outside], key=lambda r: r[0][0])
+        gate = outside[0]
+        x_tap, x_gate = x0 + 0.3, x0 + 0.9
+        ox = x_gate + 0.45 - (strips[0][0][0] + strips[0][1][0]) / 2
         oy = -(dy0 + dy1) / 2
         cell.add(gdstk.Reference(device, (ox, oy)))
 
-        tap(cell, x_tap, 0, kind == "p")
+        tap(cell, x_tap, 0, kind[0] == "p")
         drops.append((b, x_tap, 0, MET2))
         gy = oy + (gate[0][1] + gate[1][1]) / 2
         rect(cell, MET1, x_gate - 0.13, oy + gate[0][1], ox + gate[1][0], oy + gate[1][1])
@@ -241,20 +252,34 @@ def leaf(name, ports, devices, order=(), spread=0.0):
             sx = ox + (strip[0][0] + strip[1][0]) / 2
             via1(cell, sx, 0)
             drops.append((net, sx, 0, MET2))
-        if kind == "p":
+        if kind[0] == "p":
             y_low = min(oy + dy0 - 0.18, -0.45)
             y_high = max(oy + dy1 + 0.18, 0.45)
-            well_start = x_tap - 0.385 if well != ("p", b) else well_end
+            well_start = x_tap - 0.385 if well != (kind[0], b) else well_end
             rect(cell, NWELL, well_start, y_low, ox + dx1 + 0.18, y_high)
             well_end = ox + dx1 + 0.18
-        well = (kind, b)
+        well = (kind[0], b)
         x0 = ox + dx1 + 0.18
 
     # Tracks keep 1.2 um from a MIM's bottom plate (capm.2b)
-    (_, _), (_, top) = cell.bounding_box()
+    (_, bottom), (_, top) = cell.bounding_box()
     clearance = 1.3 if any(slot[1] == "c" for slot in devices) else 0.6
-    exits, _ = channel(cell, drops, order, ports, top + clearance)
-    return Block(cell, exits, ports)
+    under = [drop for drop in drops if drop[0] in below]
+    drops = [drop for drop in drops if drop[0] not in below or drop[0] in order]
+    exits, track_y = channel(cell, drops, order, ports, top + clearance)
+    span = dict(channel.span)
+    if under:
+        lowest = min(track_y.values())
+        steps = math.ceil((lowest - bottom + clearance + TRACK_PITCH * (len(below) - 0.5))
+                          / TRACK_PITCH)
+        _, under_y = channel(cell, under, list(below), (),
+                             lowest - (steps + len(below) - 1) * TRACK_PITCH - TRACK_PITCH / 2)
+        track_y.update(under_y)
+        span.update(channel.span)
+    block = Block(cell, exits, ports)
+    block.track_y = track_y
+    block.span = span
+    return block
 
 
 # ---- parent cells: children in a row, one track a net above them ----
@@ -267,6 +292,7 @@ def parent(name, ports, children, order=(), gap=2.0, space=None):
     if any(child[0].cell.bounding_box() is None for child in children):
         return Block(cell, {port: (0, 0) for port in ports}, ports)
     drops = []
+    placed = []
     x0 = 0.0
     top = 0.0
     for index, (block, nets, *mirror) in enumerate(children):
@@ -280,6 +306,7 @@ def parent(name, ports, children, order=(), gap=2.0, space=None):
         else:
             ox, oy = x0 - bx0, -by0
             cell.add(gdstk.Reference(block.cell, (ox, oy)))
+        placed.append((ox, oy))
         for port, net in zip(block.ports, nets.split()):
             ex, ey = block.exits[port]
             x = ox - ex if flip else ox + ex
@@ -290,18 +317,21 @@ def parent(name, ports, children, order=(), gap=2.0, space=None):
     exits, track_y = channel(cell, drops, order, ports, top + 0.6)
     block = Block(cell, exits, ports)
     block.track_y = track_y
+    block.placed = placed
     return block
 
 
-def stack(name, ports, children, order=(), gap=2.0):
+def stack(name, ports, children, order=(), gap=2.0, space=None):
     """Children stacked bottom to top. Each child's exits are carried right, past every child
-    above it, so its risers climb beside the upper children to the tracks on top."""
+    above it, so its risers climb beside the upper children to the tracks on top. space maps a
+    child's index to extra room below it."""
     cell = gdstk.Cell(name)
     if any(block.cell.bounding_box() is None for block, _ in children):
         return Block(cell, {port: (0, 0) for port in ports}, ports)
     placed = []
     y0 = 0.0
-    for block, nets in children:
+    for index, (block, nets) in enumerate(children):
+        y0 += (space or {}).get(index, 0.0)
         (bx0, by0), (bx1, by1) = block.cell.bounding_box()
         ox, oy = -bx0, y0 - by0
         cell.add(gdstk.Reference(block.cell, (ox, oy)))
@@ -324,7 +354,9 @@ def stack(name, ports, children, order=(), gap=2.0):
         right = max(right, edge, max(d[1] for d in drops[-len(exits):]) + 0.5)
     (_, _), (_, top) = cell.bounding_box()
     exits, track_y = channel(cell, drops, order, ports, top + 0.6)
-    return Block(cell, exits, ports)
+    block = Block(cell, exits, ports)
+    block.placed = [(ox, oy) for _, _, ox, oy, _ in placed]
+    return block
 
 
 def labelled(block, name):
@@ -448,6 +480,8 @@ def swctl(name):
 
 
 def dff(name):
+    """Q and QB climb the stage's height side by side; a supply between them keeps QB light
+    enough for the slave's small TG to flip it within one strobe at ss_cold."""
     return leaf(name, "D CK Q QB VDD VSS".split(),
                 inv("i0", "CK", "ckb")
                 + tgate("t1", "D", "m1", "ckb", "CK")
@@ -455,15 +489,18 @@ def dff(name):
                 + tgate("t2", "m3", "m1", "CK", "ckb")
                 + tgate("t3", "m2", "QB", "CK", "ckb")
                 + inv("i3", "QB", "Q") + inv("i4", "Q", "s3")
-                + tgate("t4", "s3", "QB", "ckb", "CK"))
+                + tgate("t4", "s3", "QB", "ckb", "CK"),
+                order=["Q", "VDD", "QB", "VSS", "D", "CK"])
 
 
 def mux(name):
-    """Digit muxes: the latched FDH/FDL when forced, else the comparators."""
+    """Digit muxes: the latched FDH/FDL when forced, else the comparators. VSS runs between
+    fq and fqb, as in the flip-flop."""
     return leaf(name, "fq fqb hq lq lqb chp clp cln DH DL dln VDD VSS".split(),
                 tgate("h1", "DH", "hq", "fq", "fqb") + tgate("h3", "DH", "chp", "fqb", "fq")
                 + tgate("l1", "DL", "lq", "fq", "fqb") + tgate("l3", "DL", "clp", "fqb", "fq")
-                + tgate("n1", "dln", "lqb", "fq", "fqb") + tgate("n3", "dln", "cln", "fqb", "fq"))
+                + tgate("n1", "dln", "lqb", "fq", "fqb") + tgate("n3", "dln", "cln", "fqb", "fq"),
+                order="DH DL VDD chp cln clp dln fq VSS fqb hq lq lqb".split())
 
 
 def references(name):
@@ -549,9 +586,14 @@ def comparator(name):
 
 # ---- OTA ----
 
-# The inputs take the lowest tracks, split by the supplies, so no riser crosses them and
-# they run beside no output; the input pair sits next to the exits to keep them short.
-GUARDED_INPUTS = ["VIP", "VSS", "VIN", "VDD"]
+# The input pair's gate tracks leave from the row's left end straight to the capacitor array.
+# VIP's is the lowest above the row and VIN's runs under it, so no gate riser of one side
+# passes the other side's track. A gate's coupling to its own drain acts as extra feedback
+# through the cascode and lowered the residue gain, so each gate track runs beside the other
+# side's drain instead (fn1 gets a second track under the row, next to VIN's) and balances it.
+INPUT_ORDER = ["VIP", "fn2", None, None, "fn1", None, "tail"]
+INPUT_BELOW = ["VIN", None, "fn1"]
+
 
 def pairs(first, second, count):
     """Two matched devices, finger by finger (ABAB), one finger a slot."""
@@ -571,7 +613,9 @@ def spaced(nets):
 
 
 def ota_fc(name, k):
-    ports = "VIP VIN VOP VON CMC VBN VBNC VBP VBPC VDDT VDD VSS".split()
+    """Folded cascode, one row a device group, the input pair on top. The block's inputs
+    attribute holds the left ends of the VIP and VIN tracks."""
+    ports = "VOP VON CMC VBN VBNC VBP VBPC VDDT VDD VSS".split()
     rows = [
         ("sink", "fn1 fn2 VBN VSS", pairs(("mn1", "n", "fn1", "VBN", "VSS", "VSS", 5, 2),
                                           ("mn2", "n", "fn2", "VBN", "VSS", "VSS", 5, 2), 4 * k)),
@@ -591,27 +635,37 @@ def ota_fc(name, k):
                ("mq2", "p", "VOP", "VBPC", "pn2", "VDD", 10, 1), 4 * k)),
         ("tail", "tail VBP VDDT VDD",
          [(f"mt_{i}", "p", "tail", "VBP", "VDDT", "VDD", 10, 1) for i in range(8 * k)]),
-        ("input", "fn1 fn2 VIP VIN tail",
-         pairs(("mi1", "p", "fn1", "VIP", "tail", "tail", 10, 0.5),
+        # Each gate riser is short and off the tail well: VIP's devices take their gate
+        # contact above the channel, VIN's below. VIP's put the source strip, not the drain,
+        # beside the gate strap.
+        ("input", "fn1 fn2 tail",
+         pairs(("mi1", "pt", "tail", "VIP", "fn1", "tail", 10, 0.5),
                ("mi2", "p", "fn2", "VIN", "tail", "tail", 10, 0.5), 4 * k)),
     ]
     # In the cascode rows the outputs run between their own sources, away from the bias gate
     orders = {"cascode": ["VBNC", None, "fn1", None, "VON", None, "VOP", None, "fn2", None],
-              "pcascode": ["VBPC", None, "pn1", None, "VON", None, "VOP", None, "pn2", None]}
-    # The input pair's gate risers keep 1.5 um from the tail and drain risers: at the 0.6 um
-    # of the other rows they loaded each summing node with 55 fF of wiring to tail and fn
+              "pcascode": ["VBPC", None, "pn1", None, "VON", None, "VOP", None, "pn2", None],
+              "input": INPUT_ORDER}
     children = []
     for i, (role, nets, devices) in enumerate(rows):
         net_list = nets.split()
         order = orders.get(role, spaced(net_list))
-        spread = 1.0 if role == "input" else 0.0
+        below = INPUT_BELOW if role == "input" else []
         children.append((leaf(f"{name}_{role}{i}", net_list, devices, order=order,
-                              spread=spread), nets))
+                              below=below), nets))
     # Outputs sit either side of CMC (the sense is symmetric), two free tracks from the
-    # high-impedance bias lines
-    order = (GUARDED_INPUTS + [None, None, "VOP", "CMC", "VON", None, None]
+    # high-impedance bias lines. VIN's track under the input row keeps 3 um more from the
+    # tail row's tracks.
+    order = (["VSS", "VDD", None, None, "VOP", "CMC", "VON", None, None]
              + spaced("VBN VBNC VBP VBPC VDDT tail fn1 fn2 pn1 pn2".split()))
-    return stack(name, ports, children, order=order)
+    block = stack(name, ports, children, order=order, space={len(rows) - 1: 3.0})
+    block.inputs = {}
+    if block.cell.bounding_box() is not None:
+        row = children[-1][0]
+        ox, oy = block.placed[-1]
+        for net in ("VIP", "VIN"):
+            block.inputs[net] = (ox + row.span[net][0] - 0.2, oy + row.track_y[net])
+    return block
 
 
 def ota_cmfb(name, cc, cs, wv, wo):
@@ -636,28 +690,39 @@ def ota_cmfb(name, cc, cs, wv, wo):
 
 
 def ota(name):
-    return parent(name, "VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS".split(), [
+    """The folded cascode left of its CMFB; the inputs attribute gives the left ends of the
+    VIP and VIN tracks, which are no ports."""
+    fc = ota_fc("s1_ota_fc_core", 4)
+    block = parent(name, "VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS".split(), [
+        (fc, "VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS"),
         (ota_cmfb("s1_ota_cmfb_core", 3.01, 6.92, 4, 8),
          "FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS"),
-        (ota_fc("s1_ota_fc_core", 4), "VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS"),
-    ], order=GUARDED_INPUTS + [None, None, "VOP", None, "VON", None, None, "FBP", "cmc", "FBN",
-                               None, None] + spaced("VBN VBNC VBP VBPC VCM".split()))
+    ], order=["VSS", "VDD", None, None, "VOP", None, "VON", None, None, "FBP", "cmc", "FBN",
+              None, None] + spaced("VBN VBNC VBP VBPC VCM".split()))
+    block.inputs = {}
+    if block.cell.bounding_box() is not None:
+        ox, oy = block.placed[0]
+        block.inputs = {net: (ox + x, oy + y) for net, (x, y) in fc.inputs.items()}
+    return block
 
 
 # ---- capacitor array ----
 
-def cap_array(name, side=7.76):
+def cap_array(name, side=7.76, spacing=6):
     """Unit MIMs of both sides, common-centroid, dummies around, under a grounded met5 shield.
 
-    The P half is drawn once and mirrored for the N half. Each unit's plate and bottom-plate
+    The N half is drawn once and mirrored for the P half, which faces the OTA. xp and xn
+    take the lowest tracks, spacing pitches apart. Each unit's top plate is contacted along
+    one edge only (the generator's ccov), so little met4 of the summing node lies under the
+    shield. Each unit's plate and bottom-plate
     strip rise in the gap beside its column; lower rows take the outer risers, so no riser
     crosses another unit's stub.
     """
     ports = "xp xn ap bp an bn VSS".split()
     if DEVICES.recording:
-        DEVICES.want("c", side, side)
+        DEVICES.want("ce", side, side)
         return Block(gdstk.Cell(name), {port: (0, 0) for port in ports}, ports)
-    unit = DEVICES.get("c", side, side)
+    unit = DEVICES.get("ce", side, side)
     (ux0, uy0), (ux1, uy1) = unit.bounding_box()
     plate, strip = sorted(shapes(unit, MET4), key=lambda r: r[0][0])
     rows, columns = 2, 4
@@ -667,7 +732,7 @@ def cap_array(name, side=7.76):
     gap = 0.6 + 2 * rows * TRACK_PITCH + 2.5
     pattern = ["abba", "baab"]
 
-    # Column centres of the P half, dummy column first; the N half mirrors them about x = 0
+    # Column centres of the N half, dummy column first; the P half mirrors them about x = 0
     width = ux1 - ux0
     centres = []
     x = -(ux1 + gap + 0.2)
@@ -682,6 +747,7 @@ def cap_array(name, side=7.76):
         half.add(gdstk.Reference(unit, (cx, cy)))
         if dummy:
             rect(half, MET4, cx + plate[1][0] - 0.3, cy - 0.17, cx + strip[0][0] + 0.3, cy + 0.17)
+            box(half, MET4, cx + (plate[0][0] + plate[1][0]) / 2, cy, 1.2, 1.2)
             box(half, VIA4, cx + (plate[0][0] + plate[1][0]) / 2, cy, 0.8, 0.8)
 
     for row in range(-1, rows + 1):
@@ -708,22 +774,35 @@ def cap_array(name, side=7.76):
     cell.add(gdstk.Reference(half, rotation=3.141592653589793, x_reflection=True))
     nets = []
     for net, x, y in drops:
-        nets.append((net + "p", x, y, MET4))
-        nets.append((net + "n", -x, y, MET4))
+        nets.append((net + "n", x, y, MET4))
+        nets.append((net + "p", -x, y, MET4))
 
     # Ground the shield through one riser beside the dummy column
     (cx0, cy0), (cx1, cy1) = cell.bounding_box()
     shield_x, shield_y = dummy_x - width / 2 - 1.5, cy1 + 1.0
     box(cell, VIA4, shield_x, shield_y, 0.8, 0.8)
     box(cell, MET4, shield_x, shield_y, 1.4, 1.4)
-    rect(cell, MET5, cx0 - 2.6, cy0 - 0.5, cx1 + 2.6, shield_y + 0.8)
+    # The shield is slotted over each column's risers. The slots (4.2 um) leave every top plate
+    # covered and are narrower than a met5 wire with its spacing on both sides, so nothing can
+    # be routed over the risers, and they take 6 fF a side off the summing nodes' load.
+    shield = gdstk.rectangle((cx0 - 2.6, cy0 - 0.5), (cx1 + 2.6, shield_y + 0.8))
+    slots = []
+    for cx in centres:
+        low = cx + ux1 + 0.6 - 0.17 - 0.9
+        high = cx + ux1 + 0.6 + (2 * rows - 1) * TRACK_PITCH + 0.17 + 0.9
+        for a, b in ((low, high), (-high, -low)):
+            slots.append(gdstk.rectangle((a, cy0 + 1.1), (b, cy1)))
+    cell.add(*gdstk.boolean(shield, slots, "not", layer=MET5[0], datatype=MET5[1]))
     nets.append(("VSS", shield_x, shield_y, MET4))
 
     (_, _), (_, top) = cell.bounding_box()
-    # Each summing node runs between its own side's bottom plates, and no track of one side
-    # runs beside the other side's summing node, so Ca and Cb gain alike from the wiring. VSS
-    # goes on top, under the parent's summing-node track.
-    exits, track_y = channel(cell, nets, "an xn bn ap xp bp VSS".split(), ports, top + 0.6)
+    # The summing nodes take the two lowest tracks, at the OTA's input spacing, and leave right
+    # to its input pair. Every bottom-plate riser of a side crosses its own summing-node track
+    # once, so Ca and Cb gain alike. The bottom-plate tracks of the P half end at that half,
+    # so a VSS track 2.8 um above xn keeps the next one over the N half (an) from loading xn
+    # more than bn.
+    order = ["xp"] + [None] * (spacing - 1) + ["xn"] + [None] * 3 + "VSS ap bp an bn".split()
+    exits, track_y = channel(cell, nets, order, ports, top + 0.6)
 
     # Carry each Ca riser on past its track to Cb's, so both run beside the summing-node
     # riser for the same length
@@ -739,27 +818,87 @@ def cap_array(name, side=7.76):
 PORTS = ("VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC PS PSB PSE PSEB SS "
          "PA PAB FORCE FDH FDL DH DL VDD VSS").split()
 
+# The ports of the core's parts that leave it, and the stage's nets on them
+CORE_PORTS = {
+    "caps": ("ap bp an bn VSS", "ap bp an bn VSS"),
+    "pse": ("PSE VCMX VSS", "PSE VCMX VSS"),
+    "ota": ("VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS",
+            "VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS"),
+}
+
+
+def core(name):
+    """Capacitor array, summing-node switches and OTA as one block, joined by the summing nodes
+    alone. The array's lowest two tracks run on at the height of the input pair's gate tracks,
+    and the switches sit under them, so xp and xn never reach the stage's channel. Every other
+    port of the three is an exit of this block, its riser climbing clear of the OTA."""
+    amplifier = ota("ota_core")
+    switches = references("s1_pse_core")
+    ports = [f"{part}.{port}" for part, (names, _) in CORE_PORTS.items()
+             for port in names.split()]
+    cell = gdstk.Cell(name)
+    if amplifier.cell.bounding_box() is None:
+        cap_array("s1_caps_core")
+        block = Block(cell, {port: (0, 0) for port in ports}, ports)
+        block.axis = 0.0
+        return block
+
+    # OTA at the origin, its input tracks' left ends facing the array
+    cell.add(gdstk.Reference(amplifier.cell))
+    xn_x, xn_y = amplifier.inputs["VIP"]
+    xp_x, xp_y = amplifier.inputs["VIN"]
+    array = cap_array("s1_caps_core", spacing=round((xn_y - xp_y) / TRACK_PITCH))
+
+    # Switches under the summing-node tracks, 3 um left of the OTA
+    (sx0, sy0), (sx1, sy1) = switches.cell.bounding_box()
+    switch_x = -3.0 - sx1
+    switch_y = xp_y - 1.2 - sy1
+    cell.add(gdstk.Reference(switches.cell, (switch_x, switch_y)))
+
+    # Array left of the switches, its summing-node tracks level with the OTA's
+    (ax0, ay0), (ax1, ay1) = array.cell.bounding_box()
+    array_x = switch_x + sx0 - 3.0 - ax1
+    array_y = xp_y - array.exits["xp"][1]
+    cell.add(gdstk.Reference(array.cell, (array_x, array_y)))
+    assert abs(array_y + array.exits["xn"][1] - xn_y) < 1e-6
+
+    # Summing nodes: array exit to input pair, the switches' risers climbing from below
+    for net, (tx, ty) in (("xp", (xp_x, xp_y)), ("xn", (xn_x, xn_y))):
+        ex = array_x + array.exits[net][0]
+        rect(cell, MET3, ex - 0.2, ty - TRACK_WIDTH / 2, tx + 0.4, ty + TRACK_WIDTH / 2)
+        px, py = switches.exits[net]
+        px, py = switch_x + px, switch_y + py
+        via3(cell, px, py)
+        rect(cell, MET4, px - 0.17, py - 0.17, px + 0.17, ty + 0.17)
+        via3(cell, px, ty)
+
+    exits = {}
+    for part, block, ox, oy in (("caps", array, array_x, array_y),
+                                ("pse", switches, switch_x, switch_y),
+                                ("ota", amplifier, 0.0, 0.0)):
+        for port in CORE_PORTS[part][0].split():
+            ex, ey = block.exits[port]
+            exits[f"{part}.{port}"] = (ox + ex, oy + ey)
+    block = Block(cell, exits, ports)
+    block.axis = array_x
+    return block
+
 
 def stage1(name):
     """The N-side switches, flip-flop and comparator mirror the P side's about the axis of
-    the capacitor array. Between them, the summing-node switches, array and OTA (mirrored, so
-    its inputs leave next to the array) sit side by side, so xp and xn (the lowest tracks)
-    span only those three and run under no digit or switch-drive riser; the decode and the
-    shared switches take the rest of the middle."""
+    the capacitor array. Between them sit the decode, the core (array, summing-node switches
+    and OTA, joined only by xp and xn) and the shared switches."""
     sampling = bsw2("s1_bsw2s_core", 5, 5, 8)
     feedback = bsw("s1_bsw_core", 3, 3, 6)
     flop = dff("s1_dff_core")
     compare = comparator("comparator_core")
-    array = cap_array("s1_caps_core")
+    middle = core("s1_core")
     left = [
         (swctl("s1_swctl_core"), "DH DL dln PA FA FAB ZZ ZZB PP PPB MM MMB VDD VSS"),
         (mux("s1_mux_core"), "fq fqb hq lq lqb chp clp cln DH DL dln VDD VSS"),
         (flop, "FORCE SS fq fqb VDD VSS"),
-        (references("s1_pse_core"), "xp xn PSE VCMX VSS"),
     ]
     right = [
-        (ota("ota_core"), "xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS",
-         True),
         (tg2("s1_tg2_core", 8, 8), "VCM VOP VON PS PSB VDD VSS"),
         (bsw2("s1_bsw2v_core", 3, 3, 6), "VCM ap an ZZ ZZB VDD VSS"),
         (references("s1_ref_core"), "bp bn PPB MMB MM PP VREFP VREFN VSS"),
@@ -779,23 +918,29 @@ def stage1(name):
         (compare, "VIP VIN VREFN VREFP SS clp cln VDD VSS", True),
     ]
 
-    # Pad the shorter side of the middle so the array's axis is the stage's
+    # Pad the shorter side of the middle so the array's axis is the stage's. The flip-flop of
+    # FORCE (static in normal mode) sits next to the core, 10 um from it, so no digit line
+    # climbs beside the array's edge.
     def width(group):
         return sum(b.cell.bounding_box()[1][0] - b.cell.bounding_box()[0][0] + 2.0
-                   for b, *_ in group) if array.cell.bounding_box() else 0.0
-    extra = width(right) - width(left)
-    children = n_side[::-1] + left + [(array, "xp xn ap bp an bn VSS")] + right + p_side
-    # The summing-node risers climb the whole stage: keep the flip-flop's (static in normal
-    # mode) between them and the digit lines, 10 um away
+                   for b, *_ in group)
+    beside = 10.0
+    if middle.cell.bounding_box() is not None:
+        (cx0, _), (cx1, _) = middle.cell.bounding_box()
+        extra = (width(right) + cx1 - middle.axis) - (width(left) + beside + middle.axis - cx0)
+    else:
+        extra = 0.0
+    nets = " ".join(nets for _, nets in CORE_PORTS.values())
+    children = n_side[::-1] + left + [(middle, nets)] + right + p_side
     space = {len(n_side): max(extra, 0.0), len(children) - len(p_side): max(-extra, 0.0),
-             len(n_side) + len(left) - 1: 10.0}
+             len(n_side) + len(left): beside}
 
     # The stage input takes the top tracks, far from the outputs and their far ends
     inputs = ["VIP", "VIN"]
-    internal = ("ap bp an bn fa fab zz zzb pp ppb mm mmb dln fq fqb hq hqb lq lqb "
-                "chp chn clp cln").split()
+    internal = ("ap bp an bn fa fab zz zzb pp ppb mm mmb dln fq".split() + [None, "fqb", None]
+                + "hq hqb lq lqb chp chn clp cln".split())
     outputs = ["VOP", "FBP", None, None, "FBN", "VON"]
-    order = (["xp", "VSS", "xn", "VDD", None, None] + outputs + [None, None]
+    order = (["VSS", "VDD", None, None] + outputs + [None, None]
              + spaced([port for port in PORTS if port not in inputs + outputs + ["VSS", "VDD"]])
              + internal + [None, None] + spaced(inputs))
     return parent(name, PORTS, children, order=order, space=space)
@@ -810,6 +955,7 @@ BLOCKS = {
     "s1_dff": lambda: dff("s1_dff_core"),
     "s1_mux": lambda: mux("s1_mux_core"),
     "s1_pse": lambda: references("s1_pse_core"),
+    "s1_core": lambda: core("s1_core"),
     "s1_ref": lambda: references("s1_ref_core"),
     "comparator": lambda: comparator("comparator_core"),
     "s1_ota_fc": lambda: ota_fc("s1_ota_fc_core", 4),

@@ -119,3 +119,86 @@ summing node against 1 pF of Ca + Cb lowers the feedback factor and slows the am
 The first sine run also needed 1,876 s of ngspice on a loaded machine, which leaves no margin
 under the 25-minute cap at ss_cold. The fix is the compact floorplan, and loops must read the
 tail current from a supply source of its own instead of a device probe.
+
+## Compact floorplan: the summing nodes off the stage's channel
+
+The capacitor array, the summing-node switches and the OTA now form one block (`core` in
+`layout/stage1.py`) that only xp and xn join. The input pair is the top row of the OTA's
+stack, and its two gate tracks leave the row's left end. The array sits beside it with its
+two lowest tracks (xp, xn) at the same heights, so each summing node is one straight met3 track
+from the array's columns to the input pair, with the summing-node switches under the tracks.
+No summing-node wire reaches the stage's channel or climbs beside the OTA. Every other port of
+the three rises straight to the stage's channel. The stage is now 1589 x 231 um (367,590 um²)
+against 1580 x 239 um (377,672 um²) before.
+
+The other changes, and why they were needed:
+
+| change | reason |
+| --- | --- |
+| The P half of the array faces the OTA (the N half is drawn and mirrored) | the half nearer the OTA must own the lowest track, or the other half's risers cross it |
+| VIN's gate track runs under the input row: mi2 keeps its gate contact below the channel, mi1 takes it above (generator parameters `topc`, `botc`) | no gate riser passes the other side's gate track, and every gate riser is short and off the tail well |
+| A VSS track 2.8 um above the summing-node tracks | over the far half only that half's bottom-plate tracks exist, and without it the nearer one loaded its summing node 0.8 fF more than the other |
+| Unit capacitors contacted along one edge of the top plate (`ccov -5`), and 4.2 um slots in the met5 shield over the riser gaps | the met4 of the top plates and risers under the shield was most of the load to VSS; the slots are too narrow for a met5 wire and its spacing, and every top plate stays covered |
+| Each input gate track runs beside the other side's drain (fn1 gets a second track under the row, next to VIN's), and mi1 has its source strip beside the gate strap | see below |
+| A supply riser between Q and QB of the flip-flops and between fq and fqb in the mux, and a free track between fq and fqb in the channel | see below |
+
+Extracted wiring capacitance on each summing node, grouped by the net at the other end (from
+`python3 layout/summing.py`), in fF:
+
+| other net | xp before | xp after | xn before | xn after |
+| --- | --- | --- | --- | --- |
+| VSS | 110.3 | 36.6 | 115.9 | 41.8 |
+| OTA tail | 31.3 | 8.4 | 23.0 | 17.0 |
+| own drain (fn2 for xp, fn1 for xn) | 12.3 | 6.7 | 12.1 | 7.9 |
+| other drain | 1.5 | 7.9 | 8.9 | 8.7 |
+| the other summing node | 27.7 | 0.9 | 27.7 | 0.9 |
+| VDD | 9.2 | 1.2 | 16.2 | 0 |
+| VCMX, PSE and the rest | 3.7 | 2.9 | 4.1 | 3.8 |
+| total, own bottom plates excluded | 196.0 | 64.6 | 208.0 | 80.0 |
+| own bottom plates, Ca / Cb | 60.5 / 60.6 | 17.9 / 18.0 | 54.6 / 54.4 | 27.7 / 27.7 |
+
+Ca and Cb stay loaded alike (0.06 fF apart on the P side, 0.00 fF on the N side). xn carries
+15 fF more than xp because its track crosses the P half of the array on its way to the OTA.
+
+### Gate-to-drain coupling of the input pair
+
+With the new floorplan alone the residue error grew (0.303, 0.282 and 0.357 mV at tt, ss_cold
+and ff_hot) although the load had fallen by two thirds. A gate's coupling to its own drain
+(fn) acts as a second feedback capacitor: fn follows the output through the cascode's finite
+gain. The first floorplan had partly cancelled it by chance (8.9 fF from xn to fn2). Each gate
+track now runs beside the other side's drain, which follows the opposite output, so the two
+couplings nearly cancel (xp: 6.7 fF own, 7.9 fF other; xn: 7.9 fF own, 8.7 fF other). If you
+move the input row's tracks, keep the own and other drain couplings equal on both sides.
+
+### FORCE flip-flop at ss_cold
+
+The first extractions of the compact floorplan failed the comparator row at ss_cold: DH and DL
+stayed forced, so the deck's measures found no transition. The simulator's operating point
+started the FORCE flip-flop with Q high, and at ss_cold its slave (one 0.42 um TG) could not
+pull QB across in time: fqb carried 129 fF, 56 fF of it to fq on the neighbouring riser. The
+first floorplan's extraction passed the same run, so the state the flip-flop starts in depends
+on the netlist and not on the circuit. With a supply riser between the complementary risers,
+fq to fqb is 10 fF and the row passes at ss_cold.
+
+### Results
+
+Rows from `signoff run signoff/stage1.toml` on the work tree (DRC and LVS clean, 352 devices
+and 28 ports). Residue error in mV at tt / ss_cold / ff_hot, threshold error in mV:
+
+| layout | residue_gain | comparator_threshold | summing_charge (aC) |
+| --- | --- | --- | --- |
+| first floorplan | 0.245 / 0.220 / 0.322 | 4.1 to 14.9 | 0 |
+| compact, own drain coupling not cancelled | 0.303 / 0.282 / 0.357 | 14.9 / 8.9 / 5.1 | 0 |
+| compact, as drawn now | 0.259 / 0.242 / 0.284 | 14.1 / 8.9 / 3.1 | 0 |
+
+The residue row now passes at every corner, so its row in `signoff/pending` has nothing under
+it and makes the run fail until it is removed.
+
+What is left:
+
+- The extraction has not been tried in the whole ADC again (settling row, loops).
+- Magic extracts no capacitance from the MIM top plate (capm) itself, only from the met4 over
+  it, so the narrow contact strip lowers the extracted load to the shield more than the real
+  one.
+- The shield's slots leave the summing-node risers between shield strips rather than under
+  them. If a full cover is required, about 6 fF a side comes back.
