@@ -196,9 +196,62 @@ it and makes the run fail until it is removed.
 
 What is left:
 
-- The extraction has not been tried in the whole ADC again (settling row, loops).
+- Its trial in the whole ADC is in the next section.
 - Magic extracts no capacitance from the MIM top plate (capm) itself, only from the met4 over
   it, so the narrow contact strip lowers the extracted load to the shield more than the real
   one.
 - The shield's slots leave the summing-node risers between shield strips rather than under
   them. If a full cover is required, about 6 fF a side comes back.
+
+## The compact extraction in the whole ADC
+
+The compact floorplan's extraction was tried in the whole-ADC configuration before its `layout`
+key went in (`signoff sim` on a scratch copy, one run each):
+
+| run | schematic | first floorplan | compact floorplan |
+| --- | --- | --- | --- |
+| settle, ss_cold, -20 C / 85 C, error_lsb (limit 0.25) | 0.0161 / 0.0038 (CI) | 0.287 / 0.406 | 0.123 / 0.204 |
+| settle, stage 2's sampled level, samp_err_lsb at -20 C / 85 C | 0.104 / 0.0075 (CI) | | 0.873 / 0.098 |
+| overrange at tt, ngspice time and Newton iterations (two runs side by side) | 791 s, 49,375 | 1,016 s, 57,731 | |
+| loops at tt, stage-1 amplify loop's unity-gain frequency | 37.2 MHz | 21.9 MHz | 24.5 MHz |
+
+The settling row is met with the compact floorplan. The steps testbench at ss_cold on the same
+scratch copy was not:
+
+| steps at ss_cold, lo / hi | schematic | compact floorplan |
+| --- | --- | --- |
+| dnl_tr, test mode (LSB) | -0.375 / -0.375 | -4.5 / -0.75 |
+| dnl_edge, staircase (LSB) | -0.5 / -0.6875 | -0.875 / -0.75 |
+| reversals | 0 / 1 | 3 / 2 |
+
+In test mode at -VR/4 the two codes of each level are 251 to 252 apart instead of 255 to 256,
+and the normal-mode staircase skips a code where stage 1's digit changes. The digit path was
+sized for the 10 fF of the schematic: the comparators' SR latches and the test-mode flip-flops
+drive DH, DL and dln through 0.42 um transmission-gate muxes, and the drawn wiring puts 229 and
+250 fF on DH and DL, 193 to 206 fF on the latch outputs chp, clp and cln and 155 to 161 fF on
+hq and lq. At ss_cold, -20 C the digit then reaches the decode late in the amplify phase, which
+is the late-digit case of notes/stage-decode-late-digit.md with a slower edge. So the `layout`
+key of stage 1 stays out of the whole-ADC configuration until the digit path has drivers sized
+for the drawn wiring (a buffer at each latch output and mux, or the decode placed beside the
+comparators), and the whole-ADC rows still simulate stage 1's schematic.
+
+Three more things were seen on the way and are not yet mended:
+
+- The settling error sits in the conversion with d = 0, where Cb is in the feedback path with Ca.
+  Its residue still moves by 0.5 mV over the 400 ns of the longer phase (first floorplan, 85 C),
+  while the output common mode follows VCMX, which recovers from the kick of the three stage-1
+  OTAs on one bias line. Making the extraction's summing-node couplings to the OTA's tail and
+  folding nodes equal on both sides (a scratch copy of the netlist, 85 C) only took the error
+  from 0.425 to 0.369 LSB, so that asymmetry is not the main cause.
+- With the compact extraction, stage 2's sampled level at the end of the usual amplify phase is
+  1.0 mV (0.87 LSB of the residue scale) from its value 400 ns later at -20 C, although stage 1's
+  own residue is within 0.15 mV. Stage 2 samples through plain transmission gates whose Ron
+  peaks at mid-rail at ss and -20 C (notes/switch-plain-sampling.md), so a shift of stage 1's
+  output common mode moves that lag. No row reads this figure. The sine's fit error at ss_cold
+  shows its effect on the converter.
+- The compact floorplan shortened the summing nodes only. The stage is still one long row, and
+  its other OTA nets climb to the stage's channel: VOP and VON carry 296 and 281 fF of wiring,
+  FBP and FBN 181 and 265 fF, the folding nodes 277 and 280 fF and the tail 364 fF. That output
+  load is why the amplify loop's unity-gain frequency at tt only rose from 21.9 to 24.5 MHz
+  (37.2 MHz on the schematic). A floorplan that keeps the OTA's output, feedback and folding nets
+  inside the core block is the next step for settling margin.
