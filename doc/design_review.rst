@@ -40,8 +40,10 @@ clone named in the README's results, and "sim" is
      - strobe Sx is PxE delayed past the summing switch's opening; a normal-mode staircase
        beside test mode
      - steps prints dnl_edge_lsb beside dnl_tr_lsb; testbench `clkgen` for the strobe delay
-     - built: dnl_edge_lsb 0.5 at ss_cold LSB beside dnl_tr_lsb 0.375 at ss_cold LSB (sim; the
-       CI run lost its steps runs to the memory limit)
+     - built: each edge run finds stage 1's trip in the converter over its warm-up and lays its
+       staircase about it (a comparator searched alone missed the trip by more than 1.5 LSB at
+       tt); dnl_edge_lsb 0.125 / 0.6875 / 0.125 beside dnl_tr_lsb 0.25 / 0.375 / 0.25 (sim).
+       The edge goal is missed at ss_cold (pending; notes/steps-edge-dnl.md)
    * - DR-4
      - medium
      - the model-to-transistor match compares noisy and noise-free, both quantised
@@ -102,9 +104,10 @@ clone named in the README's results, and "sim" is
      - the steps testbench passes the 25-minute run cap
      - each transition as its own run, side by side
      - steps' runs in CI's log
-     - open: steps still runs each transition as its own runs, but under CI's full machine the
-       longest run that ended took 1,723 s at tt, past the 25-minute aim (README, Simulation
-       time); the runs that the kernel killed did not end
+     - open: steps runs each transition as its own runs, and needs no serial search before them
+       any more; alone at one corner its runs take 817 to 1,084 s at tt and 1,199 to 1,316 s at
+       ss_cold (sim), but under CI's full machine the longest took 1,723 s at tt, past the
+       25-minute aim (README, Simulation time)
    * - DR-12
      - medium
      - the coupling budget bounded each net alone and missed stage 2
@@ -112,8 +115,9 @@ clone named in the README's results, and "sim" is
        stage 1 and for stage 2
      - `signoff/stage1.toml` row summing_charge from the extraction; stage 2 from its wire-load
        estimate
-     - stage 1 met: 0.00 aC, no capacitance from any switch-drive, comparator, latch or digit
-       net to xp or xn in the extraction (signoff run of stage1). Stage 2: its wire-load
+     - stage 1 met: 0 aC on the first and on the compact floorplan, no capacitance from any
+       switch-drive, comparator, latch or digit net to xp or xn in the extraction (signoff run
+       of stage1). Stage 2: its wire-load
        estimate places no aggressor beside its summing nodes, so the estimate is 0 aC; not
        drawn, not extracted
    * - DR-13
@@ -169,8 +173,10 @@ clone named in the README's results, and "sim" is
      - built for stage 2, stages 3 to 8 and the digit lines: every whole-ADC row and loops
        include them (they add about 10 % to the whole ADC's Newton iterations,
        notes/sim-rate-fixes.md). Stage 1's schematic, which the whole ADC still simulates, has
-       none, because the drawn cell's LVS takes no ideal capacitor and its extraction is not in
-       the whole ADC yet (pending)
+       none, because the drawn cell's LVS takes no ideal capacitor. Its compact extraction met
+       settle in the whole ADC, but steps at ss_cold showed the digit path too weak for the
+       drawn wiring (transition DNL 4.5 LSB), so it is not in the whole ADC yet (pending;
+       notes/layout-stage1.md)
    * - L-3
      - medium
      - the comparator ended in a clocked latch with a keeper, not an SR latch
@@ -191,7 +197,10 @@ clone named in the README's results, and "sim" is
        estimates) deg, pm_cmfb 85.7 / 71.1 / 87.4 (the same) deg (CI). The real loads showed a
        new fault: the next stage's comparators kick the outputs at their strobe and the CMFB
        stores it, so stage 8's output CM sits 114 / 12 / 216 mV from VCM against the 20 mV goal
-       (pending; notes/loops-stage-cells.md)
+       (pending; notes/loops-stage-cells.md). loops also runs on stage 1's extraction (its tail
+       current from a copy of the tail device): pm_amplify 82.5 deg and pm_cmfb 86.9 deg at tt
+       on the compact floorplan, stage 1's amplify loop crossing at 24.5 MHz against 37.2 MHz on
+       the schematic (sim, scratch configuration)
    * - L-5
      - minor
      - settle drove stage 1 from ideal pulse phases

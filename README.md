@@ -33,15 +33,14 @@ testbenches build exactly that board.
 ## Results
 
 Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
-clone of commit 876021a (64 minutes on 8 cores). That run ended SIGNOFF FAIL: the kernel killed
-the steps runs of every corner for want of memory, and loops passed signoff's 30-minute cap at
-every corner, so transition_dnl, pm_amplify and pm_cmfb were not measured there. The commit after
-it starts a whole-ADC run only when 2.3 GB of memory are free and gives loops a 60-minute cap
-(notes/sim-memory.md); no whole CI run was made on it. Those rows' figures come from
-`signoff sim signoff/megaron.toml BENCH --corner C` ("sim"), on the final cells unless the row
-says otherwise. Every figure of the whole ADC and of the block testbenches is from the
-schematic: stage 1 is drawn and signed off on its own, but its extraction is not yet in the
-whole ADC (below).
+clone of commit 876021a (64 minutes on 8 cores), which ended SIGNOFF FAIL because the kernel
+killed the steps runs for want of memory and loops passed signoff's 30-minute cap; the cells
+have not changed since. The landing after it, with a memory gate on each whole-ADC run and a
+60-minute cap on loops, passed CI in 4,585 s. Rows that the first run could not measure, and
+every figure of the steps testbench since it finds stage 1's trip in the converter, come from
+`signoff sim signoff/megaron.toml BENCH --corner C` ("sim"). Every figure of the whole ADC and
+of the block testbenches is from the schematic: stage 1 is drawn and signed off on its own, but
+its extraction is not yet in the whole ADC (below).
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
@@ -53,7 +52,7 @@ whole ADC (below).
 | sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.68 / 0.74 / 0.59 LSB | CI | met |
 | enob, tt | >= 8.5 bits | 9.77 bits (ss_cold 9.72, ff_hot 9.76) | CI | met |
 | power at tt, converting the sine | <= 4 mW | 2.00 mW | CI | met |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.375 LSB at ss_cold (on the 1/8 LSB grid); at tt the testbench stopped, its -VR/4 staircase missing the whole ADC's trip; ff_hot not run | sim | pending |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | sim | met |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
@@ -61,28 +60,31 @@ The project's own rows (goals, held at every corner where they run):
 
 | row | goal | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| edge_dnl: normal-mode staircase DNL at the stage-1 transitions (design review DR-3) | <= 0.5 LSB | 0.5 LSB at ss_cold (0.625 on the cells before this landing); none at tt (the same stop); ff_hot not run | sim | pending |
+| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.6875 / 0.125 LSB | sim | pending at ss_cold |
 | overrange_wrap: overrange codes on the wrong side of mid-scale | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
 | output_cm: output CM of every stage type in the loop run | <= 20 mV | 114 / 12 / 216 mV (printed before the cap) | CI | pending: the next stage's comparators kick the outputs and the CMFB stores it |
 | tail_current (loop run) | >= 120 uA | 163 / 162 / 165 uA (printed before the cap) | CI | met |
 | offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws, tt | <= 10 mV | 7.19 (DH), 7.11 (DL) mV | CI | met |
 | flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws, tt; flash_worst | within +/-30 mV | T0 -1.6 to 23.2, T1 -9.8 to 10.4, T2 -24.8 to 3.9 mV; worst draw 25.3 mV | CI | met |
 
-Stage 1's layout, from `signoff run signoff/stage1.toml` in the same CI run (extracted):
+Stage 1's layout, from `signoff run signoff/stage1.toml` on the compact floorplan (extracted):
 
 | item | figure (tt / ss_cold / ff_hot) | limit | status |
 |---|---|---|---|
-| drc (KLayout deck and Magic), lvs | 0 errors; match | zero errors, a match | met |
-| comparator_threshold: larger systematic error of DH and DL | 14.9 / 8.9 / 4.1 mV | <= 30 mV | met |
-| summing_charge: digit-dependent charge onto the summing nodes, P minus N (design review DR-12) | 0.00 / 0.00 / 0.00 aC | <= 50 aC | met |
-| residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.245 / 0.220 / 0.322 mV | <= 0.3 mV | pending at ff_hot |
-| area | 377,670 um2 (1,580 x 239 um) | | |
+| drc (KLayout deck and Magic), lvs | 0 errors; match (352 devices, 28 ports) | zero errors, a match | met |
+| comparator_threshold: larger systematic error of DH and DL | 14.1 / 8.9 / 3.1 mV | <= 30 mV | met |
+| summing_charge: digit-dependent charge onto the summing nodes, P minus N (design review DR-12) | 0 / 0 / 0 aC | <= 50 aC | met |
+| residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.259 / 0.242 / 0.284 mV | <= 0.3 mV | met |
+| wiring on each summing node, own bottom plates excluded | 64.6 fF (xp), 80.0 fF (xn) | | |
+| area | 367,587 um2 (1,589 x 231 um) | | |
 
-The first floorplan is a single row of blocks, so every wire climbs the height of the OTA stack
-and each summing node carries about 317 fF of wiring. With that extraction in place of the
-schematic, `settle` gave 0.287 and 0.406 LSB at ss_cold (-20 and 85 C) against the locked 0.25
-LSB, so the whole-ADC rows still simulate stage 1's schematic until a compact floorplan exists
-(notes/layout-stage1.md).
+The capacitor array, the summing-node switches and the OTA form one block joined only by the
+summing nodes, which cut their wiring from about 200 fF to 65 and 80 fF. With this extraction in
+a scratch copy of the whole-ADC configuration, `settle` met its row (0.123 and 0.204 LSB at
+ss_cold, -20 and 85 C), but `steps` at ss_cold gave a transition DNL of 4.5 LSB: the digit
+path from the comparators to the decode was sized for the schematic's 10 fF and now drives 155
+to 250 fF of wiring, so the digit arrives late. The whole-ADC rows therefore still simulate stage
+1's schematic until the digit path is resized (notes/layout-stage1.md).
 
 ![stage 1 layout](doc/stage1_layout.png)
 
@@ -155,7 +157,7 @@ beside the block testbenches and the stage-1 checks):
 | testbench | runs a corner | simulated us a run | Newton iterations a simulated us (tt / ss_cold / ff_hot) | ngspice time of a run |
 |---|---|---|---|---|
 | sine | 2 (4 at ss_cold) | 9.05 (6.05 at ss_cold) | 9,340 / 10,700 / 7,490 | 1,779 to 1,833 s at tt, 928 to 1,178 s at ss_cold, 1,107 to 1,207 s at ff_hot |
-| steps | 4 (6 at ss_cold) | 5.85 and 7.65 | | 1,433 to 1,723 s for the runs that ended; the others were killed |
+| steps | 4 (6 at ss_cold) | 5.85 and 7.65 (5.05 to 5.85 at ss_cold) | | 1,433 to 1,723 s for the runs that ended; the others were killed. Alone at one corner beside other work (sim): 817 to 1,084 s at tt, 1,199 to 1,316 s at ss_cold |
 | overrange | 1 | 5.45 | 9,060 / 11,100 / 7,720 | 805 to 987 s |
 | loops | 1 | | | stopped at 30 minutes; 18.6 minutes at tt beside other work (sim) |
 | settle | 1 a temperature, ss_cold | | | under 30 minutes |
@@ -165,5 +167,7 @@ buffer and the wire-load estimates about 10 % each, the break-before-make decode
 notes/sim-rate-fixes.md), and the machine ran more than eight processes at once for most of the
 run, so the runs at tt took up to 31 minutes against the 25-minute aim, and CI would take more
 than the 60 minutes of the budget once every run completes. The aim of the specification, 30
-minutes of CI, is not reached. The cost of loops on the real stage cells (true gmin stepping
-before each of its AC runs) and the slot count are the next things to mend.
+minutes of CI, is not reached. The landing after that run passed CI in 4,585 s (76 minutes). In
+loops at tt, the 1.7 us transient that sets the loop run's operating levels takes about 630 s
+and each of its five operating points about 80 s (true gmin stepping, a timed scratch run);
+these and the slot count are the next things to mend.
