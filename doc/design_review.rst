@@ -56,21 +56,20 @@ clone named in the README's results, and "sim" is
      - every stage type with its own load, stage 8 with the flash
      - `loops` runs stage 1 into stage 2, stage 2 into a stage_lsb, a stage_lsb into a stage_lsb
        and stage 8 into the flash
-     - met: lowest amplify margin 82.5 / 84.0 / 81.4 (sim; ss_cold and ff_hot before the
-       wire-load estimates) deg, CMFB 85.7 / 71.1 / 87.4 (the same) deg (CI)
+     - met: lowest amplify margin 82.5 / 84.5 / 82.2 deg, CMFB 85.7 / 72.8 / 87.5 deg (CI)
    * - DR-6
      - medium
      - stage k+1's capacitors return charge at amplify start
      - the settling budget includes it
      - `settle`: a conversion that leaves stage 2 at the opposite full scale, d = -1, 0, +1
-     - met: 0.0161 LSB at -20 C, 0.0038 LSB at 85 C, ss_cold (CI)
+     - met: 0.0161 LSB at -20 C (sim), 0.0038 LSB at 85 C (CI), ss_cold
    * - DR-7
      - major
      - the AC testbenches have no DC operating point, and CMFB start-up is not shown
      - floating nodes held by DC-only elements at values from a settled transient; a start-up
        testbench from both rails
      - `loops` prints vocm and itail; `startup` from outputs at 0 V and VDD
-     - start-up met: 4.7 / 3.2 / 8.2 mV after 10 cycles (CI); itail 163 / 162 / 165 uA. The
+     - start-up met: 4.7 / 3.2 / 8.2 mV after 10 cycles (CI); itail 163 / 161 / 165 uA. The
        output CM of stage 8 misses its 20 mV goal (L-4 below)
    * - DR-8
      - major
@@ -106,8 +105,8 @@ clone named in the README's results, and "sim" is
      - steps' runs in CI's log
      - open: steps runs each transition as its own runs, and needs no serial search before them
        any more; alone at one corner its runs take 817 to 1,084 s at tt and 1,199 to 1,316 s at
-       ss_cold (sim), but under CI's full machine the longest took 1,723 s at tt, past the
-       25-minute aim (README, Simulation time)
+       ss_cold (sim), but under CI's full machine (up to 14 ngspice processes on 8 cores) they
+       took 883 to 2,791 s, past the 25-minute aim (CI; README, Simulation time)
    * - DR-12
      - medium
      - the coupling budget bounded each net alone and missed stage 2
@@ -193,8 +192,8 @@ clone named in the README's results, and "sim" is
      - stage cells with FBP/FBN pins (feedback switches and CMFB sense), joined to VOP/VON in
        netlist/adc.spice; `loops` runs the stage cells and cuts both loops there
      - `loops` at every corner
-     - built: pm_amplify 82.5 / 84.0 / 81.4 (sim; ss_cold and ff_hot before the wire-load
-       estimates) deg, pm_cmfb 85.7 / 71.1 / 87.4 (the same) deg (CI). The real loads showed a
+     - built: pm_amplify 82.5 / 84.5 / 82.2 deg, pm_cmfb 85.7 / 72.8 / 87.5 deg (CI of
+       b07ef0c). The real loads showed a
        new fault: the next stage's comparators kick the outputs at their strobe and the CMFB
        stores it, so stage 8's output CM sits 114 / 12 / 216 mV from VCM against the 20 mV goal
        (pending; notes/loops-stage-cells.md). loops also runs on stage 1's extraction (its tail
@@ -206,7 +205,7 @@ clone named in the README's results, and "sim" is
      - settle drove stage 1 from ideal pulse phases
      - phases from clkgen, fed through the board's clock buffer
      - `settle` at ss_cold, -20 and 85 C
-     - met: 0.0161 LSB at -20 C, 0.0038 LSB at 85 C, ss_cold (CI)
+     - met: 0.0161 LSB at -20 C (sim), 0.0038 LSB at 85 C (CI), ss_cold
    * - L-6
      - minor
      - two review tables and two document folders

@@ -33,26 +33,26 @@ testbenches build exactly that board.
 ## Results
 
 Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
-clone of commit 876021a (64 minutes on 8 cores), which ended SIGNOFF FAIL because the kernel
-killed the steps runs for want of memory and loops passed signoff's 30-minute cap; the cells
-have not changed since. The landing after it, with a memory gate on each whole-ADC run and a
-60-minute cap on loops, passed CI in 4,585 s. Rows that the first run could not measure, and
-every figure of the steps testbench since it finds stage 1's trip in the converter, come from
-`signoff sim signoff/megaron.toml BENCH --corner C` ("sim"). Every figure of the whole ADC and
-of the block testbenches is from the schematic: stage 1 is drawn and signed off on its own, but
-its extraction is not yet in the whole ADC (below).
+clone of commit b07ef0c (5,081 s, 85 minutes on 8 cores). That run ended SIGNOFF FAIL for one
+reason: settle at ss_cold, -20 C had not finished after signoff's default cap of 30 minutes
+beside the full machine. Everything else that failed is on the pending list, and
+signoff/stage1.toml ended SIGNOFF PASS. settle now has a 60-minute cap; it was run alone after
+that (`signoff sim signoff/megaron.toml settle --corner ss_cold`, "sim"), and no whole CI run was
+made on the commit that raised the cap. Every figure of the whole ADC and of the block
+testbenches is from the schematic: stage 1 is drawn and signed off on its own, but its
+extraction is not yet in the whole ADC (below).
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.5 / 84.0 / 81.4 deg (ss_cold and ff_hot before the wire-load estimates) | sim | met |
-| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.7 / 71.1 / 87.4 deg (the same) | sim | met |
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.5 / 84.5 / 82.2 deg | CI | met |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.7 / 72.8 / 87.5 deg | CI | met |
 | noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | CI | met (an estimate) |
-| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0161 LSB at -20 C, 0.0038 LSB at 85 C | CI | met on the schematic |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0161 LSB at -20 C (sim, 10.5 minutes alone), 0.0038 LSB at 85 C (CI) | sim, CI | met on the schematic |
 | startup: output CM error of each OTA size 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 4.7 / 3.2 / 8.2 mV | CI | met |
 | sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.68 / 0.74 / 0.59 LSB | CI | met |
 | enob, tt | >= 8.5 bits | 9.77 bits (ss_cold 9.72, ff_hot 9.76) | CI | met |
 | power at tt, converting the sine | <= 4 mW | 2.00 mW | CI | met |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | sim | met |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI | met |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
@@ -60,14 +60,14 @@ The project's own rows (goals, held at every corner where they run):
 
 | row | goal | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.6875 / 0.125 LSB | sim | pending at ss_cold |
+| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.6875 / 0.125 LSB | CI | pending at ss_cold |
 | overrange_wrap: overrange codes on the wrong side of mid-scale | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
-| output_cm: output CM of every stage type in the loop run | <= 20 mV | 114 / 12 / 216 mV (printed before the cap) | CI | pending: the next stage's comparators kick the outputs and the CMFB stores it |
-| tail_current (loop run) | >= 120 uA | 163 / 162 / 165 uA (printed before the cap) | CI | met |
+| output_cm: output CM of every stage type in the loop run | <= 20 mV | 115 / 12 / 216 mV | CI | pending: the next stage's comparators kick the outputs and the CMFB stores it |
+| tail_current (loop run), from a copy of the tail device | >= 120 uA | 163 / 161 / 165 uA | CI | met |
 | offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws, tt | <= 10 mV | 7.19 (DH), 7.11 (DL) mV | CI | met |
 | flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws, tt; flash_worst | within +/-30 mV | T0 -1.6 to 23.2, T1 -9.8 to 10.4, T2 -24.8 to 3.9 mV; worst draw 25.3 mV | CI | met |
 
-Stage 1's layout, from `signoff run signoff/stage1.toml` on the compact floorplan (extracted):
+Stage 1's layout, from `signoff run signoff/stage1.toml` in the same CI run (compact floorplan, extracted):
 
 | item | figure (tt / ss_cold / ff_hot) | limit | status |
 |---|---|---|---|
@@ -151,23 +151,23 @@ at most 32 conversions (18 at ss_cold), with `reltol = 2e-3` (notes/sim-clkgen.m
 all whole-ADC testbenches share one count of slots, one a core, and a run starts only when the
 machine has 2.3 GB of memory free, so a testbench's time includes its wait for slots.
 
-Times of the CI run named above (ngspice's own analysis time; eight whole-ADC runs at once
-beside the block testbenches and the stage-1 checks):
+Times of the CI run named above (ngspice's own analysis time; up to eight whole-ADC runs at once
+beside the block testbenches and the stage-1 checks, often 14 ngspice processes on 8 cores):
 
-| testbench | runs a corner | simulated us a run | Newton iterations a simulated us (tt / ss_cold / ff_hot) | ngspice time of a run |
-|---|---|---|---|---|
-| sine | 2 (4 at ss_cold) | 9.05 (6.05 at ss_cold) | 9,340 / 10,700 / 7,490 | 1,779 to 1,833 s at tt, 928 to 1,178 s at ss_cold, 1,107 to 1,207 s at ff_hot |
-| steps | 4 (6 at ss_cold) | 5.85 and 7.65 (5.05 to 5.85 at ss_cold) | | 1,433 to 1,723 s for the runs that ended; the others were killed. Alone at one corner beside other work (sim): 817 to 1,084 s at tt, 1,199 to 1,316 s at ss_cold |
-| overrange | 1 | 5.45 | 9,060 / 11,100 / 7,720 | 805 to 987 s |
-| loops | 1 | | | stopped at 30 minutes; 18.6 minutes at tt beside other work (sim) |
-| settle | 1 a temperature, ss_cold | | | under 30 minutes |
+| testbench | runs a corner | simulated us a run | ngspice time of a run (tt / ss_cold / ff_hot) |
+|---|---|---|---|
+| sine | 2 (4 at ss_cold) | 9.05 (6.05 at ss_cold) | 1,331 to 1,515 s / 1,081 to 1,161 s / 1,137 s |
+| steps | 4 (6 at ss_cold) | 5.85 and 7.65 (5.05 to 5.85 at ss_cold) | 883 to 1,206 s / 1,223 to 2,791 s / 1,477 to 1,924 s |
+| overrange | 1 | 5.45 | 874 / 973 / 765 s |
+| loops | 1 | 1.7 of transient, then five operating points and four AC runs | 2,278 / 2,014 / 2,129 s |
+| settle | 1 a temperature, ss_cold | 2.4 | 85 C: 1,712 s; -20 C: stopped at the 30-minute cap |
 
-The review's fixes raised the Newton iterations of the whole ADC by 28 % (the board's clock
-buffer and the wire-load estimates about 10 % each, the break-before-make decode 4 %,
-notes/sim-rate-fixes.md), and the machine ran more than eight processes at once for most of the
-run, so the runs at tt took up to 31 minutes against the 25-minute aim, and CI would take more
-than the 60 minutes of the budget once every run completes. The aim of the specification, 30
-minutes of CI, is not reached. The landing after that run passed CI in 4,585 s (76 minutes). In
-loops at tt, the 1.7 us transient that sets the loop run's operating levels takes about 630 s
-and each of its five operating points about 80 s (true gmin stepping, a timed scratch run);
-these and the slot count are the next things to mend.
+The three slowest runs were steps at ss_cold (2,791 s), loops at tt (2,278 s) and steps at
+ss_cold again (2,255 s), all past the 25-minute aim because the machine ran far more processes
+than cores. CI took 85 minutes against the budget of 60 (the specification aims at 30). The
+review's fixes raised the Newton iterations of the whole ADC by 28 % (notes/sim-rate-fixes.md),
+and stage 1's extraction will add about 28 % more ngspice time to each whole-ADC run (overrange
+at tt, 791 s against 1,016 s side by side, notes/layout-stage1.md). In loops at tt, the 1.7 us
+transient that sets the loop run's operating levels takes about 630 s and each of its five
+operating points about 80 s (true gmin stepping, a timed scratch run). These, the count of
+processes at once and the warm-up of every whole-ADC run are the next things to mend.
