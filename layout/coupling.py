@@ -5,6 +5,8 @@ import sys
 
 import gdstk
 
+from summing import loads
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -41,22 +43,9 @@ def levels(d, vdd):
 
 def coupling(netlist):
     """C(net, xp) - C(net, xn) for every net, in farads."""
-    difference = {}
-    with open(netlist) as text:
-        for line in text:
-            fields = line.split()
-            if len(fields) < 4 or not fields[0].upper().startswith("C"):
-                continue
-            a, b = fields[1], fields[2]
-            try:
-                value = float(fields[3])
-            except ValueError:
-                continue
-            for node, sign in (("xp", 1), ("xn", -1)):
-                if node in (a.lower(), b.lower()):
-                    other = b if a.lower() == node else a
-                    difference[other] = difference.get(other, 0.0) + sign * value
-    return difference
+    found = loads(netlist)
+    nets = set(found["xp"]) | set(found["xn"])
+    return {net: (found["xp"].get(net, 0.0) - found["xn"].get(net, 0.0)) * 1e-15 for net in nets}
 
 
 def main():

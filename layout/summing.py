@@ -18,8 +18,8 @@ def loads(netlist):
                 continue
             a, b = fields[1], fields[2]
             for node in OWN:
-                if node in (a, b):
-                    found[node][b if a == node else a] += float(fields[3]) * 1e15
+                if node in (a.lower(), b.lower()):
+                    found[node][b if a.lower() == node else a] += float(fields[3]) * 1e15
     return found
 
 
