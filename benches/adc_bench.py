@@ -200,34 +200,29 @@ def start_run(command, folder_path, stream):
     return process
 
 
-def ngspice(name, text, slot=False):
-    """Runs one deck in its own folder (one ngspice thread) and returns its log; any error raises."""
+def ngspice(name, text):
+    """Runs one deck in its own folder (one ngspice thread) within the machine's slots and
+    returns its log; any error raises."""
     run_folder = folder() / name
     run_folder.mkdir(exist_ok=True)
     (run_folder / f"{name}.sp").write_text(text)
     log = run_folder / f"{name}.log"
     command = ["ngspice", "-b", f"{name}.sp"]
-    handle = take_slot() if slot else None
+    handle = take_slot()
     try:
         started = time.time()
         with open(log, "w") as stream:
-            if slot:
-                process = start_run(command, run_folder, stream)
-                print(f"{name}: ngspice started", flush=True)
-                returncode = process.wait()
-            else:
-                print(f"{name}: ngspice started", flush=True)
-                returncode = subprocess.run(command, cwd=run_folder, stdout=stream, stderr=subprocess.STDOUT).returncode
+            process = start_run(command, run_folder, stream)
+            print(f"{name}: ngspice started", flush=True)
+            returncode = process.wait()
     finally:
-        if handle:
-            handle.close()
+        handle.close()
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
     if returncode or bad:
         raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % returncode])[0]}")
-    if slot:
-        print(f"{name}: ngspice done in {time.time() - started:.0f} s", flush=True)
+    print(f"{name}: ngspice done in {time.time() - started:.0f} s", flush=True)
     return text
 
 
@@ -235,7 +230,7 @@ def run_all(decks):
     """Runs {name: deck text} side by side, one ngspice thread each, within the machine's slots."""
     names = list(decks)
     with ThreadPoolExecutor(len(names)) as pool:
-        futures = {name: pool.submit(ngspice, name, decks[name], True) for name in names}
+        futures = {name: pool.submit(ngspice, name, decks[name]) for name in names}
     errors = [future.exception() for future in futures.values() if future.exception()]
     if errors:
         raise errors[0]
