@@ -43,7 +43,8 @@ b1 k h i = v(k,h)*(1e-12 + 1e-2*0.5*(1 + tanh((v(c) - {vdd/2})/0.02)))
 x_s1 vcm vcm op_s1 on_s1 fp_s1 fn_s1 vrefp vrefn vcm vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b
 + 0 0 0 dh_s1 dl_s1 vdd 0 stage1
 * stage-1 tail current: a copy of the tail device at the tail's own gate and drain voltages, on a
-* supply of its own, because the extraction renumbers devices and a device probe fails there
+* supply of its own, because the extraction renumbers devices and a device probe fails there.
+* Its size is ota_fc's xmt at k = 4 (cells/ota.spice) and must follow it.
 vtail_supply tail_supply 0 {vdd}
 btail_gate tail_gate 0 v = v(vbp)
 btail_drain tail_copy 0 v = v(x_s1.xota.xfc.tail)
