@@ -255,3 +255,13 @@ Three more things were seen on the way and are not yet mended:
   load is why the amplify loop's unity-gain frequency at tt only rose from 21.9 to 24.5 MHz
   (37.2 MHz on the schematic). A floorplan that keeps the OTA's output, feedback and folding nets
   inside the core block is the next step for settling margin.
+
+## Threshold testbench: an in-run search tried and dropped
+
+To cut the threshold testbench's time (about 800 s a corner on the extraction in CI), its ramp
+of 1 mV a strobe was replaced, in a trial, by a binary search inside the run (16 mV halving to
+0.125 mV, one step after each strobe), which took 65 s at tt. At ss_cold it gave 16.1 mV against
+the ramp's 8.9 mV: near the threshold the decision on DH came up to 8 ns after the strobe, and a
+search window 3 ns after the strobe read it as 'below'; with the window 6 ns later it gave
+14.1 mV, still not the ramp's figure, and the search had no redundancy to recover an early wrong
+step. The ramp stays, since it reads a decision whenever it arrives.
