@@ -41,11 +41,58 @@ def levels(d, vdd):
     return volts
 
 
+class MissingNet(Exception):
+    pass
+
+
 def coupling(netlist):
-    """C(net, xp) - C(net, xn) for every net, in farads."""
+    """C(net, xp) - C(net, xn) for every net, in farads, by lower-case name."""
     found = loads(netlist)
-    nets = set(found["xp"]) | set(found["xn"])
-    return {net: (found["xp"].get(net, 0.0) - found["xn"].get(net, 0.0)) * 1e-15 for net in nets}
+    difference = {}
+    for node, sign in (("xp", 1.0), ("xn", -1.0)):
+        for net, value in found[node].items():
+            difference[net.lower()] = difference.get(net.lower(), 0.0) + sign * value * 1e-15
+    return difference
+
+
+def nets(netlist):
+    """Every net named in the netlist's subcircuit ports and element terminals, in lower case."""
+    names = set()
+    with open(netlist) as text:
+        lines = text.read().replace("\n+", " ").split("\n")
+    for line in lines:
+        fields = [field for field in line.split() if "=" not in field]
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].lower()
+        if fields[0].lower() == ".subckt":
+            names.update(fields[2:])
+        elif kind == "x":
+            names.update(fields[1:-1])
+        elif kind == "m":
+            names.update(fields[1:5])
+        elif kind.isalpha():
+            names.update(fields[1:3])
+    return {name.lower() for name in names}
+
+
+def charges(netlist, vdd):
+    """Signed charge onto xp minus xn at each stage-1 transition, in aC, with its terms."""
+    names = nets(netlist)
+    missing = [net for net in ["xp", "xn", *levels(0, vdd)] if net.lower() not in names]
+    if missing:
+        raise MissingNet(f"nets missing from {netlist}: {' '.join(missing)}")
+    difference = coupling(netlist)
+
+    result = {}
+    for label, low, high in (("m1_0", -1, 0), ("0_p1", 0, 1)):
+        before, after = levels(low, vdd), levels(high, vdd)
+        terms = []
+        for net in before:
+            c = difference.get(net.lower(), 0.0)
+            terms.append((c * (after[net] - before[net]) * 1e18, net, c))
+        result[label] = (sum(term[0] for term in terms), terms)
+    return result
 
 
 def main():
@@ -57,17 +104,16 @@ def main():
         netlist = sys.argv[1]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     print(f"coupling: reading {netlist}", flush=True)
-    difference = coupling(netlist)
-    by_name = {net.lower(): value for net, value in difference.items()}
+
+    # Refuse a digit net the extraction lacks, which would otherwise count as no coupling
+    try:
+        result = charges(netlist, vdd)
+    except (MissingNet, OSError) as error:
+        print(f"Error: coupling: {error}", flush=True)
+        sys.exit(1)
 
     worst = 0.0
-    for label, low, high in (("m1_0", -1, 0), ("0_p1", 0, 1)):
-        before, after = levels(low, vdd), levels(high, vdd)
-        terms = []
-        for net in before:
-            c = by_name.get(net.lower(), 0.0)
-            terms.append((c * (after[net] - before[net]) * 1e18, net, c))
-        charge = sum(t[0] for t in terms)
+    for label, (charge, terms) in result.items():
         for term, net, c in sorted(terms, key=lambda t: -abs(t[0]))[:5]:
             print(f"coupling: {label} {net}: C(xp) - C(xn) = {c * 1e18:.1f} aF, {term:.1f} aC")
         print(f"charge_{label}_ac = {charge:.2f}")

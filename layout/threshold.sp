@@ -24,9 +24,12 @@ vp2   p2   0 0
 vp2b  p2b  0 {vdd}
 vs1   s1   0 pulse(0 {vdd} 9n 0.2n 0.2n 4.8n 10n)
 
-* differential input: 120 to 180 mV over 600 ns (DH at +VR/4), then -180 to -120 mV (DL at
-* -VR/4), 1 mV a strobe
-vid vid 0 pwl(0 0.12 600n 0.18 600.1n -0.18 1200n -0.12)
+* differential input: 1 mV a strobe over 30 strobes about DH near +VR/4, then 30 about DL near
+* -VR/4. Each window holds the schematic's and the extraction's threshold at that corner (tt,
+* ss_cold, ff_hot told apart by VDD) with at least 10 mV to spare on each side.
+.param hstart = {vdd < 1.7 ? 0.143 : (vdd > 1.9 ? 0.132 : 0.123)}
+.param lstart = {vdd < 1.7 ? -0.169 : (vdd > 1.9 ? -0.161 : -0.153)}
+vid vid 0 pwl(0 {hstart} 299.9n {hstart + 0.02999} 300n {lstart} 600n {lstart + 0.03})
 einp inp 0 vol='v(vcm) + v(vid)/2'
 einn inn 0 vol='v(vcm) - v(vid)/2'
 vfo force 0 0
@@ -39,7 +42,7 @@ cl1 vop 0 0.5p
 cl2 von 0 0.5p
 
 .save v(dh) v(dl) v(vid) v(s1) v(vrefp) v(vrefn) v(vdd)
-.tran 0.1n 1200n 0 0.5n
+.tran 0.1n 600n 0 0.5n
 
 .control
 run
@@ -50,8 +53,10 @@ meas tran vrn find v(vrefn) at=10n
 let quarter = (vrp - vrn) / 4
 
 * first strobe that reads "above": the input at that strobe's rise is the threshold (1 mV steps)
+* A threshold outside its window leaves no rise after the window's first strobe, so the
+* measure fails and voids the run instead of reading the window's end.
 meas tran th when v(dh)=$&vhalf rise=1 td=20n
-meas tran tl when v(dl)=$&vhalf rise=1 td=620n
+meas tran tl when v(dl)=$&vhalf rise=1 td=320n
 let sh = floor((th - 9n) / 10n) * 10n + 9n
 let sl = floor((tl - 9n) / 10n) * 10n + 9n
 meas tran vh find v(vid) at=$&sh
