@@ -1,6 +1,5 @@
 """Whole-ADC runs for the sine, steps and overrange benches."""
 
-import fcntl
 import os
 import re
 import subprocess
@@ -18,10 +17,14 @@ LATENCY = 6          # the code of conversion k is on D from the CLK rise that e
 WARMUP = 8           # conversions from power-up before the first one that counts
 READ_AFTER = 30e-9   # D is read this long after its CLK rise (the logic's outputs switch in 0.1 ns)
 
-# Counted conversions a run at most, so that each ngspice run stays within 25 minutes on a shared
-# machine: ss_cold takes about 1.5 times as long a conversion as tt and ff_hot.
-RUN_COUNT = {"ss_cold": 18}
-RUN_COUNT_DEFAULT = 32
+# Minutes of ngspice CPU time a simulated us of the whole ADC at each corner, after the set-up,
+# from whole-ADC runs of the sine, steps and overrange records (README, Simulation time). A run is
+# cut to at most RUN_MINUTES at its corner's rate, so that none nears the 35-minute budget of a
+# run; slower corners get shorter runs.
+RATE = {"tt": 2.3, "ss_cold": 2.8, "ff_hot": 2.1}
+RUN_MINUTES = 30
+SETUP_MINUTES = 1.5       # reading the netlist and the first 0.2 us of power-up
+RUN_GB = 2.4              # memory of a whole-ADC run at its largest (1.95 GB), with margin
 
 # reltol 2e-3 keeps the stage-1 residue within 0.1 mV of a run at 5e-4 at every corner once the
 # loops have settled, gave the sine's codes of 1e-3, and takes 37 % fewer Newton iterations
@@ -38,8 +41,7 @@ BIAS_OHMS = 10e6         # output resistance of the 20 uA bias source
 BIAS_FARADS = 2e-12      # at the IBIAS pin
 
 CODE_VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)"
-SLOT_FOLDER = Path("/tmp/megaron-ngspice-slots")
-RUN_GB = 2.3         # free memory a whole-ADC run needs to start (it grows to about 1.95 GB)
+POOL = ROOT / "tools/bin/ngspice"
 
 
 def env(name):
@@ -114,17 +116,30 @@ def board():
     return lines
 
 
+def rate():
+    """Minutes of ngspice a simulated us at this corner."""
+    return RATE[env("CORNER")]
+
+
 def run_count():
-    """Counted conversions a run at most at this corner."""
-    return RUN_COUNT.get(env("CORNER"), RUN_COUNT_DEFAULT)
+    """Counted conversions a run at most at this corner: RUN_MINUTES less the set-up, over the
+    periods of each conversion, less the warm-up and the pipeline's latency."""
+    periods = (RUN_MINUTES - SETUP_MINUTES) / (rate() * PERIOD * 1e6)
+    return int(periods) - WARMUP - LATENCY
 
 
-def split(plan):
-    """The plan cut into runs of at most run_count() entries, each as (warm-up, counted): the
-    warm-up is the WARMUP entries that precede the run in the plan, or its first entry repeated
-    where the plan starts, so a run converts the same input before its counted part as one
-    continuous run would."""
-    parts, size = [], -(-len(plan) // -(-len(plan) // run_count()))
+def minutes(conversions):
+    """Expected ngspice minutes of a run of `conversions` clock periods, for the pool's order."""
+    return SETUP_MINUTES + (conversions - 1 + LATENCY) * PERIOD * 1e6 * rate()
+
+
+def split(plan, runs=None):
+    """The plan cut into `runs` runs of nearly equal length, by default as few as hold at most
+    run_count() entries each, each as (warm-up, counted): the warm-up is the WARMUP entries that
+    precede the run in the plan, or its first entry repeated where the plan starts, so a run
+    converts the same input before its counted part as one continuous run would."""
+    runs = runs or -(-len(plan) // run_count())
+    parts, size = [], -(-len(plan) // runs)
     for first in range(0, len(plan), size):
         before = plan[max(0, first - WARMUP):first]
         warm = [plan[0]] * (WARMUP - len(before)) + before
@@ -132,105 +147,36 @@ def split(plan):
     return parts
 
 
-def slot_count():
-    """Whole-ADC runs allowed at once on this machine: one a core, and one per 2.5 GB of memory.
-    Memory is also checked at each start (start_run)."""
-    cores = len(os.sched_getaffinity(0))
-    memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2 ** 30
-    return max(1, min(cores, int(memory / 2.5)))
-
-
-def take_slot():
-    """A lock held for one ngspice run; every whole-ADC bench of the machine shares the slots."""
-    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    count, waited = slot_count(), False
-    while True:
-        for index in range(count):
-            handle = open(SLOT_FOLDER / f"slot{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        if not waited:
-            print(f"waiting for one of {count} simulation slots", flush=True)
-            waited = True
-        time.sleep(2)
-
-
-def available_gb():
-    """MemAvailable of the machine, in GB."""
-    for line in Path("/proc/meminfo").read_text().split("\n"):
-        if line.startswith("MemAvailable:"):
-            return int(line.split()[1]) / 2 ** 20
-    raise MeasureError("/proc/meminfo has no MemAvailable line")
-
-
-def resident_gb(pid):
-    """Resident memory of a process, in GB (0 once it has ended)."""
-    try:
-        status = Path(f"/proc/{pid}/status").read_text()
-    except FileNotFoundError:
-        return 0.0
-    for line in status.split("\n"):
-        if line.startswith("VmRSS:"):
-            return int(line.split()[1]) / 2 ** 20
-    return 0.0
-
-
-def start_run(command, folder_path, stream):
-    """Starts one whole-ADC ngspice once the machine has room for it. The loop, settle and stage-1
-    runs beside the whole-ADC runs take 1.5 to 1.8 GB each, and eight whole-ADC runs of 1.95 GB
-    beside them ran the machine out of memory (notes/sim-memory.md). Starts go one at a time
-    under a lock: wait for RUN_GB of available memory, start, and hold the lock until the new
-    run has taken most of its memory (it does so while it reads the netlist)."""
-    with open(SLOT_FOLDER / "start", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        waited = False
-        while available_gb() < RUN_GB:
-            if not waited:
-                print(f"waiting for {RUN_GB} GB of free memory", flush=True)
-                waited = True
-            time.sleep(5)
-        process = subprocess.Popen(command, cwd=folder_path, stdout=stream, stderr=subprocess.STDOUT)
-        for _ in range(60):
-            if process.poll() is not None or resident_gb(process.pid) > 0.6 * RUN_GB:
-                break
-            time.sleep(1)
-    return process
-
-
-def ngspice(name, text):
-    """Runs one deck in its own folder (one ngspice thread) within the machine's slots and
-    returns its log; any error raises."""
+def ngspice(name, text, conversions):
+    """Runs one deck in its own folder (one ngspice thread) through the machine's pool of runs
+    and returns its log; any error raises."""
     run_folder = folder() / name
     run_folder.mkdir(exist_ok=True)
     (run_folder / f"{name}.sp").write_text(text)
     log = run_folder / f"{name}.log"
-    command = ["ngspice", "-b", f"{name}.sp"]
-    handle = take_slot()
-    try:
-        started = time.time()
-        with open(log, "w") as stream:
-            process = start_run(command, run_folder, stream)
-            print(f"{name}: ngspice started", flush=True)
-            returncode = process.wait()
-    finally:
-        handle.close()
+    estimate = minutes(conversions)
+    label = f"{folder().parent.name} {folder().name} {name}"
+    environment = os.environ | {"MEGARON_RUN": f"{label},{estimate:.2f},{RUN_GB}"}
+    print(f"{name}: {conversions} conversions, about {estimate:.0f} minutes of ngspice", flush=True)
+    started = time.time()
+    with open(log, "w") as stream:
+        returncode = subprocess.run([str(POOL), "-b", f"{name}.sp"], cwd=run_folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, env=environment).returncode
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
     if returncode or bad:
         raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % returncode])[0]}")
-    print(f"{name}: ngspice done in {time.time() - started:.0f} s", flush=True)
+    print(f"{name}: done {time.time() - started:.0f} s after it was queued", flush=True)
     return text
 
 
 def run_all(decks):
-    """Runs {name: deck text} side by side, one ngspice thread each, within the machine's slots."""
+    """Runs {name: (deck text, conversions)} side by side, one ngspice thread each, through the
+    machine's pool of runs."""
     names = list(decks)
     with ThreadPoolExecutor(len(names)) as pool:
-        futures = {name: pool.submit(ngspice, name, decks[name]) for name in names}
+        futures = {name: pool.submit(ngspice, name, *decks[name]) for name in names}
     errors = [future.exception() for future in futures.values() if future.exception()]
     if errors:
         raise errors[0]

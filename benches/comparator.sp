@@ -199,6 +199,12 @@ echo "thr_h_cm_mv = $&thr_h_cm_mv"
 echo "thr_f0_mv = $&thr_f0_mv"
 echo "thr_f1_mv = $&thr_f1_mv"
 echo "thr_f2_mv = $&thr_f2_mv"
+* keep the worse of DH and DL
+let thr_err_mv = abs(thr_h_mv)
+if abs(thr_l_mv) > thr_err_mv
+  let thr_err_mv = abs(thr_l_mv)
+end
+echo "thr_err_mv = $&thr_err_mv"
 
 * ---- decision time at 1 mV above the thresholds; kickback charge of DH ----
 let xh1 = hh + 0.001

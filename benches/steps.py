@@ -19,13 +19,17 @@ SEARCH_WINDOW = (130e-9, 170e-9)   # after the strobe that decides, before the n
 TRANSITIONS = (("lo", 0, -VR / 4, "xadc.dl1"), ("hi", 1, VR / 4, "xadc.dh1"))
 
 
-def plans():
-    """{plan: [(level, TEST_EN, TEST_SEL), ...]}, one entry a counted conversion; the levels of
-    the edge plans are offsets from the trip found in the run."""
-    found = {}
+def plans(edges):
+    """{plan: [(level, TEST_EN, TEST_SEL), ...]}, one entry a counted conversion: the test plan,
+    or with `edges` the two staircases. The test plan holds both transitions, 16 conversions each,
+    so that they share one warm-up where the run's length allows; the levels of the edge plans are
+    offsets from the trip found in the run."""
+    found = {} if edges else {"test": []}
     for name, sel, nominal, _ in TRANSITIONS:
-        found[f"{name}_test"] = [(nominal + (j - 3.5) * LSB_V / 8, 1, sel) for j in range(8) for _ in range(2)]
-        found[f"{name}_edge"] = [((j - 12) * LSB_V / 8, 0, 0) for j in range(25)]
+        if edges:
+            found[f"{name}_edge"] = [((j - 12) * LSB_V / 8, 0, 0) for j in range(25)]
+        else:
+            found["test"] += [(nominal + (j - 3.5) * LSB_V / 8, 1, sel) for j in range(8) for _ in range(2)]
     return found
 
 
@@ -118,7 +122,9 @@ def code(row):
 
 def test_mode(name, runs):
     """dnl_tr of one transition from its test-mode pairs."""
-    reads, _ = rows_of(f"{name}_test", runs)
+    index = next(k for k, transition in enumerate(TRANSITIONS) if transition[0] == name)
+    reads, _ = rows_of("test", runs)
+    reads = reads[16 * index:16 * (index + 1)]
     for index, row in enumerate(reads):
         if not row[10]:
             raise MeasureError(f"VALID is low for test-mode conversion {index} ({name} transition)")
@@ -153,27 +159,28 @@ def edge(name, levels, runs):
 
 
 def main():
+    """Test mode at both transitions (the steps testbench); with --edges, the normal-mode
+    staircases about them instead (make edges)."""
+    edges = "--edges" in sys.argv[1:]
     try:
         adc.logic_image()
-        levels = plans()
+        levels = plans(edges)
         runs = runs_of(levels)
-        adc.run_all({name: deck(name, warm, part) for name, (warm, part) in runs.items()})
-
-        # test mode first, so its figure stands even where a staircase misses
-        dnl = {name: test_mode(name, runs) for name in ("lo", "hi")}
-        for name, value in dnl.items():
-            print(f"dnl_tr_{name}_lsb = {value:.4f}")
-        print(f"dnl_tr_lsb = {max(abs(value) for value in dnl.values()):.4f}")
-
+        adc.run_all({name: (deck(name, warm, part), len(warm) + len(part)) for name, (warm, part) in runs.items()})
         figures = {}
-        for name in ("lo", "hi"):
-            figures |= edge(name, levels, runs)
+        if edges:
+            for name in ("lo", "hi"):
+                figures |= edge(name, levels, runs)
+            figures["dnl_edge_lsb"] = max(abs(figures["dnl_edge_lo_lsb"]), abs(figures["dnl_edge_hi_lsb"]))
+        else:
+            for name in ("lo", "hi"):
+                figures[f"dnl_tr_{name}_lsb"] = test_mode(name, runs)
+            figures["dnl_tr_lsb"] = max(abs(figures["dnl_tr_lo_lsb"]), abs(figures["dnl_tr_hi_lsb"]))
     except MeasureError as error:
         print(f"Error: steps: {error}")
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
-    print(f"dnl_edge_lsb = {max(abs(figures['dnl_edge_lo_lsb']), abs(figures['dnl_edge_hi_lsb'])):.4f}")
     return 0
 
 

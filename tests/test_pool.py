@@ -1,0 +1,84 @@
+"""Tests of the pool of ngspice runs"""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import pool  # noqa: E402
+
+FAKE = """#!/bin/sh
+echo "$MARK" >> "$ORDER"
+sleep 0.4
+exit 3
+"""
+
+
+def test_a_deck_of_signoff_is_named_and_costed_from_its_folder(tmp_path):
+    name, minutes, gigabytes = pool.estimate(tmp_path / "spec" / "loops" / "ss_cold" / "run.sp")
+    assert (name, minutes, gigabytes) == ("loops ss_cold", 17, 1.8)
+    name, minutes, _ = pool.estimate(tmp_path / "spec" / "mismatch" / "ff_hot_sample_7" / "run.sp")
+    assert (name, minutes) == ("mismatch ff_hot_sample_7", 0.1)
+    assert pool.estimate(tmp_path / "spec" / "unknown" / "tt" / "run.sp")[1] == 1.0
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path):
+    """A PATH whose ngspice records its run's mark, after the pool's own entry."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE)
+    (folder / "ngspice").chmod(0o755)
+    return os.pathsep.join([str(ROOT / "tools" / "bin"), str(folder), os.environ["PATH"]])
+
+
+def test_queued_runs_start_longest_first_and_the_ledger_counts_them(tmp_path, fake_ngspice):
+    order, ledger = tmp_path / "order.txt", tmp_path / "ledger.tsv"
+    base = os.environ | {"PATH": fake_ngspice, "MEGARON_POOL": str(tmp_path / "pool"), "MEGARON_POOL_SLOTS": "1",
+                         "ORDER": str(order), "MEGARON_LEDGER": str(ledger)}
+
+    # the first run takes the only slot; three more queue behind it, shortest first
+    runs = []
+    for mark, minutes in (("first", 1), ("short", 2), ("long", 9), ("middle", 5)):
+        environment = base | {"MARK": mark, "MEGARON_RUN": f"bench tt {mark},{minutes},0"}
+        runs.append(subprocess.Popen([str(ROOT / "tools" / "bin" / "ngspice"), "-b", "deck.sp"], env=environment,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
+        time.sleep(0.15)
+    outputs = [run.communicate(timeout=30)[0] for run in runs]
+    print("".join(outputs))
+
+    assert order.read_text().split() == ["first", "long", "middle", "short"]
+    assert [run.returncode for run in runs] == [3, 3, 3, 3]
+    rows = [line.split("\t") for line in ledger.read_text().splitlines()]
+    assert sorted(row[0] for row in rows) == ["bench tt first", "bench tt long", "bench tt middle", "bench tt short"]
+    assert all(row[4] == "3" for row in rows)
+
+
+def test_the_report_sums_core_minutes_by_testbench_and_corner(tmp_path, capsys):
+    ledger = tmp_path / "ledger.tsv"
+    ledger.write_text("sine ss_cold segment0\t30\t0\t1800.0\t0\n"
+                      "sine ss_cold segment1\t30\t5\t600.0\t0\n"
+                      "loops tt\t19\t0\t120.0\t0\n"
+                      "settle ss_cold_temp_-20\t14\t0\t300.0\t1\n")
+    pool.report(ledger)
+    text = capsys.readouterr().out
+    assert "total 47.0 core-minutes in 4 ngspice runs" in text
+    sine = next(line for line in text.split("\n") if line.strip().startswith("sine"))
+    assert sine.split()[1:] == ["40.0", "40.0"]
+    assert "longest: sine ss_cold segment0, 30.0 minutes" in text
+    assert "1 runs ended with an error: settle ss_cold_temp_-20" in text
+
+
+def test_an_empty_or_garbled_ledger_fails(tmp_path):
+    ledger = tmp_path / "ledger.tsv"
+    ledger.write_text("")
+    with pytest.raises(SystemExit):
+        pool.report(ledger)
+    ledger.write_text("sine tt segment0\t30\n")
+    with pytest.raises(ValueError):
+        pool.report(ledger)

@@ -32,3 +32,22 @@ comparators hold (sigma 7.41 and 7.42 mV). At that crossing the ratio's systemat
 reference fingers over all nine corners (-14.0 to +16.6 mV for T0) gains only 1.3 mV, so a
 mend needs less spread of the ratio or larger comparator_f devices (four times the area halves
 sigma).
+
+**Three corners.** The six rows now name tt, ss_cold and ff_hot (review L-21). signoff runs a
+row with samples at the typical corner alone unless the row lists its corners, so dropping
+`corners` would have kept them at tt. The same 30 draws, one ngspice at a time
+(`signoff sim -j 1 signoff/megaron.toml mismatch --corner ss_cold --samples 30`):
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| offset_dh | 7.19 mV | 7.83 mV | 9.25 mV | <= 10 mV |
+| offset_dl | 7.11 mV | 7.43 mV | 8.80 mV | <= 10 mV |
+| flash_t0 | -1.6 to +23.2 mV | -24.7 to +5.6 mV | -9.4 to +18.8 mV | +/-30 mV |
+| flash_t1 | -9.8 to +10.4 mV | -5.7 to +10.5 mV | -13.9 to +14.7 mV | +/-30 mV |
+| flash_t2 | -24.8 to +3.9 mV | -5.5 to +28.0 mV | -21.9 to +12.6 mV | +/-30 mV |
+| flash_worst | 25.3 mV | 21.6 mV | 22.3 mV | <= 30 mV |
+| ngspice, 30 draws | 153 s | 206 s | 150 s | |
+
+Every row is met at the locked corners. At ss_cold the flash's systematic error changes sign
+(T2 mean +11.3 mV), so the T2 row reaches +28.0 mV there, 2 mV inside its limit. The miss at
+ff, 1.62 V, 85 C above stays open, because no locked corner reaches it.
