@@ -587,9 +587,25 @@ let lx = vx[last]
 let d_s8 = (hx gt vhalf) + (lx gt vhalf) - 1
 echo "d_s8 = $&d_s8"
 
-* amplify-phase operating point with the holds closed
+* amplify-phase operating point with the holds closed; every AC run keeps its own (op1 to op4),
+* so no separate op is solved for the DC figures
 alter vmode dc = 1
-op
+option keepopinfo
+
+* go straight to gmin stepping and give its last Newton solve 1000 iterations. The plain Newton
+* start never converges here, and at the default itl1 of 100 dynamic gmin stepping spent over a
+* minute and failed, leaving each point to true gmin stepping from scratch.
+option noopiter itl1=1000
+
+* run 1: differential voltage injection
+foreach c s1 s2 s37 s8
+  alter vvdp_$c acmag = 1
+  alter vvdn_$c acmag = 1
+end
+ac dec 20 1k 10G
+
+* output CM and tail current at run 1's operating point
+setplot op1
 let vcmv = v(vcm)
 let vocm_s1 = (v(op_s1) + v(on_s1))/2
 let vocm_op_tr_s1 = (vocm_s1 - tran1.octr_s1)*1000
@@ -613,13 +629,6 @@ echo "vocm = $&vocm"
 echo "vocm_err_mv = $&vocm_err_mv"
 echo "vocm_op_tr_mv = $&vocm_op_tr_mv"
 echo "itail_ua = $&itail_ua"
-
-* run 1: differential voltage injection
-foreach c s1 s2 s37 s8
-  alter vvdp_$c acmag = 1
-  alter vvdn_$c acmag = 1
-end
-ac dec 20 1k 10G
 
 * run 2: differential current injection
 foreach c s1 s2 s37 s8

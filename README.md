@@ -111,11 +111,21 @@ stage-1 OTA gain and the flash thresholds at ff, 1.62 V, 85 C) are on `signoff/p
     make sim     # the whole ADC, transistors and logic, converting the 64-sample sine at tt
     make test    # pytest, then `signoff run` on each configuration in signoff/ (what CI runs)
 
-Also: `make layout` (stage 1's GDS in build/gds, with Magic's device cells), `make crossings`
-(every block testbench at the crossed corners, written to doc/crossings.md; not run in CI),
-`make sizes` (gm/ID tables from ngspice, then every device's W/L with its reason),
-`make switches` (Ron against level over tt, ss, ff, sf, fs x 1.62/1.98 V x -20/85 C, written to
-doc/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
+Either command first makes the Python environment in build/venv (numpy, gdstk, pytest) from the
+python3 on PATH; Debian's python3 needs its python3-venv package for that. Also:
+`make layout` (stage 1's GDS in build/gds, with Magic's device cells), `make edges` (the
+normal-mode staircases about the stage-1 transitions at the three corners, written to
+doc/edges.md; not run in CI), `make crossings` (every block testbench at the crossed corners,
+written to doc/crossings.md; not run in CI), `make sizes` (gm/ID tables from ngspice, then every
+device's W/L with its reason), `make switches` (Ron against level over tt, ss, ff, sf, fs x
+1.62/1.98 V x -20/85 C, written to doc/switches.md; not run in CI), `make rtl` (the logic for
+d_cosim).
+
+Under make, `tools/bin/ngspice` comes first on PATH, so every ngspice run, signoff's own decks
+and the whole-ADC runs alike, waits in one queue for the machine (tools/pool.py). At most one
+run a core goes at once, the longest expected run first, and each starts only when the memory
+it will take is free. Each run adds a line to build/ngspice-runs.tsv, and `make test` ends by
+printing its core-minutes by testbench and corner.
 
 ## Tools it needs
 
@@ -123,8 +133,8 @@ doc/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
   the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
   is on the pending list, `signoff/pending`, which CI prints.
 - ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus Verilog 13, Magic (device
-  generators, extraction) and the SKY130 kit in $PDK_ROOT, Python 3 with numpy, gdstk and pytest
-  (`.ci/run` installs what is missing).
+  generators, extraction) and the SKY130 kit in $PDK_ROOT, and Python 3 with its venv module
+  (`.ci/run` installs what is missing; numpy, gdstk and pytest come from PyPI into build/venv).
 
 ## Layout of the repository
 
@@ -133,15 +143,15 @@ doc/switches.md; not run in CI), `make rtl` (the logic for d_cosim).
 | cells/ | one block a file, hand-written SPICE: bias, clkgen, ota, comparator, stage1, stage2, stage_lsb, flash2, switches |
 | netlist/adc.spice | the whole ADC, the top that testbenches include |
 | rtl/ | adc_logic.sv (alignment, correction, test mode) and its d_cosim wrapper |
-| benches/ | ngspice decks of the block testbenches; the whole-ADC testbenches (sine, steps, overrange) in Python on benches/adc_bench.py |
+| benches/ | ngspice decks of the block testbenches; the whole-ADC testbenches (sine with its overrange levels, steps, edges) in Python on benches/adc_bench.py |
 | layout/ | stage1.py (gdstk), its device generator script, the extracted-layout testbenches and the picture's generator |
 | measure/ | Python measurement: sine fit, ENOB, histogram and test-mode DNL, power |
 | sizing/ | gm/ID and switch tables from ngspice sweeps, and the sizing of every device |
 | signoff/ | megaron.toml and stage1.toml, the locked limits, the planted faults, pending |
-| doc/ | the block contract and board requirements (design.md), the design review (design_review.rst), the switch sweep and the crossed corners (generated) |
+| doc/ | the block contract and board requirements (design.md), the design review (design_review.rst), the switch sweep, the crossed corners and the staircases (generated) |
 | notes/ | one short note for each design failure met, with its cause and fix |
 | tests/ | pytest tests and the cases they read (tests/cases/) |
-| tools/ | the crossed-corner runner, the switch sweep, the progress line of `make sim` |
+| tools/ | the pool of ngspice runs, the staircase and crossed-corner runners, the switch sweep, the progress line of `make sim` |
 
 ## Simulation time
 

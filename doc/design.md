@@ -143,8 +143,8 @@ the pipeline, so the format of D follows the sample and the mode may change at a
 ## Board requirements
 
 The IP expects the board and the sensor around it to meet these figures. The whole-ADC
-testbenches (sine, steps, overrange) build exactly this board, each figure at its worst allowed
-value.
+testbenches (sine with its overrange levels, steps, edges) build exactly this board, each figure
+at its worst allowed value.
 
 | input | requirement | testbench |
 |---|---|---|

@@ -25,3 +25,9 @@ wastes cores or runs out of memory. A whole-ADC run now starts only when the mac
 of memory available, and starts go one at a time, each holding a lock until the new run has
 read its netlist and taken most of its memory (about 5 s; benches/adc_bench.py, start_run). The
 slot count stays one a core.
+
+**Since.** The slots and the memory gate moved into one pool for the machine (tools/pool.py),
+which every ngspice run under make goes through, signoff's own decks included: at most one run
+a core, the longest first, and each started only when the memory it will take (2.4 GB for a
+whole-ADC run, 1.8 GB for loops, 1.6 GB for settle) is available beyond what the runs already
+started have still to take.
