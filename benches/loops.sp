@@ -587,14 +587,14 @@ let lx = vx[last]
 let d_s8 = (hx gt vhalf) + (lx gt vhalf) - 1
 echo "d_s8 = $&d_s8"
 
-* amplify-phase operating point with the holds closed; every AC run keeps its own (op1 to op4),
-* so no separate op is solved for the DC figures
+* amplify-phase operating point with the holds closed. Every AC run keeps its own (op1 to op4),
+* so the DC figures are read from run 1's instead of a separate op.
 alter vmode dc = 1
 option keepopinfo
 
-* go straight to gmin stepping and give its last Newton solve 1000 iterations. The plain Newton
-* start never converges here, and at the default itl1 of 100 dynamic gmin stepping spent over a
-* minute and failed, leaving each point to true gmin stepping from scratch.
+* skip the plain Newton start, which never converges here, and raise itl1 from 100 to 1000. At
+* 100, dynamic gmin stepping ran for over a minute and failed at every point, which then fell to
+* true gmin stepping from scratch.
 option noopiter itl1=1000
 
 * run 1: differential voltage injection
