@@ -21,7 +21,7 @@ exit 3
 
 def test_a_deck_of_signoff_is_named_and_costed_from_its_folder(tmp_path):
     name, minutes, gigabytes = pool.estimate(tmp_path / "spec" / "loops" / "ss_cold" / "run.sp")
-    assert (name, minutes, gigabytes) == ("loops ss_cold", 17, 1.8)
+    assert (name, minutes, gigabytes) == ("loops ss_cold", 11.5, 1.8)
     name, minutes, _ = pool.estimate(tmp_path / "spec" / "mismatch" / "ff_hot_sample_7" / "run.sp")
     assert (name, minutes) == ("mismatch ff_hot_sample_7", 0.1)
     assert pool.estimate(tmp_path / "spec" / "unknown" / "tt" / "run.sp")[1] == 1.0
@@ -82,3 +82,17 @@ def test_an_empty_or_garbled_ledger_fails(tmp_path):
     ledger.write_text("sine tt segment0\t30\n")
     with pytest.raises(ValueError):
         pool.report(ledger)
+
+
+def test_a_running_slot_names_the_ngspice_process_not_the_waiting_wrapper(tmp_path, fake_ngspice):
+    environment = os.environ | {"PATH": fake_ngspice, "MEGARON_POOL": str(tmp_path / "pool"), "MEGARON_POOL_SLOTS": "1",
+                                "ORDER": str(tmp_path / "order.txt"), "MARK": "one", "MEGARON_RUN": "bench tt one,1,0.5"}
+    wrapper = subprocess.Popen([str(ROOT / "tools" / "bin" / "ngspice"), "-b", "deck.sp"], env=environment,
+                               stdout=subprocess.DEVNULL)
+    time.sleep(0.25)
+    pid, gigabytes, *name = (tmp_path / "pool" / "slot0").read_text().split()
+    wrapper.wait(timeout=30)
+
+    # the memory still to come is judged from this process's resident size
+    assert int(pid) != wrapper.pid
+    assert (gigabytes, name) == ("0.5", ["bench", "tt", "one"])

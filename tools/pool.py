@@ -19,7 +19,7 @@ POLL_SECONDS = 1
 # Expected minutes of ngspice a run, by bench and corner, from the CI run that the README cites.
 # They only order the queue; a bench that is missing here counts as one minute.
 MINUTES = {
-    "loops": {"tt": 19, "ss_cold": 17, "ff_hot": 18},
+    "loops": {"tt": 11.5, "ss_cold": 11.5, "ff_hot": 11.5},
     "settle": {"ss_cold": 14},
     "threshold": {"tt": 2.2, "ss_cold": 2.2, "ff_hot": 2.2},
     "residue": {"tt": 2.5, "ss_cold": 2.5, "ff_hot": 2.5},
@@ -83,6 +83,12 @@ def estimate(deck_path):
     return f"{bench} {point}", minutes, GIGABYTES.get(bench, DECK_GB)
 
 
+def claim(slot, pid, gigabytes, name):
+    """Writes into a held slot the process whose memory the slot reserves."""
+    os.ftruncate(slot, 0)
+    os.pwrite(slot, f"{pid} {gigabytes} {name}\n".encode(), 0)
+
+
 class Pool:
     """Tickets wait in FOLDER/queue, one file each, named by priority; slots are locked files."""
 
@@ -92,7 +98,9 @@ class Pool:
         self.count = slot_count()
 
     def held(self):
-        """Memory still to come of the runs that hold slots, in GB, and the free slot files."""
+        """Memory still to come of the runs that hold slots, in GB, and the free slot files. A
+        slot names the ngspice process itself once it has started, so its resident memory
+        counts against what it will take."""
         coming, free = 0.0, []
         for index in range(self.count):
             path = FOLDER / f"slot{index}"
@@ -137,8 +145,7 @@ class Pool:
                         if free and available_gb() - coming >= gigabytes:
                             handle = os.open(free[0], os.O_RDWR)
                             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                            os.ftruncate(handle, 0)
-                            os.write(handle, f"{os.getpid()} {gigabytes} {name}\n".encode())
+                            claim(handle, os.getpid(), gigabytes, name)
                             return handle
                 if not told:
                     print(f"pool: {name} queued ({minutes:g} min expected, {self.count} slots)", flush=True)
@@ -178,6 +185,7 @@ def run_ngspice(arguments):
     # run ngspice as a child, so that its CPU time is known; pass on a stop
     program = real_ngspice()
     child = subprocess.Popen([program, *arguments])
+    claim(slot, child.pid, gigabytes, name)
     for number in (signal.SIGTERM, signal.SIGINT, signal.SIGHUP):
         signal.signal(number, lambda number, frame: child.send_signal(number))
     while True:
