@@ -4,7 +4,9 @@ Design review
 The plan was reviewed three times: against the specification before any circuit existed (DR-1
 to DR-9, and the comparator's start state added in planning), on the revised plan after the
 first landing (DR-10 to DR-14, with two cases of its own, R2-1 and R2-2, below the table), and
-on the first landing itself (L-1 to L-8). Each row gives the failing case, its severity, the fix,
+on the first landing itself (L-1 to L-8), and on the drawn stage 1 (its findings on figures and
+CI, L-16 to L-21, are here; those on circuits and benches, L-9 to L-15, come with their
+repairs). Each row gives the failing case, its severity, the fix,
 the test or run that covers it and its status. "CI" is `signoff run` in `.ci/run` on the clean
 clone named in the README's results, and "sim" is
 `signoff sim signoff/megaron.toml BENCH --corner C`. Figures are given as tt / ss_cold / ff_hot.
@@ -224,6 +226,85 @@ clone named in the README's results, and "sim" is
      - a short title, with reasons beside the devices; the explanations moved to doc/design.md
      - reading the heads of cells/, benches/, netlist/, rtl/ and layout/
      - done for every file in those folders
+   * - L-16
+     - medium
+     - summing_charge counted a net missing from the extraction as no coupling, so a renamed
+       digit net gave 0 aC and the row passed
+     - layout/coupling.py fails, printing an error, on any summed net (or xp, xn) that the
+       extracted netlist does not name; a net that it names with no capacitor to xp or xn is a
+       true zero
+     - tests/test_coupling.py: a hand-written extraction (tests/cases/coupling_stage1.spice)
+       with a known charge of -12.96 aC at the -1/0 transition and +34.56 aC at 0/+1, and the
+       same netlist with DH renamed, which must fail; the residue testbench on the extraction
+     - met: pytest passes; all 56 summed nets and xp, xn are found in the extraction, and
+       summing_charge stays 0 aC at every corner (CI of 414bff9)
+   * - L-17
+     - minor
+     - the README marked rows "met" that the specification binds on the extracted stage 1,
+       while the whole ADC still simulates its schematic, and credited figures to CI that CI
+       does not print
+     - each such row reads "met on the schematic; extracted: pending", and every figure names
+       the command or run that printed it
+     - the README's results tables
+     - done
+   * - L-18
+     - major
+     - CI's ngspice runs added up to about 475 core-minutes, with up to 14 ngspice processes on
+       8 cores; settle passed its cap, and the extraction, the model and the flow had no room
+     - one pool of ngspice runs for the machine (tools/pool.py), one a core, longest first,
+       each started when its memory is free; the overrange levels converted in the sine's runs
+       after its samples; both test-mode transitions in one run; runs cut at each corner's own
+       rate to at most 30 minutes; the stage-1 threshold ramp on a 30 mV window about the
+       schematic's threshold; loops' operating points solved by dynamic gmin stepping straight
+       away with room to converge, one fewer (ngspice 45 cannot start them from the
+       transient's levels); the normal-mode staircases moved to `make edges` (doc/edges.md).
+       No simulator setting or cell change that raises the whole ADC's rate was made
+     - CI's log: the pool's table of core-minutes by testbench and corner, and the wall time
+     - met: 295 core-minutes of ngspice in 129 runs and 2,413 s (40 minutes) on 8 cores, at
+       most 8 ngspice runs at once; longest run 24.3 minutes (steps at ss_cold). Every locked
+       row kept its corners and its bench's stimulus and load (CI of 414bff9). The staircases'
+       goal stays pending (doc/edges.md)
+   * - L-19
+     - minor
+     - the block budgets that guard locked rows (comparator start state and 1 mV decision,
+       clock generator non-overlap and strobe timing, OTA gains) were measured by testbenches
+       that CI never ran
+     - goal rows on those figures at the three corners: comparator_start, comparator_decision,
+       clock_nonoverlap, clock_early_fall, clock_strobe_delay, clock_strobe_to_phase,
+       ota_gain_s1_015, ota_gain_s1_035, ota_gain_s2_015, ota_gain_lsb_015 (and the comparator's
+       threshold error printed beside them)
+     - testbenches `comparator`, `clkgen` and `ota_gain` in CI
+     - met at every corner: start 1, 1 mV decision at most 1.30 ns, lowest non-overlap
+       3.32 ns, PxE to Px 1.41 ns, PxE to Sx 0.67 ns, Sx to Py 4.08 ns, stage-1 OTA gains at
+       least 74.2 and 68.2 dB (CI of 414bff9)
+   * - L-20
+     - minor
+     - .ci/run installed numpy, pytest and gdstk with the system's pip, which a fresh Debian
+       python refuses (externally managed environment)
+     - a virtual environment in build/venv, made by `make venv` from the python3 on PATH
+       (with python3-venv installed where it is missing), first on make's PATH
+     - .ci/run on a clean clone with an empty HOME
+     - met: .ci/run on a clean clone with an empty HOME and only the distribution's
+       python3 (/usr/bin/python3) on PATH made the environment and passed pytest (CI of 414bff9)
+   * - L-21
+     - minor
+     - the comparator and flash mismatch rows ran at tt only, and the flash's worst draw
+       missed its budget at ff, 1.62 V, 85 C
+     - the six mismatch rows at tt, ss_cold and ff_hot, 30 draws each
+     - testbench `mismatch` in CI
+     - met at the three locked corners: offset sigma at most 9.25 mV (DH, ff_hot), flash
+       thresholds within -24.7 and 28.0 mV, worst draw 25.3 mV (CI of 414bff9). The miss at ff,
+       1.62 V, 85 C is a crossing, not a locked corner, and stays pending
+   * - DR-17
+     - medium
+     - the CI budget did not add up once the review's benches, the extraction, the model and
+       the flow are counted
+     - the budget taken from each corner's own rate, one pool, fewer warm-ups, runs up to
+       35 minutes; each whole-ADC run is cut from its corner's rate (benches/adc_bench.py)
+     - CI's log: core-minutes by testbench and corner (README, Simulation time)
+     - met: every whole-ADC run took 6 to 19 % less CPU time than its corner's rate
+       predicted, so the cut errs on the short side; 295 of the 360 core-minutes budgeted for
+       today's work (CI of 414bff9)
 
 R2-1. One mismatch seed shared by separate block runs
 -----------------------------------------------------

@@ -20,15 +20,15 @@ POLL_SECONDS = 1
 # They only order the queue; a bench that is missing here counts as one minute.
 MINUTES = {
     "loops": {"tt": 11.5, "ss_cold": 11.5, "ff_hot": 11.5},
-    "settle": {"ss_cold": 14},
-    "threshold": {"tt": 2.2, "ss_cold": 2.2, "ff_hot": 2.2},
-    "residue": {"tt": 2.5, "ss_cold": 2.5, "ff_hot": 2.5},
-    "mismatch": {"tt": 0.1, "ss_cold": 0.12, "ff_hot": 0.1},
-    "comparator": {"tt": 1.8, "ss_cold": 2.4, "ff_hot": 1.4},
-    "ota_gain": {"tt": 2.7, "ss_cold": 0.3, "ff_hot": 2.3},
-    "clkgen": {"tt": 0.2, "ss_cold": 0.2, "ff_hot": 0.2},
-    "noise": {"tt": 1, "ss_cold": 1, "ff_hot": 1},
-    "startup": {"tt": 1, "ss_cold": 1, "ff_hot": 1},
+    "settle": {"ss_cold": 12.3},
+    "residue": {"tt": 1.9, "ss_cold": 1.8, "ff_hot": 1.4},
+    "ota_gain": {"tt": 1.8, "ss_cold": 0.22, "ff_hot": 1.5},
+    "threshold": {"tt": 1.6, "ss_cold": 1.5, "ff_hot": 1.5},
+    "comparator": {"tt": 1.3, "ss_cold": 1.3, "ff_hot": 1.3},
+    "noise": {"tt": 0.17, "ss_cold": 0.14, "ff_hot": 0.18},
+    "startup": {"tt": 0.17, "ss_cold": 0.16, "ff_hot": 0.21},
+    "clkgen": {"tt": 0.12, "ss_cold": 0.11, "ff_hot": 0.12},
+    "mismatch": {"tt": 0.1, "ss_cold": 0.1, "ff_hot": 0.1},
 }
 GIGABYTES = {"loops": 1.8, "settle": 1.6}
 DECK_GB = 0.5

@@ -33,50 +33,60 @@ testbenches build exactly that board.
 ## Results
 
 Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
-clone of commit b07ef0c (5,081 s, 85 minutes on 8 cores). That run ended SIGNOFF FAIL for one
-reason: settle at ss_cold, -20 C had not finished after signoff's default cap of 30 minutes
-beside the full machine. Everything else that failed is on the pending list, and
-signoff/stage1.toml ended SIGNOFF PASS. settle now has a 60-minute cap; it was run alone after
-that (`signoff sim signoff/megaron.toml settle --corner ss_cold`, "sim"), and no whole CI run was
-made on the commit that raised the cap. Every figure of the whole ADC and of the block
-testbenches is from the schematic: stage 1 is drawn and signed off on its own, but its
-extraction is not yet in the whole ADC (below).
+clone of commit 414bff9 with an empty HOME and only the distribution's python3 on PATH: 2,413 s
+(40 minutes) on 8 cores and 295 core-minutes of ngspice, ending SIGNOFF OPEN for the whole-ADC
+configuration (everything that failed is on the pending list) and SIGNOFF PASS for
+signoff/stage1.toml. Every figure of the whole ADC and of the block testbenches is from the
+schematic. The specification binds transition_dnl, settling, pm_amplify and pm_cmfb on the
+extracted stage 1, which is drawn and signed off on its own but is not yet in the whole ADC, so
+those rows read "met on the schematic; extracted: pending".
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.5 / 84.5 / 82.2 deg | CI | met |
-| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.7 / 72.8 / 87.5 deg | CI | met |
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.5 / 84.5 / 82.2 deg | CI | met on the schematic; extracted: pending |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.7 / 72.8 / 87.5 deg | CI | met on the schematic; extracted: pending |
 | noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | CI | met (an estimate) |
-| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0161 LSB at -20 C (sim, 10.5 minutes alone), 0.0038 LSB at 85 C (CI) | sim, CI | met on the schematic |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0161 LSB at -20 C, 0.0038 LSB at 85 C | CI | met on the schematic; extracted: pending |
 | startup: output CM error of each OTA size 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 4.7 / 3.2 / 8.2 mV | CI | met |
-| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.68 / 0.74 / 0.59 LSB | CI | met |
-| enob, tt | >= 8.5 bits | 9.77 bits (ss_cold 9.72, ff_hot 9.76) | CI | met |
+| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.70 / 0.89 / 0.61 LSB | CI | met |
+| enob, tt | >= 8.5 bits | 9.83 bits (ss_cold 9.65, ff_hot 9.79) | CI | met |
 | power at tt, converting the sine | <= 4 mW | 2.00 mW | CI | met |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI | met |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI | met on the schematic; extracted: pending |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
+
+The sine record at ss_cold is now cut into three runs instead of four, and its largest fit
+error moved from 0.74 LSB (CI of b07ef0c) to 0.89 LSB, at record sample 45, the second of the
+third run.
 
 The project's own rows (goals, held at every corner where they run):
 
 | row | goal | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.6875 / 0.125 LSB | CI | pending at ss_cold |
-| overrange_wrap: overrange codes on the wrong side of mid-scale | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
+| overrange_wrap: overrange codes on the wrong side of mid-scale (converted in the sine's runs) | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
 | output_cm: output CM of every stage type in the loop run | <= 20 mV | 115 / 12 / 216 mV | CI | pending: the next stage's comparators kick the outputs and the CMFB stores it |
 | tail_current (loop run), from a copy of the tail device | >= 120 uA | 163 / 161 / 165 uA | CI | met |
-| offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws, tt | <= 10 mV | 7.19 (DH), 7.11 (DL) mV | CI | met |
-| flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws, tt; flash_worst | within +/-30 mV | T0 -1.6 to 23.2, T1 -9.8 to 10.4, T2 -24.8 to 3.9 mV; worst draw 25.3 mV | CI | met |
+| offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws | <= 10 mV | DH 7.19 / 7.83 / 9.25, DL 7.11 / 7.43 / 8.80 mV | CI | met |
+| flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws; flash_worst | within +/-30 mV | extremes T0 -24.7 (ss_cold), T1 14.7 (ff_hot), T2 28.0 mV (ss_cold); worst draw 25.3 mV (tt) | CI | met |
+| comparator_start, comparator_decision: start state and decision for 1 mV (architecture section 1 and 5) | 1, <= 2 ns | 1 / 1 / 1; 0.69 / 1.30 / 0.45 ns | CI | met |
+| clock_nonoverlap, clock_early_fall, clock_strobe_delay, clock_strobe_to_phase | >= 2.5, 1, 0.5, 3 ns | lowest 3.32, 1.41, 0.67, 4.08 ns (all at ff_hot) | CI | met |
+| ota_gain_s1_015, ota_gain_s1_035, ota_gain_s2_015, ota_gain_lsb_015 | >= 72, 61, 66, 60 dB | lowest 74.2 (ff_hot), 68.2 (ss_cold), 74.2, 74.2 dB (ff_hot) | CI | met |
+| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | see doc/edges.md | make edges | pending: not run in CI |
 
 Stage 1's layout, from `signoff run signoff/stage1.toml` in the same CI run (compact floorplan, extracted):
 
 | item | figure (tt / ss_cold / ff_hot) | limit | status |
 |---|---|---|---|
-| drc (KLayout deck and Magic), lvs | 0 errors; match (352 devices, 28 ports) | zero errors, a match | met |
-| comparator_threshold: larger systematic error of DH and DL | 14.1 / 8.9 / 3.1 mV | <= 30 mV | met |
+| drc (KLayout deck and Magic), lvs | 0 errors; match | zero errors, a match | met |
+| comparator_threshold: larger systematic error of DH and DL | 14.9 / 7.9 / 3.1 mV | <= 30 mV | met |
 | summing_charge: digit-dependent charge onto the summing nodes, P minus N (design review DR-12) | 0 / 0 / 0 aC | <= 50 aC | met |
 | residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.259 / 0.242 / 0.284 mV | <= 0.3 mV | met |
-| wiring on each summing node, own bottom plates excluded | 64.6 fF (xp), 80.0 fF (xn) | | |
 | area | 367,587 um2 (1,589 x 231 um) | | |
+
+The threshold ramp now covers 30 mV about the schematic's threshold, and a threshold of the
+extraction is read to one 1 mV step (notes/layout-threshold-window.md). The wiring on each
+summing node, own bottom plates excluded, is 64.6 fF on xp and 80.0 fF on xn, printed by
+`python3 layout/summing.py` on the extraction of the same CI run (CI does not print it).
 
 The capacitor array, the summing-node switches and the OTA form one block joined only by the
 summing nodes, which cut their wiring from about 200 fF to 65 and 80 fF. With this extraction in
@@ -92,19 +102,20 @@ Block figures (tt / ss_cold / ff_hot):
 
 | block | figure | value | budget | run |
 |---|---|---|---|---|
-| ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB | sim |
-| ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB | sim |
-| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.9 mV | redundancy +/-150 mV | sim |
-| comparator | decision for 1 mV | 0.69 / 1.30 / 0.45 ns | <= 2 ns | sim |
+| ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB | CI |
+| ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB | CI |
+| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.9 mV (CI prints the magnitude) | redundancy +/-150 mV | sim, CI |
+| comparator | decision for 1 mV | 0.69 / 1.30 / 0.45 ns | <= 2 ns | CI |
 | stage | overlap of conflicting switch controls at a late digit (DR-14) | 0 / 0 / 0 ns | 0 | sim |
-| clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py, ss_cold | 5.9, 2.5, 1.25, 7.2 ns | 2.5, 1, 0.5, 3 ns | sim |
+| clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py, ss_cold | 5.9, 2.5, 1.25, 7.2 ns | 2.5, 1, 0.5, 3 ns | CI |
 | switches | stage-1 sampling path (both TGs and the summing switch on Ca + Cb), Ron*C | 0.22 / 0.27 / 0.23 ns | <= 0.3 ns | sim |
 | switches | the same at ss, 1.62 V, 85 C (`make switches` only) | 0.37 ns | <= 0.3 ns: open (doc/design_review.rst, DR-1) | make switches |
 
 The crossed corners (ss at 1.98 V, ff at 1.62 V, sf and fs at 1.62 V and -20 C, the passives
-against the devices) are in doc/crossings.md, from `make crossings`. It ran while this landing's
-cells were being changed, before the wire-load estimates; its misses (the output CM above, the
-stage-1 OTA gain and the flash thresholds at ff, 1.62 V, 85 C) are on `signoff/pending`.
+against the devices) are in doc/crossings.md, from `make crossings`. It was last run before the
+wire-load estimates (the page names its runs); this landing changed no cell and did not run it
+again. Its misses (the output CM above, the stage-1 OTA gain and the flash thresholds at ff,
+1.62 V, 85 C) are on `signoff/pending`.
 
 ## Commands
 
@@ -155,29 +166,39 @@ printing its core-minutes by testbench and corner.
 
 ## Simulation time
 
-The whole-ADC testbenches run each record as several ngspice runs side by side, one thread
-each. Each run powers up, converts eight warm-up conversions and then its part of the record,
-at most 32 conversions (18 at ss_cold), with `reltol = 2e-3` (notes/sim-clkgen.md). The runs of
-all whole-ADC testbenches share one count of slots, one a core, and a run starts only when the
-machine has 2.3 GB of memory free, so a testbench's time includes its wait for slots.
+Every ngspice run under make waits in one queue for the machine (tools/pool.py): at most one run
+a core, the longest expected run first, and each started only when the memory that it will take
+is available. A whole-ADC record is cut into runs of at most 30 minutes at its corner's own
+rate, taken from the runs' CPU time (2.3, 2.8 and 2.1 minutes a simulated us at tt, ss_cold and
+ff_hot, after about 1.5 minutes of set-up and power-up). Each run powers up, converts eight
+warm-up conversions and then its part of the record, with `reltol = 2e-3`
+(notes/sim-clkgen.md). The sine's runs convert the overrange levels after their sine samples,
+so the overrange inputs need no warm-up of their own, and one steps run holds both test-mode
+transitions at every corner. The normal-mode staircases run only in `make edges`.
 
-Times of the CI run named above (ngspice's own analysis time; up to eight whole-ADC runs at once
-beside the block testbenches and the stage-1 checks, often 14 ngspice processes on 8 cores):
+CPU time of every ngspice run of the CI run named above, as `make test` printed it, in
+core-minutes:
 
-| testbench | runs a corner | simulated us a run | ngspice time of a run (tt / ss_cold / ff_hot) |
-|---|---|---|---|
-| sine | 2 (4 at ss_cold) | 9.05 (6.05 at ss_cold) | 1,331 to 1,515 s / 1,081 to 1,161 s / 1,137 s |
-| steps | 4 (6 at ss_cold) | 5.85 and 7.65 (5.05 to 5.85 at ss_cold) | 883 to 1,206 s / 1,223 to 2,791 s / 1,477 to 1,924 s |
-| overrange | 1 | 5.45 | 874 / 973 / 765 s |
-| loops | 1 | 1.7 of transient, then five operating points and four AC runs | 2,278 / 2,014 / 2,129 s |
-| settle | 1 a temperature, ss_cold | 2.4 | 85 C: 1,712 s; -20 C: stopped at the 30-minute cap |
+| testbench | tt | ss_cold | ff_hot | all | runs a corner |
+|---|---|---|---|---|---|
+| sine (with the overrange levels) | 46.6 | 63.6 | 39.0 | 149.3 | 2 (3 at ss_cold) |
+| steps (test mode, both transitions) | 18.9 | 24.3 | 16.7 | 59.9 | 1 |
+| loops | 11.9 | 11.8 | 11.5 | 35.1 | 1 |
+| settle (-20 and 85 C) | | 24.2 | | 24.2 | 2 |
+| mismatch (30 draws) | 2.6 | 2.7 | 2.6 | 7.9 | 30 |
+| residue (stage 1, extracted) | 1.9 | 1.8 | 1.4 | 5.1 | 1 |
+| threshold (stage 1, extracted) | 1.6 | 1.5 | 1.5 | 4.6 | 1 |
+| comparator | 1.3 | 1.3 | 1.3 | 3.8 | 1 |
+| ota_gain | 1.8 | 0.2 | 1.5 | 3.5 | 1 |
+| startup (with the planted fault's runs) | 0.3 | 0.3 | 0.4 | 1.0 | 2 |
+| noise | 0.2 | 0.1 | 0.2 | 0.5 | 1 |
+| clkgen | 0.1 | 0.1 | 0.1 | 0.3 | 1 |
+| total | | | | 295.3 | 129 runs |
 
-The three slowest runs were steps at ss_cold (2,791 s), loops at tt (2,278 s) and steps at
-ss_cold again (2,255 s), all past the 25-minute aim because the machine ran far more processes
-than cores. CI took 85 minutes against the budget of 60 (the specification aims at 30). The
-review's fixes raised the Newton iterations of the whole ADC by 28 % (notes/sim-rate-fixes.md),
-and stage 1's extraction will add about 28 % more ngspice time to each whole-ADC run (overrange
-at tt, 791 s against 1,016 s side by side, notes/layout-stage1.md). In loops at tt, the 1.7 us
-transient that sets the loop run's operating levels takes about 630 s and each of its five
-operating points about 80 s (true gmin stepping, a timed scratch run). These, the count of
-processes at once and the warm-up of every whole-ADC run are the next things to mend.
+CI took 2,413 s (40 minutes) on 8 cores, against the budget of 50 minutes and 360 core-minutes
+(the specification aims at 30 minutes). The three longest runs were steps at ss_cold (24.3
+minutes), and the sine's two runs at tt (23.9 and 22.7 minutes). Stage 1's extraction will add
+about 28 % to each whole-ADC run (overrange at tt, 791 s against 1,016 s side by side,
+notes/layout-stage1.md), about 60 core-minutes on today's runs. No simulator setting or cell
+change that raises the whole ADC's rate was made in this landing; the clock generator's edges,
+which set most of the rejected time points (notes/sim-clkgen.md), remain the next lever.
