@@ -1,4 +1,4 @@
-"""Whole-ADC runs for the sine, steps and overrange benches."""
+"""Whole-ADC runs for the sine, steps and edges testbenches"""
 
 import os
 import re
