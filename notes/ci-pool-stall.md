@@ -13,4 +13,5 @@ ordered queue stopped at its head.
 
 **Fix.** The wrapper writes ngspice's own process into the slot as soon as it starts it
 (tools/pool.py, claim), and tests/test_pool.py checks that a running slot names a process other
-than the wrapper. The next CI run (414bff9) held eight runs at once until the queue emptied.
+than the wrapper. In the next CI run (414bff9), eight ngspice runs went at once each time the
+machine was looked at while runs were queued (4 and 31 minutes in).
