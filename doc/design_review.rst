@@ -45,7 +45,9 @@ clone named in the README's results, and "sim" is
      - built: each edge run finds stage 1's trip in the converter over its warm-up and lays its
        staircase about it (a comparator searched alone missed the trip by more than 1.5 LSB at
        tt); dnl_edge_lsb 0.125 / 0.6875 / 0.125 beside dnl_tr_lsb 0.25 / 0.375 / 0.25 (sim).
-       The edge goal is missed at ss_cold (pending; notes/steps-edge-dnl.md)
+       The edge goal is missed at ss_cold (pending; notes/steps-edge-dnl.md). To keep CI within
+       its budget the staircases now run in `make edges`, which writes doc/edges.md: the same
+       0.125 / 0.6875 / 0.125 LSB on 7037020
    * - DR-4
      - medium
      - the model-to-transistor match compares noisy and noise-free, both quantised

@@ -71,7 +71,7 @@ The project's own rows (goals, held at every corner where they run):
 | comparator_start, comparator_decision: start state and decision for 1 mV (architecture section 1 and 5) | 1, <= 2 ns | 1 / 1 / 1; 0.69 / 1.30 / 0.45 ns | CI | met |
 | clock_nonoverlap, clock_early_fall, clock_strobe_delay, clock_strobe_to_phase | >= 2.5, 1, 0.5, 3 ns | lowest 3.32, 1.41, 0.67, 4.08 ns (all at ff_hot) | CI | met |
 | ota_gain_s1_015, ota_gain_s1_035, ota_gain_s2_015, ota_gain_lsb_015 | >= 72, 61, 66, 60 dB | lowest 74.2 (ff_hot), 68.2 (ss_cold), 74.2, 74.2 dB (ff_hot) | CI | met |
-| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | see doc/edges.md | make edges | pending: not run in CI |
+| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.6875 / 0.125 LSB | `make edges` on 7037020 (doc/edges.md) | pending at ss_cold; not run in CI |
 
 Stage 1's layout, from `signoff run signoff/stage1.toml` in the same CI run (compact floorplan, extracted):
 
