@@ -24,7 +24,6 @@ READ_AFTER = 30e-9   # D is read this long after its CLK rise (the logic's outpu
 RATE = {"tt": 2.3, "ss_cold": 2.8, "ff_hot": 2.1}
 RUN_MINUTES = 30
 SETUP_MINUTES = 1.5       # reading the netlist and the first 0.2 us of power-up
-RUN_GB = 2.4              # memory of a whole-ADC run at its largest (1.95 GB), with margin
 
 # reltol 2e-3 keeps the stage-1 residue within 0.1 mV of a run at 5e-4 at every corner once the
 # loops have settled, gave the sine's codes of 1e-3, and takes 37 % fewer Newton iterations
@@ -156,7 +155,7 @@ def ngspice(name, text, conversions):
     log = run_folder / f"{name}.log"
     estimate = minutes(conversions)
     label = f"{folder().parent.name} {folder().name} {name}"
-    environment = os.environ | {"MEGARON_RUN": f"{label},{estimate:.2f},{RUN_GB}"}
+    environment = os.environ | {"MEGARON_RUN": f"{label},{estimate:.2f}"}
     print(f"{name}: {conversions} conversions, about {estimate:.0f} minutes of ngspice", flush=True)
     started = time.time()
     with open(log, "w") as stream:

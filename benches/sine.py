@@ -36,8 +36,8 @@ def runs():
     """The record's (first sample, count) of each run and the overrange levels it converts after
     them, in as few runs as keep each within the corner's run length."""
     total = COUNT + sum(map(len, OVERRANGE))
-    for count in range(-(-total // adc.run_count()), COUNT + 1):
-        bounds = [(part[0], len(part)) for _, part in adc.split(list(range(COUNT)), count)]
+    for number in range(-(-total // adc.run_count()), COUNT + 1):
+        bounds = [(part[0], len(part)) for _, part in adc.split(list(range(COUNT)), number)]
         overrange = share(OVERRANGE, len(bounds))
         if all(length + len(levels) <= adc.run_count() for (_, length), levels in zip(bounds, overrange)):
             return bounds, overrange

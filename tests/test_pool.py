@@ -45,7 +45,7 @@ def test_queued_runs_start_longest_first_and_the_ledger_counts_them(tmp_path, fa
     # the first run takes the only slot; three more queue behind it, shortest first
     runs = []
     for mark, minutes in (("first", 1), ("short", 2), ("long", 9), ("middle", 5)):
-        environment = base | {"MARK": mark, "MEGARON_RUN": f"bench tt {mark},{minutes},0"}
+        environment = base | {"MARK": mark, "MEGARON_RUN": f"bench tt {mark},{minutes}"}
         runs.append(subprocess.Popen([str(ROOT / "tools" / "bin" / "ngspice"), "-b", "deck.sp"], env=environment,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
         time.sleep(0.15)
@@ -86,7 +86,7 @@ def test_an_empty_or_garbled_ledger_fails(tmp_path):
 
 def test_a_running_slot_names_the_ngspice_process_not_the_waiting_wrapper(tmp_path, fake_ngspice):
     environment = os.environ | {"PATH": fake_ngspice, "MEGARON_POOL": str(tmp_path / "pool"), "MEGARON_POOL_SLOTS": "1",
-                                "ORDER": str(tmp_path / "order.txt"), "MARK": "one", "MEGARON_RUN": "bench tt one,1,0.5"}
+                                "ORDER": str(tmp_path / "order.txt"), "MARK": "one", "MEGARON_RUN": "bench tt one,1"}
     wrapper = subprocess.Popen([str(ROOT / "tools" / "bin" / "ngspice"), "-b", "deck.sp"], env=environment,
                                stdout=subprocess.DEVNULL)
     time.sleep(0.25)
@@ -95,4 +95,4 @@ def test_a_running_slot_names_the_ngspice_process_not_the_waiting_wrapper(tmp_pa
 
     # the memory still to come is judged from this process's resident size
     assert int(pid) != wrapper.pid
-    assert (gigabytes, name) == ("0.5", ["bench", "tt", "one"])
+    assert (float(gigabytes), name) == (pool.RUN_GB, ["bench", "tt", "one"])

@@ -84,9 +84,11 @@ def estimate(deck_path):
 
 
 def claim(slot, pid, gigabytes, name):
-    """Writes into a held slot the process whose memory the slot reserves."""
-    os.ftruncate(slot, 0)
-    os.pwrite(slot, f"{pid} {gigabytes} {name}\n".encode(), 0)
+    """Writes into a held slot the process whose memory the slot reserves. The new text goes in
+    before the file is cut to it, so a reader never finds the slot empty."""
+    text = f"{pid} {gigabytes} {name}\n".encode()
+    os.pwrite(slot, text, 0)
+    os.ftruncate(slot, len(text))
 
 
 class Pool:
@@ -167,13 +169,14 @@ def real_ngspice():
 
 def run_ngspice(arguments):
     """ngspice ARGUMENTS, once the pool gives it a slot; returns ngspice's exit code. The run's
-    name, minutes and memory come from MEGARON_RUN (name,minutes,gigabytes) where a bench sets
-    it, else from the deck's folder. Each run ends with a line in the ledger that MEGARON_LEDGER
-    names, if set: its name, expected minutes, seconds queued, CPU seconds and exit code."""
+    name and minutes come from MEGARON_RUN (name,minutes) where a whole-ADC bench sets it, with
+    RUN_GB of memory, else from the deck's folder. Each run ends with a line in the ledger that
+    MEGARON_LEDGER names, if set: its name, expected minutes, seconds queued, CPU seconds and
+    exit code."""
     given = os.environ.pop("MEGARON_RUN", "")
     if given:
-        name, minutes, gigabytes = given.split(",")
-        minutes, gigabytes = float(minutes), float(gigabytes)
+        name, minutes = given.split(",")
+        minutes, gigabytes = float(minutes), RUN_GB
     else:
         decks = [word for word in arguments if not word.startswith("-")]
         name, minutes, gigabytes = estimate(decks[-1]) if decks else ("ngspice", 1.0, DECK_GB)
