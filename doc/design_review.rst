@@ -4,9 +4,8 @@ Design review
 The plan was reviewed three times: against the specification before any circuit existed (DR-1
 to DR-9, and the comparator's start state added in planning), on the revised plan after the
 first landing (DR-10 to DR-14, with two cases of its own, R2-1 and R2-2, below the table), and
-on the first landing itself (L-1 to L-8), and on the drawn stage 1 (its findings on figures and
-CI, L-16 to L-21, are here; those on circuits and benches, L-9 to L-15, come with their
-repairs). Each row gives the failing case, its severity, the fix,
+on the first landing itself (L-1 to L-8), and on the drawn stage 1 (L-9 to L-21), with the
+plan revised after it (DR-15 to DR-19). Each row gives the failing case, its severity, the fix,
 the test or run that covers it and its status. "CI" is `signoff run` in `.ci/run` on the clean
 clone named in the README's results, and "sim" is
 `signoff sim signoff/megaron.toml BENCH --corner C`. Figures are given as tt / ss_cold / ff_hot.
@@ -228,6 +227,98 @@ clone named in the README's results, and "sim" is
      - a short title, with reasons beside the devices; the explanations moved to doc/design.md
      - reading the heads of cells/, benches/, netlist/, rtl/ and layout/
      - done for every file in those folders
+   * - L-9
+     - major
+     - the first stage-1 drawing is a channel: every net runs the 1,589 um row on a track of its
+       own, so switch drives carry 246 to 453 fF, each output with FBP/FBN about 800 fF and the
+       digit path 155 to 250 fF; in the whole ADC the digit came late
+     - stage 1 redrawn as a compact core of about 380 x 140 um, placed by stated coordinates,
+       nets drawn point to point, with a wiring budget for each net
+     - the extraction's wiring figures; every whole-ADC row on the extraction
+     - open: comes with the redrawn stage 1
+   * - L-10
+     - major
+     - startup, noise, settle, loops and the stage-1 layout benches rebuild the circuit from
+       ideal capacitors, switches, sources and phases, so the digit load that broke the
+       extraction in the whole ADC is absent from the threshold and residue benches
+     - the stage cells themselves, phases from clkgen behind the board's clock buffer, the
+       200 ohm source, the board's references and the next stage as load; for noise, DC phase
+       levels and holds of each feedback and CMFB capacitor's voltage
+     - those benches in CI
+     - open: not mended yet
+   * - L-11
+     - major
+     - each OTA's CMFB senses through the whole amplify phase and stores the next stage's
+       comparator kick: output CM 115 / 12 / 216 mV from VCM (CI of cae0529)
+     - the switches between Cs and the CMFB control node open on the early amplify phase; the
+       output-side switches stay with the amplify phase (DR-15)
+     - loops prints the output CM at the early phase's fall; output_cm goal
+     - open: pending (output_cm)
+   * - L-12
+     - major
+     - stage 1's digit alternates over 0.85 LSB of a slow DC staircase at ss_cold through
+       200 ohm: the latch's clear after an "above" reaches the integrating nodes
+     - the detector outputs buffered by two inverters before the latch and its clear
+     - comparator start state, 1 mV decision, thresholds and mismatch rows at three corners
+     - open: not mended yet
+   * - L-13
+     - medium
+     - the comparator threshold follows the input CM (0.94 mV/mV at ss_cold); the flash is
+       characterised only at VCM while stage 8 delivers VCM + 115 / 216 mV
+     - the flash's threshold error, systematic and 3 sigma, within 30 mV at VCM +/- 20 mV at
+       the three corners (DR-19)
+     - the comparator testbench's flash thresholds at VCM +/- 20 mV
+     - open: not measured yet
+   * - L-14
+     - medium
+     - at ss_cold about 0.3 LSB of the staircase's 0.6875 LSB depends on earlier digits, which
+       test mode folds into its step
+     - after L-11 and L-12, if the staircase still misses 0.5 LSB, force stage 1 in runs of
+       equal digits at one level to measure the term, and record it for the model
+     - `make edges` (doc/edges.md), then forced runs
+     - open: the staircase still gives 0.6875 LSB at ss_cold (doc/edges.md)
+   * - L-15
+     - medium
+     - the comparator testbench strobes once from a fresh operating point with ideal sources,
+       so it cannot see history, source impedance or CM
+     - the threshold after an opposite decision through 200 ohm (at most 0.5 mV) and the flash
+       thresholds at VCM +/- 20 mV, each a goal row at three corners
+     - testbench `comparator`
+     - open: not built yet
+   * - DR-15
+     - major
+     - opening the CMFB's output-side switches on the early phase would put their
+       level-dependent charge into the next stage's sample, 0.5 to 1 LSB of transition DNL
+     - the switches on the control-node side open on the early phase, those on the outputs'
+       side with the amplify phase
+     - loops' output CM at the early phase's fall; steps at every corner
+     - open: comes with L-11
+   * - DR-16
+     - medium
+     - DC holds on node levels in a .noise deck of the real cells give a false operating point
+       (gain from CMFB control to output CM about 1,600)
+     - holds on the voltage across each feedback and CMFB capacitor; the deck fails unless its
+       output CM is within 5 mV of the transient's
+     - noise and loops print the operating point's output CM against the transient's
+     - open: comes with L-10 (loops prints vocm_op_tr_mv, 0.05 to 0.17 mV, CI of cae0529, with
+       holds on node levels)
+   * - DR-18
+     - medium
+     - the wiring budgets left out capacitance from an output-side net to its own summing node,
+       which is extra feedback (about 0.5 LSB of transition DNL a fF), and the summed charge left
+       out the bootstrap nets
+     - a wiring row of at most 0.1 fF a side from each output-side net to its own summing node;
+       the bootstrap nets counted in the summed charge
+     - the layout's extraction figures
+     - open: comes with the redrawn stage 1 (the bootstrap nets of the feedback and VCM
+       switches are already among the nets that layout/coupling.py sums)
+   * - DR-19
+     - medium
+     - a threshold-against-CM budget for every comparator blamed the reference pair; the
+       flash's +/-VR/2 thresholds move about 2 mV/mV of CM
+     - no CM row for the stage comparators; the flash's error held at VCM +/- 20 mV
+     - the comparator testbench's flash thresholds at VCM +/- 20 mV
+     - open: comes with L-13
    * - L-16
      - medium
      - summing_charge counted a net missing from the extraction as no coupling, so a renamed
