@@ -36,9 +36,9 @@ Status of the locked rows of the specification. "CI" figures come from `.ci/run`
 clone of commit 414bff9 with an empty HOME and only the distribution's python3 on PATH: 2,413 s
 (40 minutes) on 8 cores and 295 core-minutes of ngspice, ending SIGNOFF OPEN for the whole-ADC
 configuration (everything that failed is on the pending list) and SIGNOFF PASS for
-signoff/stage1.toml. A second run on a clean clone of cae0529, which adds only documents, the
-pool's table of expected minutes and a module title, gave the same figures in 2,352 s and 289
-core-minutes. Every figure of the whole ADC and of the block testbenches is from the
+signoff/stage1.toml. Later runs on clean clones of cae0529 (documents, the pool's table of
+expected minutes, a module title) and 6756ea7 (the pool's memory figure stated once, review
+rows) gave the same verdicts in 2,352 s and 2,373 s, with 289 and 290 core-minutes. Every figure of the whole ADC and of the block testbenches is from the
 schematic. The specification binds transition_dnl, settling, pm_amplify and pm_cmfb on the
 extracted stage 1, which is drawn and signed off on its own but is not yet in the whole ADC, so
 those rows read "met on the schematic; extracted: pending".
