@@ -9,8 +9,10 @@ vdd vdd 0 {vdd}
 vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
-* +20 mV input common mode for the DH copy xc
+* input common modes 20 mV above VCM (the DH copy xc and the flash copies) and 20 mV below
+* (the flash copies)
 vc20 cm20 vcm 0.02
+vclo cmlo vcm -0.02
 * CLK: strobes at 1 ns and 21 ns (the start-state run), 9.7 ns high
 vclk clk 0 pulse(0 {vdd} 1n 0.3n 0.3n 9.7n 20n)
 
@@ -49,6 +51,29 @@ e2n f2n vcm f2d 0 -0.5
 efp fp vcm vs 0 0.5
 efn fn vcm vs 0 -0.5
 
+* flash copies at VCM - 20 mV and VCM + 20 mV, set by the bisections
+vd0lo d0lo 0 0
+vd1lo d1lo 0 0
+vd2lo d2lo 0 0
+vd0hi d0hi 0 0
+vd1hi d1hi 0 0
+vd2hi d2hi 0 0
+e0lop f0lop cmlo d0lo 0 0.5
+e0lon f0lon cmlo d0lo 0 -0.5
+e1lop f1lop cmlo d1lo 0 0.5
+e1lon f1lon cmlo d1lo 0 -0.5
+e2lop f2lop cmlo d2lo 0 0.5
+e2lon f2lon cmlo d2lo 0 -0.5
+e0hip f0hip cm20 d0hi 0 0.5
+e0hin f0hin cm20 d0hi 0 -0.5
+e1hip f1hip cm20 d1hi 0 0.5
+e1hin f1hin cm20 d1hi 0 -0.5
+e2hip f2hip cm20 d2hi 0 0.5
+e2hin f2hin cm20 d2hi 0 -0.5
+
+* clock of the flash copies, held low until their runs
+vclkf clkf 0 pulse(0 0 1n 0.3n 0.3n 9.7n 20n)
+
 * ---- devices under test; each on its own supply ammeter ----
 * DH, with ammeters on its inputs for the kickback charge
 vkhp hp hpi 0
@@ -71,6 +96,13 @@ x2 f2p f2n vrefp vrefn clk o2 o2n vdd 0 comparator_f
 * flash2 as the ADC uses it, for the start state and its current
 vsf vdd vddf 0
 xf fp fn vrefp vrefn vcm clk t0 t1 t2 vddf 0 flash2
+* the flash's comparators at VCM - 20 mV and VCM + 20 mV
+x0lo f0lop f0lon vrefn vrefp clkf o0lo o0lon vdd 0 comparator_f
+x1lo f1lop f1lon vcm vcm clkf o1lo o1lon vdd 0 comparator_f
+x2lo f2lop f2lon vrefp vrefn clkf o2lo o2lon vdd 0 comparator_f
+x0hi f0hip f0hin vrefn vrefp clkf o0hi o0hin vdd 0 comparator_f
+x1hi f1hip f1hin vcm vcm clkf o1hi o1hin vdd 0 comparator_f
+x2hi f2hip f2hin vrefp vrefn clkf o2hi o2hin vdd 0 comparator_f
 
 * every output drives about 10 fF of gates
 coph oph 0 10f
@@ -87,6 +119,12 @@ co2 o2 0 10f
 ct0 t0 0 10f
 ct1 t1 0 10f
 ct2 t2 0 10f
+co0lo o0lo 0 10f
+co1lo o1lo 0 10f
+co2lo o2lo 0 10f
+co0hi o0hi 0 10f
+co1hi o1hi 0 10f
+co2hi o2hi 0 10f
 
 .control
 set noaskquit
@@ -124,10 +162,11 @@ echo "start_ok = $&start_ok"
 echo "start_metastable_op = $&s_opm"
 destroy all
 
-* ---- bisections, all six comparators at once ----
-* Each step strobes once from precharge; 15 steps over +/-100 mV resolve 6 uV. Figures are
+* ---- bisections, all twelve comparators at once ----
+* Each step strobes once from precharge; 12 steps over +/-100 mV resolve 49 uV. Figures are
 * errors from +150, -150 mV (DH, DL) and -300, 0, +300 mV (flash T0, T1, T2).
 alter @vs[pwl] = [ 0 0 1n 0 ]
+alter @vclkf[pulse] = [ 0 $&pvdd 1n 0.3n 0.3n 9.7n 20n ]
 let lh = 0.05
 let hh = 0.25
 let ll = -0.25
@@ -140,19 +179,43 @@ let l1 = -0.1
 let h1 = 0.1
 let l2 = 0.2
 let h2 = 0.4
-repeat 15
+let l0lo = -0.4
+let h0lo = -0.2
+let l1lo = -0.1
+let h1lo = 0.1
+let l2lo = 0.2
+let h2lo = 0.4
+let l0hi = -0.4
+let h0hi = -0.2
+let l1hi = -0.1
+let h1hi = 0.1
+let l2hi = 0.2
+let h2hi = 0.4
+repeat 12
   let mh = (lh+hh)/2
   let ml = (ll+hl)/2
   let mc = (lc+hc)/2
   let m0 = (l0+h0)/2
   let m1 = (l1+h1)/2
   let m2 = (l2+h2)/2
+  let m0lo = (l0lo+h0lo)/2
+  let m1lo = (l1lo+h1lo)/2
+  let m2lo = (l2lo+h2lo)/2
+  let m0hi = (l0hi+h0hi)/2
+  let m1hi = (l1hi+h1hi)/2
+  let m2hi = (l2hi+h2hi)/2
   alter vdh dc = $&mh
   alter vdl dc = $&ml
   alter vdc dc = $&mc
   alter vd0 dc = $&m0
   alter vd1 dc = $&m1
   alter vd2 dc = $&m2
+  alter vd0lo dc = $&m0lo
+  alter vd1lo dc = $&m1lo
+  alter vd2lo dc = $&m2lo
+  alter vd0hi dc = $&m0hi
+  alter vd1hi dc = $&m1hi
+  alter vd2hi dc = $&m2hi
   tran 10p 5n 0 10p
   let n = length(time)-1
   if v(oph)[n] > vh
@@ -185,8 +248,39 @@ repeat 15
   else
     let l2 = m2
   end
+  if v(o0lo)[n] > vh
+    let h0lo = m0lo
+  else
+    let l0lo = m0lo
+  end
+  if v(o1lo)[n] > vh
+    let h1lo = m1lo
+  else
+    let l1lo = m1lo
+  end
+  if v(o2lo)[n] > vh
+    let h2lo = m2lo
+  else
+    let l2lo = m2lo
+  end
+  if v(o0hi)[n] > vh
+    let h0hi = m0hi
+  else
+    let l0hi = m0hi
+  end
+  if v(o1hi)[n] > vh
+    let h1hi = m1hi
+  else
+    let l1hi = m1hi
+  end
+  if v(o2hi)[n] > vh
+    let h2hi = m2hi
+  else
+    let l2hi = m2hi
+  end
   destroy all
 end
+alter @vclkf[pulse] = [ 0 0 1n 0.3n 0.3n 9.7n 20n ]
 let thr_h_mv = 1000*(lh+hh)/2 - 150
 let thr_l_mv = 1000*(ll+hl)/2 + 150
 let thr_h_cm_mv = 1000*((lc+hc)/2 - (lh+hh)/2)
@@ -205,6 +299,45 @@ if abs(thr_l_mv) > thr_err_mv
   let thr_err_mv = abs(thr_l_mv)
 end
 echo "thr_err_mv = $&thr_err_mv"
+
+* flash thresholds at VCM - 20 mV and VCM + 20 mV
+* A bracket that kept one of its starting bounds never saw its threshold, so its figures are
+* left out and the run fails.
+let cm_found = (l0lo gt -0.4) and (h0lo lt -0.2) and (l1lo gt -0.1) and (h1lo lt 0.1) and (l2lo gt 0.2) and (h2lo lt 0.4)
+let cm_found = cm_found and (l0hi gt -0.4) and (h0hi lt -0.2) and (l1hi gt -0.1) and (h1hi lt 0.1) and (l2hi gt 0.2) and (h2hi lt 0.4)
+if cm_found
+  let thr_f0_cm_lo_mv = 1000*(l0lo+h0lo)/2 + 300
+  let thr_f1_cm_lo_mv = 1000*(l1lo+h1lo)/2
+  let thr_f2_cm_lo_mv = 1000*(l2lo+h2lo)/2 - 300
+  let thr_f0_cm_hi_mv = 1000*(l0hi+h0hi)/2 + 300
+  let thr_f1_cm_hi_mv = 1000*(l1hi+h1hi)/2
+  let thr_f2_cm_hi_mv = 1000*(l2hi+h2hi)/2 - 300
+  echo "thr_f0_cm_lo_mv = $&thr_f0_cm_lo_mv"
+  echo "thr_f1_cm_lo_mv = $&thr_f1_cm_lo_mv"
+  echo "thr_f2_cm_lo_mv = $&thr_f2_cm_lo_mv"
+  echo "thr_f0_cm_hi_mv = $&thr_f0_cm_hi_mv"
+  echo "thr_f1_cm_hi_mv = $&thr_f1_cm_hi_mv"
+  echo "thr_f2_cm_hi_mv = $&thr_f2_cm_hi_mv"
+  let flash_cm_err_mv = abs(thr_f0_cm_lo_mv)
+  if abs(thr_f1_cm_lo_mv) > flash_cm_err_mv
+    let flash_cm_err_mv = abs(thr_f1_cm_lo_mv)
+  end
+  if abs(thr_f2_cm_lo_mv) > flash_cm_err_mv
+    let flash_cm_err_mv = abs(thr_f2_cm_lo_mv)
+  end
+  if abs(thr_f0_cm_hi_mv) > flash_cm_err_mv
+    let flash_cm_err_mv = abs(thr_f0_cm_hi_mv)
+  end
+  if abs(thr_f1_cm_hi_mv) > flash_cm_err_mv
+    let flash_cm_err_mv = abs(thr_f1_cm_hi_mv)
+  end
+  if abs(thr_f2_cm_hi_mv) > flash_cm_err_mv
+    let flash_cm_err_mv = abs(thr_f2_cm_hi_mv)
+  end
+  echo "flash_cm_err_mv = $&flash_cm_err_mv"
+else
+  echo "error: a flash threshold at VCM +/- 20 mV lies outside its 200 mV search window"
+end
 
 * ---- decision time at 1 mV above the thresholds; kickback charge of DH ----
 let xh1 = hh + 0.001
@@ -246,5 +379,7 @@ let i_comp_ua = 1e6*ih
 let i_flash_ua = 1e6*ifl
 echo "i_comp_ua = $&i_comp_ua"
 echo "i_flash_ua = $&i_flash_ua"
+destroy all
+
 .endc
 .end

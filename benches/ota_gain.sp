@@ -19,9 +19,9 @@ vid vid 0 0
 eip vip vcmx vid 0 0.5
 ein vin vcmx vid 0 -0.5
 
-x1 vip vin op1 on1 op1 on1 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd1 0 ota
-x2 vip vin op2 on2 op2 on2 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd2 0 ota_s2
-x3 vip vin op3 on3 op3 on3 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b vd3 0 ota_lsb
+x1 vip vin op1 on1 op1 on1 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b ck2 vd1 0 ota
+x2 vip vin op2 on2 op2 on2 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b ck2 vd2 0 ota_s2
+x3 vip vin op3 on3 op3 on3 vcm vbn vbnc vbp vbpc ck1 ck1b ck2 ck2b ck2 vd3 0 ota_lsb
 * DC servo on each CMFB control node (DC analysis only)
 ecm1 x1.cmc 0 vol='max(0.05, v(vbp) + 0.5*(v(op1)+v(on1)) - v(vcm))'
 ecm2 x2.cmc 0 vol='max(0.05, v(vbp) + 0.5*(v(op2)+v(on2)) - v(vcm))'

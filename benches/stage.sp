@@ -26,6 +26,7 @@ vs1l  s1l  0 pulse(0 {vdd} 105.7n 0.2n 0.2n 94.1n {per})
 bs1   s1   0 v = time < 4250n ? v(s1r) : v(s1l)
 vp2   p2   0 pulse(0 {vdd} 103.5n 0.2n 0.2n 97.3n {per})
 vp2b  p2b  0 pulse({vdd} 0 103.5n 0.2n 0.2n 97.3n {per})
+vp2e  p2e  0 pulse(0 {vdd} 103.5n 0.2n 0.2n 96.3n {per})
 
 * input, one level a conversion (changed at 150 ns of each period): eight at 0 V to settle the
 * CMFB, then conversions 1 to 16
@@ -41,7 +42,7 @@ einn inn 0 vol='v(vcm) - v(vid)/2'
 vfo force 0 pwl(0 0 3600.1n 0 3600.3n {vdd} 4200.1n {vdd} 4200.3n 0)
 vfh fdh 0 pwl(0 0 4000.1n 0 4000.3n {vdd})
 vfl fdl 0 pwl(0 0 3600.1n 0 3600.3n {vdd} 3800.1n {vdd} 3800.3n 0 4000.1n 0 4000.3n {vdd})
-x1 inp inn vop von vop von vrefp vrefn vcm vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b
+x1 inp inn vop von vop von vrefp vrefn vcm vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b p2e
 + force fdh fdl dh dl vdd 0 stage1
 cl1 vop 0 0.5p
 cl2 von 0 0.5p

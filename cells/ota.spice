@@ -41,7 +41,7 @@ xcd2 VON  VOP  sky130_fd_pr__cap_mim_m3_1 w={sqrt(15.625*k)-0.15} l={sqrt(15.625
 * is 6x better), and the output-side Ron*Cs (4.3 ns) keeps its pole at 37 MHz or more, above
 * the CMFB loop's crossover (7 to 25 MHz). The bottom plates swing only between VBP and CMC
 * (0.4 to 1.0 V): one nfet each, gate at VDD. ----
-.subckt ota_cmfb FBP FBN CMC VCM VBP CK1 CK1B CK2 CK2B VDD VSS cc=3.01 cs=6.92 wv=4 wo=8
+.subckt ota_cmfb FBP FBN CMC VCM VBP CK1 CK1B CK2 CK2B CK2E VDD VSS cc=3.01 cs=6.92 wv=4 wo=8
 xcc1 CMC FBP sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 xcc2 CMC FBN sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 xcs1 b1  t1  sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
@@ -53,13 +53,17 @@ xa2n t2 CK1  VCM VSS sky130_fd_pr__nfet_01v8 w={wv}   l=0.15 ad={0.29*wv} as={0.
 xa2p t2 CK1B VCM VDD sky130_fd_pr__pfet_01v8 w={2*wv} l=0.15 ad={0.58*wv} as={0.58*wv} pd={4*wv+0.58} ps={4*wv+0.58}
 xb1  b1 CK1  VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2  b2 CK1  VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CK2: Cs across Cc, top plate to the output's sense end (TG), bottom plate to CMC (nfet)
+* CK2: Cs across Cc, top plate to the output's sense end (TG), bottom plate to CMC (nfet).
+* The bottom-plate nfets open on CK2E, the early amplify phase, before the next stage's strobe:
+* Cs then floats and stores no comparator kick. CMC sits at a fixed level, so their channel
+* charge is the same every cycle. The output-side TGs open with CK2, after the next stage has
+* sampled, so their level-dependent charge never reaches its sample (design review DR-15).
 xc1n t1 CK2  FBP VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
 xc1p t1 CK2B FBP VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
 xc2n t2 CK2  FBN VSS sky130_fd_pr__nfet_01v8 w={wo}   l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
 xc2p t2 CK2B FBN VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.58*wo} as={0.58*wo} pd={4*wo+0.58} ps={4*wo+0.58}
-xd1  b1 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2  b2 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1  b1 CK2E CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2  b2 CK2E CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ota_cmfb
 
 * FBP/FBN carry the CMFB sense: the far ends of the outputs, joined to VOP/VON one level up.
@@ -68,20 +72,20 @@ xd2  b2 CK2  CMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * (beta 0.35 with Cin 0.36 pF), 0.58 pF next stage. Over tt, ss -20 C, ff 85 C: 74.2 to 75.0 dB
 * at VCM +/- 0.15 V, 68 to 72 dB at +/- 0.35 V; tau 3.7 to 4.2 ns; phase margin 84 deg, CMFB
 * 85 to 89 deg; a 0.73 V step settles to 0.12 mV in 31 ns at ss -20 C.
-.subckt ota VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+.subckt ota VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B CK2E VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=4
-xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
+xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B CK2E VDD VSS ota_cmfb cc=3.01 cs=6.92 wv=4 wo=8
 .ends ota
 
 * ---- stage 2: 160 uA. Cc 10 fF, Cs 50 fF per side.
-.subckt ota_s2 VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+.subckt ota_s2 VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B CK2E VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=2
-xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
+xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B CK2E VDD VSS ota_cmfb cc=2.09 cs=4.85 wv=2 wo=4
 .ends ota_s2
 
 * ---- stages 3 to 8: 80 uA. Cc 5 fF, Cs 25 fF per side (1.43 um: the MIM's minimum is 1 um).
 * Stage 8 drives only the flash (65 fF): the fastest loops, 82 deg amplify, 73 deg CMFB.
-.subckt ota_lsb VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS
+.subckt ota_lsb VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B CK2E VDD VSS
 xfc VIP VIN VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS ota_fc k=1
-xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
+xcm FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B CK2E VDD VSS ota_cmfb cc=1.43 cs=3.39 wv=1 wo=2
 .ends ota_lsb

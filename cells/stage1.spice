@@ -1,7 +1,7 @@
 * megaron-pipe stage 1 with test-mode force
 
 .subckt stage1 VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
-+ PS PSB PSE PSEB SS PA PAB FORCE FDH FDL DH DL VDD VSS
++ PS PSB PSE PSEB SS PA PAB PAE FORCE FDH FDL DH DL VDD VSS
 
 * ---- capacitors: 4 units of 0.125 pF each (7.76 um drawn, 7.91 um with the kit's edge
 * growth: 2 fF/um^2), every unit its own instance; top plate on the summing node ----
@@ -55,7 +55,7 @@ xrnp bp MM VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xrnn bn PP VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- OTA (P-side summing node on its VIN pin) ----
-xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota
+xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB PAE VDD VSS ota
 
 * ---- comparators on the stage input ----
 xch VIP VIN VREFP VREFN SS chp chn VDD VSS comparator

@@ -1,7 +1,7 @@
 * megaron-pipe stage 2
 
 .subckt stage2 VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
-+ PS PSB PSE PSEB SS PA PAB DH DL VDD VSS
++ PS PSB PSE PSEB SS PA PAB PAE DH DL VDD VSS
 
 * ---- capacitors: 2 units of 0.125 pF each (7.76 um drawn), every unit its own instance;
 * top plate on the summing node ----
@@ -47,7 +47,7 @@ xrnp bp MM VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xrnn bn PP VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- OTA (P-side summing node on its VIN pin) ----
-xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota_s2
+xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB PAE VDD VSS ota_s2
 
 * ---- comparators on the stage input; their outputs are the digit ----
 xch VIP VIN VREFP VREFN SS DH dhn VDD VSS comparator
@@ -75,6 +75,7 @@ cw_pseb PSEB VSS 35f
 cw_ss SS VSS 35f
 cw_pa PA VSS 35f
 cw_pab PAB VSS 35f
+cw_pae PAE VSS 35f
 cw_vrefp VREFP VSS 35f
 cw_vrefn VREFN VSS 35f
 cw_vcm VCM VSS 35f

@@ -1,7 +1,7 @@
 * megaron-pipe stages 3 to 8
 
 .subckt stage_lsb VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
-+ PS PSB PSE PSEB SS PA PAB DH DL VDD VSS
++ PS PSB PSE PSEB SS PA PAB PAE DH DL VDD VSS
 
 * ---- capacitors: 1 unit of 0.125 pF each (7.76 um drawn), every unit its own instance;
 * top plate on the summing node ----
@@ -41,7 +41,7 @@ xrnp bp MM VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xrnn bn PP VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- OTA (P-side summing node on its VIN pin) ----
-xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS ota_lsb
+xota xn xp VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB PAE VDD VSS ota_lsb
 
 * ---- comparators on the stage input; their outputs are the digit ----
 xch VIP VIN VREFP VREFN SS DH dhn VDD VSS comparator
@@ -69,6 +69,7 @@ cw_pseb PSEB VSS 25f
 cw_ss SS VSS 25f
 cw_pa PA VSS 25f
 cw_pab PAB VSS 25f
+cw_pae PAE VSS 25f
 cw_vrefp VREFP VSS 25f
 cw_vrefn VREFN VSS 25f
 cw_vcm VCM VSS 25f

@@ -252,23 +252,30 @@ clone named in the README's results, and "sim" is
        comparator kick: output CM 115 / 12 / 216 mV from VCM (CI of cae0529)
      - the switches between Cs and the CMFB control node open on the early amplify phase; the
        output-side switches stay with the amplify phase (DR-15)
-     - loops prints the output CM at the early phase's fall; output_cm goal
-     - open: pending (output_cm)
+     - loops prints the output CM at the early phase's fall, with phases from clkgen; output_cm
+       goal at three corners
+     - met: 9.9 / 6.9 / 13.4 mV (sim of the loops testbench on the changed cells; the run of CI
+       is in the README), stage 8 the worst (notes/ota-cmfb-kick.md)
    * - L-12
      - major
      - stage 1's digit alternates over 0.85 LSB of a slow DC staircase at ss_cold through
        200 ohm: the latch's clear after an "above" reaches the integrating nodes
      - the detector outputs buffered by two inverters before the latch and its clear
-     - comparator start state, 1 mV decision, thresholds and mismatch rows at three corners
-     - open: not mended yet
+     - comparator start state, 1 mV decision, thresholds and mismatch rows at three corners;
+       comparator_history goal (L-15)
+     - mended: start_ok 1 at three corners, 1 mV decision 0.72 / 1.34 / 0.50 ns, threshold after
+       an opposite decision through 200 ohm 0.09 / 0.05 / 0.14 mV, 0.42 / 0.19 / 0.80 mV
+       before (sim of the comparator testbench; notes/comparator-latch-buffer.md)
    * - L-13
      - medium
      - the comparator threshold follows the input CM (0.94 mV/mV at ss_cold); the flash is
        characterised only at VCM while stage 8 delivers VCM + 115 / 216 mV
      - the flash's threshold error, systematic and 3 sigma, within 30 mV at VCM +/- 20 mV at
        the three corners (DR-19)
-     - the comparator testbench's flash thresholds at VCM +/- 20 mV
-     - open: not measured yet
+     - the comparator testbench's flash thresholds at VCM +/- 20 mV (flash_common_mode) and the
+       mismatch testbench's at the same CMs over 30 draws (flash_worst_cm), goals at three corners
+     - open, pending: 24.0 / 46.7 / 11.0 mV without mismatch, worst draw 32.6 / 60.4 / 22.1 mV
+       (sim); three attempts on the flash's input devices missed (notes/flash-common-mode.md)
    * - L-14
      - medium
      - at ss_cold about 0.3 LSB of the staircase's 0.6875 LSB depends on earlier digits, which
@@ -276,15 +283,18 @@ clone named in the README's results, and "sim" is
      - after L-11 and L-12, if the staircase still misses 0.5 LSB, force stage 1 in runs of
        equal digits at one level to measure the term, and record it for the model
      - `make edges` (doc/edges.md), then forced runs
-     - open: the staircase still gives 0.6875 LSB at ss_cold (doc/edges.md)
+     - closed without forced runs: with L-11 and L-12 mended the staircase gives 0.125 / 0.375 /
+       0.25 LSB (`make edges` on the work tree of the review-repairs change, doc/edges.md), so
+       the history term was not measured
    * - L-15
      - medium
      - the comparator testbench strobes once from a fresh operating point with ideal sources,
        so it cannot see history, source impedance or CM
      - the threshold after an opposite decision through 200 ohm (at most 0.5 mV) and the flash
        thresholds at VCM +/- 20 mV, each a goal row at three corners
-     - testbench `comparator`
-     - open: not built yet
+     - testbench `history` (hist_mv) and testbench `comparator` (flash_cm_err_mv), goal rows
+       comparator_history and flash_common_mode at three corners
+     - built: history met (L-12); the flash's CM row open (L-13)
    * - DR-15
      - major
      - opening the CMFB's output-side switches on the early phase would put their
@@ -292,7 +302,8 @@ clone named in the README's results, and "sim" is
      - the switches on the control-node side open on the early phase, those on the outputs'
        side with the amplify phase
      - loops' output CM at the early phase's fall; steps at every corner
-     - open: comes with L-11
+     - done: the bottom-plate switches of Cs take the early phase (pin CK2E of the OTA, PAE of
+       the stages), the output-side gates the amplify phase; figures in L-11 and steps in CI
    * - DR-16
      - medium
      - DC holds on node levels in a .noise deck of the real cells give a false operating point
@@ -318,7 +329,7 @@ clone named in the README's results, and "sim" is
        flash's +/-VR/2 thresholds move about 2 mV/mV of CM
      - no CM row for the stage comparators; the flash's error held at VCM +/- 20 mV
      - the comparator testbench's flash thresholds at VCM +/- 20 mV
-     - open: comes with L-13
+     - built, open with L-13: no CM row for the stage comparators
    * - L-16
      - medium
      - summing_charge counted a net missing from the extraction as no coupling, so a renamed

@@ -530,10 +530,12 @@ def comparator(name):
         ("trb", "n", "rb", "ck", "VSS", "VSS", 0.545, 0.15),
         ("na", "n", "xa", "xb", "da", "VSS", 2, 0.15),
         ("dan", "n", "ya", "xa", "VSS", "VSS", 0.84, 0.15),
+        ("b1an", "n", "setb", "ya", "VSS", "VSS", 0.42, 0.15),
         ("pa", "p", "xa", "xb", "VDD", "VDD", 1, 0.15),
         ("ca", "p", "xa", "ck", "VDD", "VDD", 0.5, 0.15),
         ("cc", "p", "da", "ck", "VDD", "VDD", 0.5, 0.15),
         ("dap", "p", "ya", "xa", "VDD", "VDD", 0.42, 0.15),
+        ("b1ap", "p", "setb", "ya", "VDD", "VDD", 0.84, 0.15),
     ]
     side_b = [
         ("sb", "n", "db", "VIN", "sb", "VSS", 4, 0.5, 4),
@@ -542,44 +544,50 @@ def comparator(name):
         ("tra", "n", "ra", "ck", "VSS", "VSS", 0.545, 0.15),
         ("nb", "n", "xb", "xa", "db", "VSS", 2, 0.15),
         ("dbn", "n", "yb", "xb", "VSS", "VSS", 0.84, 0.15),
+        ("b1bn", "n", "resetb", "yb", "VSS", "VSS", 0.42, 0.15),
         ("pb", "p", "xb", "xa", "VDD", "VDD", 1, 0.15),
         ("cb", "p", "xb", "ck", "VDD", "VDD", 0.5, 0.15),
         ("cd", "p", "db", "ck", "VDD", "VDD", 0.5, 0.15),
         ("dbp", "p", "yb", "xb", "VDD", "VDD", 0.42, 0.15),
+        ("b1bp", "p", "resetb", "yb", "VDD", "VDD", 0.84, 0.15),
     ]
     middle = [
         ("ib1n", "n", "ckb", "CLK", "VSS", "VSS", 0.42, 0.15),
         ("ib2n", "n", "ck", "ckb", "VSS", "VSS", 0.84, 0.15),
+        ("b2an", "n", "set", "setb", "VSS", "VSS", 0.42, 0.15),
+        ("b2bn", "n", "reset", "resetb", "VSS", "VSS", 0.42, 0.15),
         ("rn1", "n", "clr", "ckb", "VSS", "VSS", 0.42, 0.15),
-        ("rn2", "n", "clr", "ya", "VSS", "VSS", 0.42, 0.15),
-        ("rn3", "n", "clr", "yb", "VSS", "VSS", 0.42, 0.15),
-        ("pn1", "n", "p", "yb", "VSS", "VSS", 0.42, 0.15),
+        ("rn2", "n", "clr", "set", "VSS", "VSS", 0.42, 0.15),
+        ("rn3", "n", "clr", "reset", "VSS", "VSS", 0.42, 0.15),
+        ("pn1", "n", "p", "reset", "VSS", "VSS", 0.42, 0.15),
         ("pn2", "n", "p", "clr", "VSS", "VSS", 0.42, 0.15),
         ("pn3", "n", "p", "n", "VSS", "VSS", 0.42, 0.15),
-        ("nn1", "n", "n", "ya", "VSS", "VSS", 0.42, 0.15),
+        ("nn1", "n", "n", "set", "VSS", "VSS", 0.42, 0.15),
         ("nn2", "n", "n", "p", "VSS", "VSS", 0.42, 0.15),
         ("oan", "n", "OP", "n", "VSS", "VSS", 0.84, 0.15),
         ("obn", "n", "ON", "p", "VSS", "VSS", 0.84, 0.15),
         ("ib1p", "p", "ckb", "CLK", "VDD", "VDD", 0.84, 0.15),
         ("ib2p", "p", "ck", "ckb", "VDD", "VDD", 1.68, 0.15),
+        ("b2ap", "p", "set", "setb", "VDD", "VDD", 0.84, 0.15),
+        ("b2bp", "p", "reset", "resetb", "VDD", "VDD", 0.84, 0.15),
         ("rp1", "p", "r1", "ckb", "VDD", "VDD", 0.84, 0.15),
-        ("rp2", "p", "r2", "ya", "r1", "VDD", 0.84, 0.15),
-        ("rp3", "p", "clr", "yb", "r2", "VDD", 0.84, 0.15),
+        ("rp2", "p", "r2", "set", "r1", "VDD", 0.84, 0.15),
+        ("rp3", "p", "clr", "reset", "r2", "VDD", 0.84, 0.15),
         ("pp1", "p", "p1", "n", "VDD", "VDD", 0.84, 0.15),
         ("pp2", "p", "p2", "clr", "p1", "VDD", 0.84, 0.15),
-        ("pp3", "p", "p", "yb", "p2", "VDD", 0.84, 0.15),
+        ("pp3", "p", "p", "reset", "p2", "VDD", 0.84, 0.15),
         ("np1", "p", "n1", "p", "VDD", "VDD", 0.84, 0.15),
-        ("np2", "p", "n", "ya", "n1", "VDD", 0.84, 0.15),
+        ("np2", "p", "n", "set", "n1", "VDD", 0.84, 0.15),
         ("oap", "p", "OP", "n", "VDD", "VDD", 1.68, 0.15),
         ("obp", "p", "ON", "p", "VDD", "VDD", 1.68, 0.15),
     ]
     # Each twin pair shares neighbouring tracks, so both risers have the same length; the
     # latch nodes take the lowest pair, where the risers are shortest
     order = []
-    for a, b in (("xa", "xb"), ("da", "db"), ("ya", "yb"), ("sa", "sb"), ("rb", "ra"),
-                 ("VIP", "VIN"), ("VRN", "VRP")):
+    for a, b in (("xa", "xb"), ("da", "db"), ("ya", "yb"), ("setb", "resetb"), ("sa", "sb"),
+                 ("rb", "ra"), ("VIP", "VIN"), ("VRN", "VRP")):
         order += [a, b, None]
-    order += spaced("ck ckb CLK clr r1 r2 p1 p2 n1 n p OP ON VDD VSS".split())
+    order += spaced("ck ckb CLK clr set reset r1 r2 p1 p2 n1 n p OP ON VDD VSS".split())
     return leaf(name, "VIP VIN VRP VRN CLK OP ON VDD VSS".split(),
                 side_a + middle + side_b[::-1], order=order)
 
@@ -669,7 +677,7 @@ def ota_fc(name, k):
 
 
 def ota_cmfb(name, cc, cs, wv, wo):
-    return leaf(name, "FBP FBN CMC VCM VBP CK1 CK1B CK2 CK2B VDD VSS".split(), [
+    return leaf(name, "FBP FBN CMC VCM VBP CK1 CK1B CK2 CK2B CK2E VDD VSS".split(), [
         ("cc1", "c", "CMC", "FBP", cc),
         ("cc2", "c", "CMC", "FBN", cc),
         ("cs1", "c", "b1", "t1", cs),
@@ -680,8 +688,8 @@ def ota_cmfb(name, cc, cs, wv, wo):
         ("b2", "n", "b2", "CK1", "VBP", "VSS", 1, 0.15),
         ("c1n", "n", "t1", "CK2", "FBP", "VSS", wo, 0.15),
         ("c2n", "n", "t2", "CK2", "FBN", "VSS", wo, 0.15),
-        ("d1", "n", "b1", "CK2", "CMC", "VSS", 1, 0.15),
-        ("d2", "n", "b2", "CK2", "CMC", "VSS", 1, 0.15),
+        ("d1", "n", "b1", "CK2E", "CMC", "VSS", 1, 0.15),
+        ("d2", "n", "b2", "CK2E", "CMC", "VSS", 1, 0.15),
         ("a1p", "p", "t1", "CK1B", "VCM", "VDD", 2 * wv, 0.15),
         ("a2p", "p", "t2", "CK1B", "VCM", "VDD", 2 * wv, 0.15),
         ("c1p", "p", "t1", "CK2B", "FBP", "VDD", 2 * wo, 0.15),
@@ -693,10 +701,10 @@ def ota(name):
     """The folded cascode left of its CMFB; the inputs attribute gives the left ends of the
     VIP and VIN tracks, which are no ports."""
     fc = ota_fc("s1_ota_fc_core", 4)
-    block = parent(name, "VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS".split(), [
+    block = parent(name, "VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B CK2E VDD VSS".split(), [
         (fc, "VOP VON cmc VBN VBNC VBP VBPC VDD VDD VSS"),
         (ota_cmfb("s1_ota_cmfb_core", 3.01, 6.92, 4, 8),
-         "FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B VDD VSS"),
+         "FBP FBN cmc VCM VBP CK1 CK1B CK2 CK2B CK2E VDD VSS"),
     ], order=["VSS", "VDD", None, None, "VOP", None, "VON", None, None, "FBP", "cmc", "FBN",
               None, None] + spaced("VBN VBNC VBP VBPC VCM".split()))
     block.inputs = {}
@@ -816,14 +824,14 @@ def cap_array(name, side=7.76, spacing=6):
 # ---- stage 1 ----
 
 PORTS = ("VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC PS PSB PSE PSEB SS "
-         "PA PAB FORCE FDH FDL DH DL VDD VSS").split()
+         "PA PAB PAE FORCE FDH FDL DH DL VDD VSS").split()
 
 # The ports of the core's parts that leave it, and the stage's nets on them
 CORE_PORTS = {
     "caps": ("ap bp an bn VSS", "ap bp an bn VSS"),
     "pse": ("PSE VCMX VSS", "PSE VCMX VSS"),
-    "ota": ("VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS",
-            "VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB VDD VSS"),
+    "ota": ("VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B CK2E VDD VSS",
+            "VOP VON FBP FBN VCM VBN VBNC VBP VBPC PS PSB PA PAB PAE VDD VSS"),
 }
 
 

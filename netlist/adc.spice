@@ -4,15 +4,15 @@
 xbias IBIAS vbn vbnc vbp vbpc vcmx VDD VSS bias
 xclk CLK p1 p1b p1e p1eb s1 p2 p2b p2e p2eb s2 VDD VSS clkgen
 * stage 1 samples the input in P1 and amplifies in P2; every stage's FBP/FBN joins its VOP/VON here
-x1 VINP VINN r1p r1n r1p r1n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b force fdh fdl dh1 dl1 VDD VSS stage1
+x1 VINP VINN r1p r1n r1p r1n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b p2e force fdh fdl dh1 dl1 VDD VSS stage1
 * stage 2 samples stage 1's residue in P2 and amplifies in P1
-x2 r1p r1n r2p r2n r2p r2n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh2 dl2 VDD VSS stage2
-x3 r2p r2n r3p r3n r3p r3n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh3 dl3 VDD VSS stage_lsb
-x4 r3p r3n r4p r4n r4p r4n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh4 dl4 VDD VSS stage_lsb
-x5 r4p r4n r5p r5n r5p r5n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh5 dl5 VDD VSS stage_lsb
-x6 r5p r5n r6p r6n r6p r6n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh6 dl6 VDD VSS stage_lsb
-x7 r6p r6n r7p r7n r7p r7n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b dh7 dl7 VDD VSS stage_lsb
-x8 r7p r7n r8p r8n r8p r8n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b dh8 dl8 VDD VSS stage_lsb
+x2 r1p r1n r2p r2n r2p r2n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b p1e dh2 dl2 VDD VSS stage2
+x3 r2p r2n r3p r3n r3p r3n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b p2e dh3 dl3 VDD VSS stage_lsb
+x4 r3p r3n r4p r4n r4p r4n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b p1e dh4 dl4 VDD VSS stage_lsb
+x5 r4p r4n r5p r5n r5p r5n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b p2e dh5 dl5 VDD VSS stage_lsb
+x6 r5p r5n r6p r6n r6p r6n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b p1e dh6 dl6 VDD VSS stage_lsb
+x7 r6p r6n r7p r7n r7p r7n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p1 p1b p1e p1eb s1 p2 p2b p2e dh7 dl7 VDD VSS stage_lsb
+x8 r7p r7n r8p r8n r8p r8n VREFP VREFN VCM vcmx vbn vbnc vbp vbpc p2 p2b p2e p2eb s2 p1 p1b p1e dh8 dl8 VDD VSS stage_lsb
 * the flash samples stage 8's residue in P1 and decides at S1, like an odd stage
 xflash r8p r8n VREFP VREFN VCM s1 t0 t1 t2 VDD VSS flash2
 * estimated wire loads of the digit lines to adc_logic, which runs in a strip beside the stages

@@ -19,16 +19,17 @@ POLL_SECONDS = 1
 # Expected minutes of ngspice a run, by bench and corner, from the CI run that the README cites.
 # They only order the queue; a bench that is missing here counts as one minute.
 MINUTES = {
-    "loops": {"tt": 11.5, "ss_cold": 11.5, "ff_hot": 11.5},
+    "loops": {"tt": 13.0, "ss_cold": 13.0, "ff_hot": 13.0},
     "settle": {"ss_cold": 12.3},
     "residue": {"tt": 1.9, "ss_cold": 1.8, "ff_hot": 1.4},
     "ota_gain": {"tt": 1.8, "ss_cold": 0.22, "ff_hot": 1.5},
     "threshold": {"tt": 1.6, "ss_cold": 1.5, "ff_hot": 1.5},
-    "comparator": {"tt": 1.3, "ss_cold": 1.3, "ff_hot": 1.3},
-    "noise": {"tt": 0.17, "ss_cold": 0.14, "ff_hot": 0.18},
-    "startup": {"tt": 0.17, "ss_cold": 0.16, "ff_hot": 0.21},
+    "comparator": {"tt": 5.0, "ss_cold": 5.5, "ff_hot": 5.0},
+    "history": {"tt": 2.5, "ss_cold": 2.5, "ff_hot": 2.5},
+    "noise": {"tt": 3.3, "ss_cold": 3.1, "ff_hot": 3.3},
+    "startup": {"tt": 6.0, "ss_cold": 7.0, "ff_hot": 5.4},
     "clkgen": {"tt": 0.12, "ss_cold": 0.11, "ff_hot": 0.12},
-    "mismatch": {"tt": 0.1, "ss_cold": 0.1, "ff_hot": 0.1},
+    "mismatch": {"tt": 0.25, "ss_cold": 0.25, "ff_hot": 0.25},
 }
 GIGABYTES = {"loops": 1.8, "settle": 1.6}
 DECK_GB = 0.5

@@ -57,22 +57,28 @@ precharges while it is low; its latch holds the digit while precharging.
 ```
 .subckt bias IBIAS VBN VBNC VBP VBPC VCMX VDD VSS
 .subckt clkgen CLK P1 P1B P1E P1EB S1 P2 P2B P2E P2EB S2 VDD VSS
-.subckt ota VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B VDD VSS  (stage 1 size)
+.subckt ota VIP VIN VOP VON FBP FBN VCM VBN VBNC VBP VBPC CK1 CK1B CK2 CK2B CK2E VDD VSS  (stage 1 size)
 .subckt ota_s2 ... , .subckt ota_lsb ...                                           (same ports, in cells/ota.spice)
 .subckt comparator VIP VIN VRP VRN CLK OP ON VDD VSS
 .subckt stage1 VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
-+       PS PSB PSE PSEB SS PA PAB FORCE FDH FDL DH DL VDD VSS
++       PS PSB PSE PSEB SS PA PAB PAE FORCE FDH FDL DH DL VDD VSS
 .subckt stage2 VIP VIN VOP VON FBP FBN VREFP VREFN VCM VCMX VBN VBNC VBP VBPC
-+       PS PSB PSE PSEB SS PA PAB DH DL VDD VSS                                   (stage_lsb the same)
++       PS PSB PSE PSEB SS PA PAB PAE DH DL VDD VSS                               (stage_lsb the same)
 .subckt flash2 VIP VIN VREFP VREFN VCM CLK T0 T1 T2 VDD VSS
 ```
 
 - `ota`: VIP/VIN inputs (summing nodes), VOP/VON outputs, FBP/FBN the far ends of the outputs
   where the CMFB senses them. CMFB holds (VOP+VON)/2 at VCM. CK1 is
   the stage's sampling phase (CMFB capacitors refreshed from VCM and a bias level), CK2 its
-  amplify phase. Sizes: stage 1 about 300 uA, stage 2 about 150 uA, stages 3 to 8 about 80 uA.
+  amplify phase and CK2E the early amplify phase. The switches between the refreshed capacitors
+  and the CMFB control node open when CK2E falls, before the next stage's strobe, so the
+  comparators' kick is never stored; the output-side switches open with CK2, after the next
+  stage has sampled, so their level-dependent charge stays out of its sample. Sizes: stage 1 about 300 uA, stage 2 about 150 uA, stages 3 to 8 about 80 uA.
 - `comparator`: OP = 1 when (VIP - VIN) > (VRP - VRN)/4, decided at CLK rise; ON is its
   complement. At every CLK rise OP starts at 0 (ON at 1); an undecided comparator leaves it so.
+  The SR latch and its clear take the detector outputs through two inverters each, so the
+  latch's flip never reaches the integrating nodes and the next threshold does not depend on
+  the last decision.
   Stages connect (VRP, VRN) = (VREFP, VREFN) for the +VR/4 threshold (DH) and (VREFN, VREFP)
   for -VR/4 (DL): a reference pair centred on VCM like the signal (the first contract's
   (VREFP, VCM) with a ratio of 1/2 missed by up to 142 mV at ss_cold, notes/comparator-reference-cm.md).
@@ -80,8 +86,8 @@ precharges while it is low; its latch holds the digit while precharging.
 - Stage FBP/FBN: the feedback switches and the OTA's CMFB sense sit on FBP/FBN, and the top
   joins them to VOP/VON, so the loop testbench can cut both loops of the real cell there.
 - Stage phases: PS/PSB the sampling phase, PSE/PSEB its early copy (summing-node switch), SS its
-  strobe, PA/PAB the amplify phase. Odd stages: PS = P1, PSE = P1E, SS = S1, PA = P2. Even
-  stages: the P2 set, and PA = P1. The flash takes CLK = S1.
+  strobe, PA/PAB the amplify phase, PAE its early copy (the CMFB's sense). Odd stages: PS = P1,
+  PSE = P1E, SS = S1, PA = P2, PAE = P2E. Even stages: the P2 set, PA = P1 and PAE = P1E. The flash takes CLK = S1.
 - Digits are thermometer: DH = (Vin > +VR/4), DL = (Vin > -VR/4), d = DH + DL - 1. In amplify,
   per side: d = -1: Ca feeds back, Cb to the VREFN-side level; d = 0: Cb feeds back, Ca to VCM;
   d = +1: Ca feeds back, Cb to the VREFP-side level (P side: VREFP for +1; N side the other).
@@ -177,11 +183,25 @@ lower of the two signs. The SC CMFB has no DC path, so its control node is held 
 with the settled loop's own relation, V(CMC) = VBP + (Vocm - VCM), which leaves the differential
 gain untouched.
 
-The noise testbench is an estimate, not a transient noise run. Each part's noise is integrated
-from 10 kHz to 10 GHz by .noise at its own operating point, referred to the ADC input and summed
-in power. The sampling network of a side is an nfet (W 10, L 0.15 um, gate at VDD) standing in
-for the bootstrapped input switch, the side's two capacitors and the summing-node switch. The
-amplify network is the OTA in its amplify state with the next stage's load, at the operating
-point that the loop testbench uses. Stage k's sampling noise is divided by 2^(k-1) and its
-amplify noise by 2^k; stages 3 to 8 use stage 3's figures. KLU is not used because it breaks
-.noise.
+The single-block testbenches of the locked rows (startup, noise, settle, loops, and stage 1's
+threshold and residue) run the stage cells themselves on the board above: phases from clkgen
+behind the board's clock buffer, the input through 200 ohm on each side, the references through
+10 ohm with 100 nF and the bias through 10 Mohm with 2 pF. Each stage under test is loaded by its
+next stage, with 20 fF on every digit line.
+
+The loop testbench settles each chain for four cycles from an operating point, then reads the
+output CM where the early amplify phase falls (the next stage's sample) and the holds 1 ns
+before. Until 1 ns into that transient each CMFB control node is held at its outputs' CM plus
+VBP - VCM, the balance of the switched-capacitor CMFB, so that the loops start near their
+settled state. For the loop runs, DC-only holds (1 GH in series with a switch) keep the voltage
+across the capacitor in feedback and across the CMFB capacitors, never a node's level, so both
+loops stay closed at DC. The margins are printed only if the operating point puts every output
+CM within 5 mV of the transient's.
+
+The noise testbench is an estimate, not a transient noise run. After a settled transient the
+board clock is held at DC for a sampling and an amplify operating point, with the boosted gates
+and latches held at their transient levels and the same capacitor-voltage holds as the loop
+testbench. Each part's noise, the switches' own included, is integrated from 10 kHz to 10 GHz by
+.noise, referred to the ADC input and summed in power. Stage k's sampling noise is divided by
+2^(k-1) and its amplify noise by 2^k; stages 3 to 8 use stage 3's figures. KLU is not used
+because it breaks .noise.
