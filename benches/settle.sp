@@ -10,7 +10,7 @@ megaron-pipe settle: stage-1 residue at the end of amplify, stage 2 as its load
 .include $ROOT/benches/board.spice
 * KLU halves the run, but alone it found no operating point at 85 C: the bootstrap and CMFB
 * capacitor nodes float at DC. rshunt puts 1 Tohm from every node to ground (at most 1.6 pA),
-* and -20 C gives the same error_lsb with it as without (notes/settle-board-stage3.md).
+* and at -20 C error_lsb is that of the SPARSE run without it (notes/settle-board-stage3.md).
 .options method=gear klu rshunt=1e12
 
 vdd vdd 0 {vdd}

@@ -245,7 +245,11 @@ clone named in the README's results, and "sim" is
        200 ohm source, the board's references and the next stage as load; for noise, DC phase
        levels and holds of each feedback and CMFB capacitor's voltage
      - those benches in CI
-     - open: not mended yet
+     - mended: each runs the stage cells on the board (doc/design.md, Benches); startup
+       11.8 / 9.2 / 15.2 mV, noise 243 / 236 / 256 uV, settle 0.0103 and 0.0041 LSB, threshold
+       14.0 / 10.0 / 7.9 mV on the extraction (sims of the changed testbenches); residue_gain on
+       the extraction now misses at ss_cold and ff_hot, 0.271 / 0.303 / 0.307 mV against 0.3,
+       open for the redrawn stage 1 (notes/layout-benches-board.md)
    * - L-11
      - major
      - each OTA's CMFB senses through the whole amplify phase and stores the next stage's
@@ -311,8 +315,9 @@ clone named in the README's results, and "sim" is
      - holds on the voltage across each feedback and CMFB capacitor; the deck fails unless its
        output CM is within 5 mV of the transient's
      - noise and loops print the operating point's output CM against the transient's
-     - open: comes with L-10 (loops prints vocm_op_tr_mv, 0.05 to 0.17 mV, CI of cae0529, with
-       holds on node levels)
+     - done: loops and noise hold the voltage across the capacitor in feedback and across the
+       CMFB capacitors and print no figure unless vocm_op_tr_mv is at most 5 mV; 0.15 to
+       0.17 mV in loops and 0.09 to 0.17 mV in noise (sims of the changed testbenches)
    * - DR-18
      - medium
      - the wiring budgets left out capacitance from an output-side net to its own summing node,

@@ -17,9 +17,9 @@ moves INL rather than DNL) and a 2-bit flash; full scale 1.2 Vpp differential.
 ```
 
 Each stage has a pfet-input folded-cascode OTA with switched-capacitor CMFB (input common mode
-VCMX = 0.2 V), two StrongARM comparators with SR latches that start each decision at "below",
-and CMOS decode gated by the amplify phase that breaks one switch path before it makes the
-next. Stage 1 samples the moving input through bootstrapped transmission gates, and every
+VCMX = 0.2 V), whose sensing stops on the early amplify phase, before the next stage's strobe,
+two StrongARM comparators with buffered SR latches that start each decision at "below", and
+CMOS decode gated by the amplify phase that breaks one switch path before it makes the next. Stage 1 samples the moving input through bootstrapped transmission gates, and every
 switch inside an amplify loop is bootstrapped too. Stages 2 to 8 sample a level that the stage
 before holds, through plain transmission gates sized to settle it, and every OTA's outputs are
 reset to VCM by plain gates. Stage 1 latches the test-mode force at its strobe. Stage 1 is drawn
@@ -32,7 +32,12 @@ testbenches build exactly that board.
 
 ## Results
 
-Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
+Status of the locked rows of the specification. The review repairs (commit e19a50f: the CMFB
+stops sensing on the early amplify phase, buffered comparator latches, the block testbenches on
+the stage cells and the board) were run in CI on a clean clone, but that run had not finished
+when this page was written, so rows marked "sim" come from single runs of the changed
+testbenches (`signoff sim`) on the changed cells, and the whole-ADC rows still show the CI of
+414bff9 on the cells before the repairs. "CI" figures come from `.ci/run` on a clean
 clone of commit 414bff9 with an empty HOME and only the distribution's python3 on PATH: 2,413 s
 (40 minutes) on 8 cores and 295 core-minutes of ngspice, ending SIGNOFF OPEN for the whole-ADC
 configuration (everything that failed is on the pending list) and SIGNOFF PASS for
@@ -45,15 +50,15 @@ those rows read "met on the schematic; extracted: pending".
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.5 / 84.5 / 82.2 deg | CI | met on the schematic; extracted: pending |
-| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.7 / 72.8 / 87.5 deg | CI | met on the schematic; extracted: pending |
-| noise: input-referred, .noise estimate at 85 C | <= 350 uV | 249 / 245 / 253 uV | CI | met (an estimate) |
-| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0161 LSB at -20 C, 0.0038 LSB at 85 C | CI | met on the schematic; extracted: pending |
-| startup: output CM error of each OTA size 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 4.7 / 3.2 / 8.2 mV | CI | met |
-| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.70 / 0.89 / 0.61 LSB | CI | met |
-| enob, tt | >= 8.5 bits | 9.83 bits (ss_cold 9.65, ff_hot 9.79) | CI | met |
-| power at tt, converting the sine | <= 4 mW | 2.00 mW | CI | met |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI | met on the schematic; extracted: pending |
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.4 / 84.6 / 82.1 deg | sim (loops) | met on the schematic; extracted: pending |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.9 / 74.1 / 87.4 deg | sim (loops) | met on the schematic; extracted: pending |
+| noise: input-referred, .noise estimate at 85 C, the stage cells with their switches | <= 350 uV | 243 / 236 / 256 uV | sim (noise) | met (an estimate) |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0103 LSB at -20 C, 0.0041 LSB at 85 C | sim (settle) | met on the schematic; extracted: pending |
+| startup: output CM error of each stage type 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 11.8 / 9.2 / 15.2 mV | sim (startup) | met |
+| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.70 / 0.89 / 0.61 LSB | CI of 414bff9 | met before the review repairs |
+| enob, tt | >= 8.5 bits | 9.83 bits (ss_cold 9.65, ff_hot 9.79) | CI of 414bff9 | met before the review repairs |
+| power at tt, converting the sine | <= 4 mW | 2.00 mW | CI of 414bff9 | met before the review repairs |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI of 414bff9 | met on the schematic before the review repairs; extracted: pending |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
@@ -66,23 +71,26 @@ The project's own rows (goals, held at every corner where they run):
 | row | goal | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
 | overrange_wrap: overrange codes on the wrong side of mid-scale (converted in the sine's runs) | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
-| output_cm: output CM of every stage type in the loop run | <= 20 mV | 115 / 12 / 216 mV | CI | pending: the next stage's comparators kick the outputs and the CMFB stores it |
-| tail_current (loop run), from a copy of the tail device | >= 120 uA | 163 / 161 / 165 uA | CI | met |
-| offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws | <= 10 mV | DH 7.19 / 7.83 / 9.25, DL 7.11 / 7.43 / 8.80 mV | CI | met |
-| flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws; flash_worst | within +/-30 mV | extremes T0 -24.7 (ss_cold), T1 14.7 (ff_hot), T2 28.0 mV (ss_cold); worst draw 25.3 mV (tt) | CI | met |
-| comparator_start, comparator_decision: start state and decision for 1 mV (architecture section 1 and 5) | 1, <= 2 ns | 1 / 1 / 1; 0.69 / 1.30 / 0.45 ns | CI | met |
+| output_cm: output CM of every stage type where the early amplify phase falls (the next stage's sample) | <= 20 mV | 9.9 / 6.9 / 13.4 mV | sim (loops) | met; was 115 / 12 / 216 mV before the CMFB stopped sensing on the early phase |
+| tail_current (loop run), from a copy of the tail device | >= 120 uA | 164 / 162 / 166 uA | sim (loops) | met |
+| offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws | <= 10 mV | DH 7.17 / 7.87 / 9.24, DL 7.69 / 7.99 / 9.89 mV | sim (mismatch) | met |
+| flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws; flash_worst | within +/-30 mV | extremes T0 -24.7 (ss_cold), T1 14.7 (ff_hot), T2 28.0 mV (ss_cold); worst draw 25.3 mV (tt) | CI of 414bff9 | met; the mismatch testbench on the buffered latch met them too (sim) |
+| comparator_start, comparator_decision: start state and decision for 1 mV (architecture section 1 and 5) | 1, <= 2 ns | 1 / 1 / 1; 0.72 / 1.34 / 0.50 ns | sim (comparator) | met |
+| comparator_history: stage-1 threshold after an "above" minus after a "below", through 200 ohm | <= 0.5 mV | 0.09 / 0.05 / 0.14 mV | sim (history) | met |
+| flash_common_mode: flash threshold error at VCM +/- 20 mV, no mismatch | <= 30 mV | 24.0 / 46.7 / 11.0 mV | sim (comparator) | pending at ss_cold (notes/flash-common-mode.md) |
+| flash_worst_cm: worst of 30 draws at VCM +/- 20 mV | <= 30 mV | 32.6 / 60.4 / 22.1 mV | sim (mismatch) | pending at tt and ss_cold |
 | clock_nonoverlap, clock_early_fall, clock_strobe_delay, clock_strobe_to_phase | >= 2.5, 1, 0.5, 3 ns | lowest 3.32, 1.41, 0.67, 4.08 ns (all at ff_hot) | CI | met |
 | ota_gain_s1_015, ota_gain_s1_035, ota_gain_s2_015, ota_gain_lsb_015 | >= 72, 61, 66, 60 dB | lowest 74.2 (ff_hot), 68.2 (ss_cold), 74.2, 74.2 dB (ff_hot) | CI | met |
-| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.6875 / 0.125 LSB | `make edges` on 7037020 (doc/edges.md) | pending at ss_cold; not run in CI |
+| edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.375 / 0.25 LSB | `make edges` on the work tree of e19a50f (doc/edges.md) | met; not run in CI |
 
 Stage 1's layout, from `signoff run signoff/stage1.toml` in the same CI run (compact floorplan, extracted):
 
 | item | figure (tt / ss_cold / ff_hot) | limit | status |
 |---|---|---|---|
 | drc (KLayout deck and Magic), lvs | 0 errors; match | zero errors, a match | met |
-| comparator_threshold: larger systematic error of DH and DL | 14.9 / 7.9 / 3.1 mV | <= 30 mV | met |
+| comparator_threshold: larger systematic error of DH and DL | 14.0 / 10.0 / 7.9 mV (sim, on the board) | <= 30 mV | met |
 | summing_charge: digit-dependent charge onto the summing nodes, P minus N (design review DR-12) | 0 / 0 / 0 aC | <= 50 aC | met |
-| residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.259 / 0.242 / 0.284 mV | <= 0.3 mV | met |
+| residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.271 / 0.303 / 0.307 mV (sim, on the board; 0.259 / 0.242 / 0.284 mV with the earlier ideal testbench, CI of 414bff9) | <= 0.3 mV | pending at ss_cold and ff_hot (notes/layout-benches-board.md) |
 | area | 367,587 um2 (1,589 x 231 um) | | |
 
 The threshold ramp now covers 30 mV about the schematic's threshold, and a threshold of the
@@ -115,8 +123,9 @@ Block figures (tt / ss_cold / ff_hot):
 
 The crossed corners (ss at 1.98 V, ff at 1.62 V, sf and fs at 1.62 V and -20 C, the passives
 against the devices) are in doc/crossings.md, from `make crossings`. It was last run before the
-wire-load estimates (the page names its runs); this landing changed no cell and did not run it
-again. Its misses (the output CM above, the stage-1 OTA gain and the flash thresholds at ff,
+wire-load estimates (the page names its runs). The review repairs changed the OTA's CMFB, the
+comparators and the block testbenches, and `make crossings` was not run again for them, so that
+page does not show the changed cells. Its misses (the output CM above, the stage-1 OTA gain and the flash thresholds at ff,
 1.62 V, 85 C) are on `signoff/pending`.
 
 ## Commands
@@ -177,6 +186,13 @@ warm-up conversions and then its part of the record, with `reltol = 2e-3`
 (notes/sim-clkgen.md). The sine's runs convert the overrange levels after their sine samples,
 so the overrange inputs need no warm-up of their own, and one steps run holds both test-mode
 transitions at every corner. The normal-mode staircases run only in `make edges`.
+
+The review repairs made the block testbenches heavier, because they now carry the stage cells,
+the clock generator and the next stage: in their single runs (sim, on a shared machine) loops
+took about 13, startup 6, noise 3, settle 10.5, comparator 5 and history 1 ngspice minutes a
+corner, and stage 1's threshold and residue on the extraction 5 and 5.5, with the mismatch
+testbench at about 2.7 times its earlier time. The table below is still that of the CI run of
+414bff9, before them.
 
 CPU time of every ngspice run of the CI run named above, as `make test` printed it, in
 core-minutes:

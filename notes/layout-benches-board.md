@@ -93,7 +93,7 @@ ngspice CPU minutes a run (the old testbench's were run by hand on the same mach
 | threshold, old | 3.0 | 2.7 | 2.8 |
 | threshold, board | 5.0 | 5.9 | 4.6 |
 | residue, old | 2.6 | 2.4 | 2.6 |
-| residue, board | 5.6 | 5.7 | 5.6 |
+| residue, board | 5.6 | 5.2 | 4.8 |
 
 The residue testbench keeps the default tolerances with a 2 ns step cap. With a 0.5 ns cap it
 gave 0.272 and 0.305 mV at tt and ss_cold (0.271 and 0.303 with 2 ns), in 6.5 and 6.6 minutes.
