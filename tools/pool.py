@@ -21,9 +21,9 @@ POLL_SECONDS = 1
 MINUTES = {
     "loops": {"tt": 13.0, "ss_cold": 13.0, "ff_hot": 13.0},
     "settle": {"ss_cold": 12.3},
-    "residue": {"tt": 1.9, "ss_cold": 1.8, "ff_hot": 1.4},
+    "residue": {"tt": 5.6, "ss_cold": 5.2, "ff_hot": 4.8},
     "ota_gain": {"tt": 1.8, "ss_cold": 0.22, "ff_hot": 1.5},
-    "threshold": {"tt": 1.6, "ss_cold": 1.5, "ff_hot": 1.5},
+    "threshold": {"tt": 5.0, "ss_cold": 5.9, "ff_hot": 4.6},
     "comparator": {"tt": 5.0, "ss_cold": 5.5, "ff_hot": 5.0},
     "history": {"tt": 2.5, "ss_cold": 2.5, "ff_hot": 2.5},
     "noise": {"tt": 3.3, "ss_cold": 3.1, "ff_hot": 3.3},

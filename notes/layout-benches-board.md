@@ -29,8 +29,8 @@ on either side of its thresholds, and are told apart by VDD:
 | ff_hot | 155 to 161 | 158 | -153 to -147 | -150 |
 
 A threshold outside its window leaves the digit with no rise to find, and the run fails. The
-schematic's thresholds lie outside these windows at tt and ss_cold (table below), so a
-`--schematic` run fails there unless you move hstart and lstart.
+schematic's DL thresholds lie outside these windows at every corner, and its DH thresholds at
+tt and ss_cold (table below), so a `--schematic` run fails unless you move hstart and lstart.
 
 At ss_cold the readings move by one step between runs (DH 159 with 9 or 10 strobes a window,
 160 with 8; DL -153 or -154), as on the old testbench (notes/layout-threshold-window.md). The
@@ -45,14 +45,15 @@ Threshold error from +VR/4 and -VR/4, in mV:
 | --- | --- | --- | --- | --- |
 | old testbench, extraction | -13.1 / +17.9 | +10.9 / +4.9 | +1.9 / +6.9 | 17.9 / 10.9 / 6.9 |
 | board, extraction | -8.0 / +14.0 | +10.0 / -3.0 | +7.9 / +0.1 | 14.0 / 10.0 / 7.9 |
-| board, schematic (12 strobes a window, default reltol) | -3.0 / +3.0 | +13.0 / -13.0 | not run | 3.0 / 13.0 / not run |
+| board, schematic (3 mV a strobe, by hand) | -2.0 / -1.0 | +14.0 / -11.0 | +8.9 / -5.9 | 2.0 / 14.0 / 8.9 |
 
 The row stays met at every corner. The testbench also prints how long each digit takes to
 cross VDD/2 after the S1 rise that decided it. On the extraction this is 7.3 / 8.9 ns (DH / DL)
-at tt, 13.7 / 17.9 ns at ss_cold and 5.1 / 5.5 ns at ff_hot. S1 rises 2.6 ns after the CLK
-fall at ss_cold and P2 about 9 ns after it (notes/settle-clkgen-phases.md), so at ss_cold DL
-reaches the decode about 11 ns into amplify. This is the late digit that broke the extraction
-in the whole ADC (notes/layout-stage1.md). No row reads the delay.
+at tt, 13.7 / 17.9 ns at ss_cold and 5.1 / 5.5 ns at ff_hot, against 0.6 to 1.6 ns on the
+schematic. S1 rises 2.6 ns after the CLK fall at ss_cold and P2 about 9 ns after it
+(notes/settle-clkgen-phases.md), so at ss_cold DL reaches the decode about 11 ns into amplify.
+This is the late digit that broke the extraction in the whole ADC (notes/layout-stage1.md).
+No row reads the delay.
 
 ## Residue results
 

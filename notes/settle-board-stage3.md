@@ -20,9 +20,10 @@ at 35.5 V and the top plate xfan.t of a stage-2 feedback switch at 10.6 V.
 
 **Fix.** `.options klu rshunt=1e12` puts 1 Tohm from every node to ground (at most 1.6 pA a
 node). The operating point then converges in dynamic gmin stepping at both temperatures, and a
-run takes about 10.5 min. At -20 C the residue errors are those of the SPARSE run without
-rshunt, and stage 2's sampled level is within 0.0001 LSB of it. At 85 C the SPARSE run started
-from the transient fallback's point, so its last digits differ.
+run takes 10 to 12 min (11.8 min at each temperature with all eight cores busy). At -20 C the
+residue errors are those of the SPARSE run without rshunt, and stage 2's sampled level is
+within 0.0001 LSB of it. At 85 C the SPARSE run started from the transient fallback's point, so
+its last digits differ.
 
 Runs of `signoff sim signoff/megaron.toml settle --corner ss_cold` (schematic cells), error in
 LSB of the 10-bit output:
