@@ -442,8 +442,9 @@ let a = v(ft2_s8)
 alter vhft2_s8 dc = a
 destroy all
 
-* settle as a switched-capacitor stage, zero input, four cycles from the operating point (the
-* output CM then sits within 0.5 mV of nine cycles'), to just after the last fall of P2E, the
+* settle as a switched-capacitor stage, zero input, four cycles from the operating point (at tt
+* the output CM then sat within 0.5 mV of nine cycles'; not compared at the other corners since
+* the CMFB start hold came in), to just after the last fall of P2E, the
 * early amplify phase, where the next stage samples. The holds take their values 1 ns before
 * that fall, ahead of its charge injection into the CMFB's control node.
 tran 0.1n 810n 0 0.5n
