@@ -38,15 +38,17 @@ cw_t1 t1 VSS 20f
 cw_t2 t2 VSS 20f
 *
 * adc_logic by d_cosim: one input vector and one output vector, most significant bit first
-* (rtl/adc_logic_cosim.sv). Bridges switch at VDD/2 with 10 ps delays, so the logic sees each
-* digit and clock edge as the transistors make it; its outputs rise and fall in 100 ps.
+* (rtl/adc_logic_cosim.sv). The input bridges switch at VDD/2 with 10 ps delays and no band
+* between their levels: a time point inside a band would read as unknown, and 0 -> X -> 1 is two
+* rising edges to the logic's flops. The logic sees each digit and clock edge as the transistors
+* make it; its outputs rise and fall in 100 ps.
 abr [RST_N TEST_EN TEST_SEL t2 t1 t0 dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 CLK]
 + [l_rst_n l_test_en l_test_sel l_t2 l_t1 l_t0 l_dh8 l_dh7 l_dh6 l_dh5 l_dh4 l_dh3 l_dh2 l_dh1 l_dl8 l_dl7 l_dl6 l_dl5 l_dl4 l_dl3 l_dl2 l_dl1 l_clk] bridge_in
 alogic [l_rst_n l_test_en l_test_sel l_t2 l_t1 l_t0 l_dh8 l_dh7 l_dh6 l_dh5 l_dh4 l_dh3 l_dh2 l_dh1 l_dl8 l_dl7 l_dl6 l_dl5 l_dl4 l_dl3 l_dl2 l_dl1 l_clk]
 + [q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dsel q_valid q_force q_fdh q_fdl] null logic
 abo [q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dsel q_valid q_force q_fdh q_fdl]
 + [D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DSEL VALID force fdh fdl] bridge_out
-.model bridge_in adc_bridge(in_low={vdd*0.5-0.01} in_high={vdd*0.5+0.01} rise_delay=10p fall_delay=10p)
+.model bridge_in adc_bridge(in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd*0.5} t_rise=100p t_fall=100p)
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 .ends adc
