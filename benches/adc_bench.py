@@ -38,6 +38,10 @@ REFERENCE_OHMS = 10      # output resistance of VREFP, VREFN and VCM
 DECOUPLING = 100e-9      # at each reference pin
 BIAS_OHMS = 10e6         # output resistance of the 20 uA bias source
 BIAS_FARADS = 2e-12      # at the IBIAS pin
+# Clock: the buffer's output through 1.55 kohm into 200 fF of routing at the CLK pin, which gives
+# 10-90 % edges of at most 1 ns at every corner (each run prints the edges it made at the pin).
+CLOCK_OHMS = 1.55e3
+CLOCK_FARADS = 200e-15
 
 CODE_VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)"
 POOL = ROOT / "tools/bin/ngspice"
@@ -89,14 +93,34 @@ def adc_deck(title, sources, conversions, saves):
     lines += sources
     lines += ["xadc vinp vinn clk ibias vrefp vrefn vcm rst_n test_en test_sel",
               "+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsel valid vdd 0 adc"]
-    lines += [OPTIONS, f".save {saves}", f".tran 10n {stop:.6e} 0 2n uic"]
+    lines += [OPTIONS, f".save {saves} v(clk)", f".tran 10n {stop:.6e} 0 2n uic"]
     return lines
+
+
+def clock_edge_measures():
+    """Control lines that print the 10-90 % rise and fall of CLK at the pin, at its third edges;
+    they go straight after `run`, while the transient's own vectors are the current plot."""
+    low, high = 0.1 * corner_vdd(), 0.9 * corner_vdd()
+    return [f"meas tran clk_rise trig v(clk) val={low:.4f} rise=3 targ v(clk) val={high:.4f} rise=3",
+            f"meas tran clk_fall trig v(clk) val={high:.4f} fall=3 targ v(clk) val={low:.4f} fall=3"]
+
+
+def clock_edges(logs):
+    """The slowest 10-90 % rise and fall of CLK at the pin over the runs' logs, in ns."""
+    edges = {}
+    for name in ("clk_rise", "clk_fall"):
+        found = [re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M) for log in logs]
+        if not all(found):
+            raise MeasureError(f"a run's log has no {name} measure")
+        edges[f"{name}_ns"] = max(float(match[1]) for match in found) * 1e9
+    return edges
 
 
 def board():
     """The board around the IP at the driver requirements of doc/design.md: references and bias
-    with their output impedance and decoupling, the clock through a CMOS buffer of kit devices on
-    a supply of its own (outside the IP's power), and the input's source resistance. The input
+    with their output impedance and decoupling, the clock from a CMOS buffer of kit devices on a
+    supply of its own (outside the IP's power) with 1 ns edges at the pin, and the input's source
+    resistance. The input
     sources drive vinp_src and vinn_src."""
     lines = [f"* references: {REFERENCE_OHMS:g} ohm each, {DECOUPLING * 1e9:g} nF at the pin, charged from t = 0"]
     for name, level in (("vrefp", "{vrefp}"), ("vrefn", "{vrefn}"), ("vcm", "{vcm}")):
@@ -105,10 +129,11 @@ def board():
     lines += ["* bias: 20 uA with the bench mirror's output resistance and the pin's capacitance",
               "vbias_sup vb_sup 0 {vdd}", "ib vb_sup ibias 20u", f"rib vb_sup ibias {BIAS_OHMS:g}",
               f"cib ibias 0 {BIAS_FARADS:g}"]
-    lines += ["* clock: 1 ns edges into two inverters of kit devices",
+    lines += ["* clock: two inverters of kit devices, then the series resistor and the routing at the pin",
               "vclk_sup clk_sup 0 {vdd}", "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {100n-1n} 200n)",
               "xclk1 clk_src clk_mid clk_sup board_inverter w=1",
-              "xclk2 clk_mid clk clk_sup board_inverter w=4"]
+              "xclk2 clk_mid clk_drv clk_sup board_inverter w=4",
+              f"r_clk clk_drv clk {CLOCK_OHMS:g}", f"c_clk clk 0 {CLOCK_FARADS:g}"]
     lines += ["* input: the driver's source resistance on each side",
               f"r_vinp vinp_src vinp {SOURCE_OHMS:g}", f"r_vinn vinn_src vinn {SOURCE_OHMS:g}"]
     lines += [f'.include "{ROOT}/benches/board.spice"']

@@ -76,7 +76,8 @@ def deck(first, count, overrange):
     lines = adc.adc_deck(f"sine: record samples {first} to {first + count - 1}, then {len(overrange)} overrange levels",
                          sources(first, count, overrange) + controls, adc.WARMUP + count + len(overrange),
                          f"{adc.CODE_VECTORS} i(vdd)")
-    lines += [".control", "run", "wrdata supply.txt i(vdd)", f"linearize {adc.CODE_VECTORS}",
+    lines += [".control", "run"] + adc.clock_edge_measures() + [
+              "wrdata supply.txt i(vdd)", f"linearize {adc.CODE_VECTORS}",
               f"wrdata codes.txt {adc.CODE_VECTORS}", "rusage time traniter tranpoints accept rejected",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -106,7 +107,8 @@ def main():
         bounds, overrange = runs()
         decks = {f"segment{index}": (deck(first, count, overrange[index]), adc.WARMUP + count + len(overrange[index]))
                  for index, (first, count) in enumerate(bounds)}
-        adc.run_all(decks)
+        logs = adc.run_all(decks)
+        clock = adc.clock_edges(logs.values())
 
         # read each run's sine codes and power, then its overrange codes
         codes, energy, scales, over_codes = [], 0.0, [], []
@@ -134,6 +136,8 @@ def main():
     print(f"code_max = {max(codes)}")
     for key, value in over.items():
         print(f"{key} = {value}")
+    for key, value in clock.items():
+        print(f"{key} = {value:.3f}")
     return 0
 
 

@@ -68,7 +68,7 @@ def deck(name, warm, plan):
     vectors = f"{adc.CODE_VECTORS} v(dsel) v(xadc.dh1) v(xadc.dl1)"
     saves = vectors + (" v(trip)" if "_edge" in name else "")
     lines = adc.adc_deck(f"steps: {name}", sources, len(full), saves)
-    lines += [".control", "run", f"linearize {saves}", f"wrdata codes.txt {vectors}"]
+    lines += [".control", "run"] + adc.clock_edge_measures() + [f"linearize {saves}", f"wrdata codes.txt {vectors}"]
     if "_edge" in name:
         lines += [f"meas tran trip_v find v(trip) at={len(warm) * PERIOD:.6e}",
                   "echo \"trip_v = $&trip_v\" > trip.txt"]
@@ -166,8 +166,8 @@ def main():
         adc.logic_image()
         levels = plans(edges)
         runs = runs_of(levels)
-        adc.run_all({name: (deck(name, warm, part), len(warm) + len(part)) for name, (warm, part) in runs.items()})
-        figures = {}
+        logs = adc.run_all({name: (deck(name, warm, part), len(warm) + len(part)) for name, (warm, part) in runs.items()})
+        figures = adc.clock_edges(logs.values())
         if edges:
             for name in ("lo", "hi"):
                 figures |= edge(name, levels, runs)

@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed three times: against the specification before any circuit existed (DR-1
-to DR-9, and the comparator's start state added in planning), on the revised plan after the
-first landing (DR-10 to DR-14, with two cases of its own, R2-1 and R2-2, below the table), and
-on the first landing itself (L-1 to L-8), and on the drawn stage 1 (L-9 to L-21), with the
-plan revised after it (DR-15 to DR-19). Each row gives the failing case, its severity, the fix,
-the test or run that covers it and its status. "CI" is `signoff run` in `.ci/run` on the clean
-clone named in the README's results, and "sim" is
+The plan and the design were reviewed: against the specification before any circuit existed
+(DR-1 to DR-9, and the comparator's start state added in planning), on the revised plan after the
+first landing (DR-10 to DR-14, with two cases of its own, R2-1 and R2-2, below the table), on the
+first landing itself (L-1 to L-8), on the drawn stage 1 (L-9 to L-21), with the plan revised
+after it (DR-15 to DR-19), and on the circuit views (L-22). Each row gives the failing case, its
+severity, the fix, the test or run that covers it and its status. "CI" is `signoff run` in
+`.ci/run` on the clean clone named in the README's results, and "sim" is
 `signoff sim signoff/megaron.toml BENCH --corner C`. Figures are given as tt / ss_cold / ff_hot.
 
 .. list-table::
@@ -414,6 +414,12 @@ clone named in the README's results, and "sim" is
      - met: every whole-ADC run took 6 to 19 % less CPU time than its corner's rate
        predicted, so the cut errs on the short side; 295 of the 360 core-minutes budgeted for
        today's work (CI of 414bff9)
+   * - L-22
+     - major
+     - on 1 ns CLK edges the logic bridges' 20 mV unknown band clocked adc_logic twice
+     - bridges switch at VDD/2, no band
+     - testbench `bridge`, fault bridge_band
+     - met (sim); notes/logic-bridge-band.md
 
 R2-1. One mismatch seed shared by separate block runs
 -----------------------------------------------------

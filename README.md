@@ -3,8 +3,8 @@
 A 10-bit, 5 MS/s fully differential pipelined ADC hard IP in SKY130 (nfet_01v8, pfet_01v8,
 cap_mim_m3_1; 1.62 to 1.98 V, -20 to 85 C) for pixel read-out, where a missing code shows as
 banding in dark frames. Eight 1.5-bit stages with commutated feedback-capacitor switching
-(CFCS: the stage digit chooses which of two equal capacitors feeds back, so capacitor mismatch
-moves INL rather than DNL) and a 2-bit flash; full scale 1.2 Vpp differential.
+(CFCS: the stage digit chooses which of two equal capacitors feeds back, which halves, rather
+than removes, the first-order DNL that a capacitor mismatch causes at the stage transitions) and a 2-bit flash; full scale 1.2 Vpp differential.
 
 ```
  VINP/VINN ─►[stage1]─res─►[stage2]─res─►[stage_lsb x6: stages 3..8]─res─►[flash2]
@@ -46,7 +46,8 @@ expected minutes, a module title) and 6756ea7 (the pool's memory figure stated o
 rows) gave the same verdicts in 2,352 s and 2,373 s, with 289 and 290 core-minutes. Every figure of the whole ADC and of the block testbenches is from the
 schematic. The specification binds transition_dnl, settling, pm_amplify and pm_cmfb on the
 extracted stage 1, which is drawn and signed off on its own but is not yet in the whole ADC, so
-those rows read "met on the schematic; extracted: pending".
+settling, pm_amplify and pm_cmfb read "met on the schematic; extracted: pending", and
+transition_dnl, which the extraction fails, reads "fails with the extraction".
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
@@ -58,7 +59,7 @@ those rows read "met on the schematic; extracted: pending".
 | sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.70 / 0.89 / 0.61 LSB | CI of 414bff9 | met before the review repairs |
 | enob, tt | >= 8.5 bits | 9.83 bits (ss_cold 9.65, ff_hot 9.79) | CI of 414bff9 | met before the review repairs |
 | power at tt, converting the sine | <= 4 mW | 2.00 mW | CI of 414bff9 | met before the review repairs |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI of 414bff9 | met on the schematic before the review repairs; extracted: pending |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI of 414bff9 | met on the schematic before the review repairs; fails with the extraction, at ss_cold (4.5 LSB, steps in a scratch copy with the extracted stage 1) and at ff_hot (no run of ours yet; signoff/pending, stage1-in-adc) |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
@@ -79,6 +80,7 @@ The project's own rows (goals, held at every corner where they run):
 | comparator_history: stage-1 threshold after an "above" minus after a "below", through 200 ohm | <= 0.5 mV | 0.09 / 0.05 / 0.14 mV | sim (history) | met |
 | flash_common_mode: flash threshold error at VCM +/- 20 mV, no mismatch | <= 30 mV | 24.0 / 46.7 / 11.0 mV | sim (comparator) | pending at ss_cold (notes/flash-common-mode.md) |
 | flash_worst_cm: worst of 30 draws at VCM +/- 20 mV | <= 30 mV | 32.6 / 60.4 / 22.1 mV | sim (mismatch) | pending at tt and ss_cold |
+| logic_clock_edges, logic_valid_rise: the top's bridges and adc_logic alone on 1 ns CLK edges with 2 ps steps, against instant edges (16 CLK rises after the reset) | 0 slips; VALID at the 7th rise | 0 / 0 / 0; 7 / 7 / 7 | sim (bridge) | met; with the bridges' old 20 mV unknown band, 16 slips and VALID at the 4th rise (notes/logic-bridge-band.md) |
 | clock_nonoverlap, clock_early_fall, clock_strobe_delay, clock_strobe_to_phase | >= 2.5, 1, 0.5, 3 ns | lowest 3.32, 1.41, 0.67, 4.08 ns (all at ff_hot) | CI | met |
 | ota_gain_s1_015, ota_gain_s1_035, ota_gain_s2_015, ota_gain_lsb_015 | >= 72, 61, 66, 60 dB | lowest 74.2 (ff_hot), 68.2 (ss_cold), 74.2, 74.2 dB (ff_hot) | CI | met |
 | edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.375 / 0.25 LSB | `make edges` on the work tree of e19a50f (doc/edges.md) | met; not run in CI |
@@ -101,10 +103,12 @@ summing node, own bottom plates excluded, is 64.6 fF on xp and 80.0 fF on xn, pr
 The capacitor array, the summing-node switches and the OTA form one block joined only by the
 summing nodes, which cut their wiring from about 200 fF to 65 and 80 fF. With this extraction in
 a scratch copy of the whole-ADC configuration, `settle` met its row (0.123 and 0.204 LSB at
-ss_cold, -20 and 85 C), but `steps` at ss_cold gave a transition DNL of 4.5 LSB: the digit
-path from the comparators to the decode was sized for the schematic's 10 fF and now drives 155
-to 250 fF of wiring, so the digit arrives late. The whole-ADC rows therefore still simulate stage
-1's schematic until the digit path is resized (notes/layout-stage1.md).
+ss_cold, -20 and 85 C), but `steps` at ss_cold gave a transition DNL of 4.5 LSB, and the
+extracted stage 1 fails that row at ff_hot too (no run of ours yet). The digit arrives late: the
+muxes from the comparators to the decode were sized for the schematic's 10 fF and now drive 155
+to 250 fF of wiring (notes/layout-stage1.md), and the drawn comparator decides more slowly than
+its schematic (no run of ours measures how much). The whole-ADC rows therefore still simulate
+stage 1's schematic until the digit path is repaired.
 
 ![stage 1 layout](doc/stage1_layout.png)
 
@@ -165,7 +169,7 @@ printing its core-minutes by testbench and corner.
 | cells/ | one block a file, hand-written SPICE: bias, clkgen, ota, comparator, stage1, stage2, stage_lsb, flash2, switches |
 | netlist/adc.spice | the whole ADC, the top that testbenches include |
 | rtl/ | adc_logic.sv (alignment, correction, test mode) and its d_cosim wrapper |
-| benches/ | ngspice decks of the block testbenches; the whole-ADC testbenches (sine with its overrange levels, steps, edges) in Python on benches/adc_bench.py |
+| benches/ | ngspice decks of the block testbenches; the whole-ADC testbenches (sine with its overrange levels, steps, edges) in Python on benches/adc_bench.py, and the logic bridge testbench (bridge.py) |
 | layout/ | stage1.py (gdstk), its device generator script, the extracted-layout testbenches and the picture's generator |
 | measure/ | Python measurement: sine fit, ENOB, histogram and test-mode DNL, power |
 | sizing/ | gm/ID and switch tables from ngspice sweeps, and the sizing of every device |
