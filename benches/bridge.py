@@ -1,5 +1,6 @@
 """Logic bridge testbench: adc_logic behind the top's bridges, clocked on slow edges"""
 
+import os
 import re
 import subprocess
 import sys
@@ -72,9 +73,10 @@ def run(name, edge):
     folder = adc.folder() / name
     folder.mkdir(exist_ok=True)
     (folder / f"{name}.sp").write_text(deck(edge))
+    environment = os.environ | {"MEGARON_RUN": f"bridge {adc.env('CORNER')}_{name},0.1"}
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.run([str(adc.POOL), "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
+                              stderr=subprocess.STDOUT, env=environment).returncode
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small", text, re.M):
         raise MeasureError(f"ngspice failed on {name} (exit code {code}); see {folder / name}.log")

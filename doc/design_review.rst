@@ -418,8 +418,8 @@ severity, the fix, the test or run that covers it and its status. "CI" is `signo
      - major
      - on 1 ns CLK edges the logic bridges' 20 mV unknown band clocked adc_logic twice
      - bridges switch at VDD/2, no band
-     - testbench `bridge`, fault bridge_band
-     - met (sim); notes/logic-bridge-band.md
+     - testbench `bridge`; fault bridge_band, caught by tests/test_bridge.py
+     - met (CI of b0db59d); notes/logic-bridge-band.md
 
 R2-1. One mismatch seed shared by separate block runs
 -----------------------------------------------------

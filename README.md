@@ -32,55 +32,53 @@ testbenches build exactly that board.
 
 ## Results
 
-Status of the locked rows of the specification. The review repairs (commit e19a50f: the CMFB
-stops sensing on the early amplify phase, buffered comparator latches, the block testbenches on
-the stage cells and the board) were run in CI on a clean clone, but that run had not finished
-when this page was written, so rows marked "sim" come from single runs of the changed
-testbenches (`signoff sim`) on the changed cells, and the whole-ADC rows still show the CI of
-414bff9 on the cells before the repairs. "CI" figures come from `.ci/run` on a clean
-clone of commit 414bff9 with an empty HOME and only the distribution's python3 on PATH: 2,413 s
-(40 minutes) on 8 cores and 295 core-minutes of ngspice, ending SIGNOFF OPEN for the whole-ADC
-configuration (everything that failed is on the pending list) and SIGNOFF PASS for
-signoff/stage1.toml. Later runs on clean clones of cae0529 (documents, the pool's table of
-expected minutes, a module title) and 6756ea7 (the pool's memory figure stated once, review
-rows) gave the same verdicts in 2,352 s and 2,373 s, with 289 and 290 core-minutes. Every figure of the whole ADC and of the block testbenches is from the
-schematic. The specification binds transition_dnl, settling, pm_amplify and pm_cmfb on the
-extracted stage 1, which is drawn and signed off on its own but is not yet in the whole ADC, so
-settling, pm_amplify and pm_cmfb read "met on the schematic; extracted: pending", and
-transition_dnl, which the extraction fails, reads "fails with the extraction".
+Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
+clone of commit b0db59d with an empty HOME and only the distribution's python3 on PATH: about
+1,930 s (32 minutes) on 8 cores and 227 core-minutes of ngspice. Every row and goal ended as
+below, SIGNOFF OPEN for signoff/stage1.toml (residue_gain, on the pending list), but the
+whole-ADC configuration ended SIGNOFF FAIL on one item of its planted-fault check: the bridge
+fault named a stretch row, which signoff does not judge alone. The next commit catches that
+fault with the bridge's own test (tests/test_bridge.py); the figures do not depend on it. Every
+figure of the whole ADC and of the block testbenches is from the schematic. The specification
+binds transition_dnl, settling, pm_amplify and pm_cmfb on the extracted stage 1, which is drawn
+and signed off on its own but is not yet in the whole ADC, so settling, pm_amplify and pm_cmfb
+read "met on the schematic; extracted: pending", and transition_dnl, which the extraction
+fails, reads "fails with the extraction".
 
 | row | limit | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
-| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.4 / 84.6 / 82.1 deg | sim (loops) | met on the schematic; extracted: pending |
-| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.9 / 74.1 / 87.4 deg | sim (loops) | met on the schematic; extracted: pending |
-| noise: input-referred, .noise estimate at 85 C, the stage cells with their switches | <= 350 uV | 243 / 236 / 256 uV | sim (noise) | met (an estimate) |
-| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0103 LSB at -20 C, 0.0041 LSB at 85 C | sim (settle) | met on the schematic; extracted: pending |
-| startup: output CM error of each stage type 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 11.8 / 9.2 / 15.2 mV | sim (startup) | met |
-| sine_fit: 64-sample coherent sine against its fit | <= 2 LSB | 0.70 / 0.89 / 0.61 LSB | CI of 414bff9 | met before the review repairs |
-| enob, tt | >= 8.5 bits | 9.83 bits (ss_cold 9.65, ff_hot 9.79) | CI of 414bff9 | met before the review repairs |
-| power at tt, converting the sine | <= 4 mW | 2.00 mW | CI of 414bff9 | met before the review repairs |
-| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI of 414bff9 | met on the schematic before the review repairs; fails with the extraction, at ss_cold (4.5 LSB, steps in a scratch copy with the extracted stage 1) and at ff_hot (no run of ours yet; signoff/pending, stage1-in-adc) |
+| pm_amplify: amplify-loop phase margin, lowest stage type | >= 60 deg | 82.4 / 84.6 / 82.1 deg | CI | met on the schematic; extracted: pending |
+| pm_cmfb: CMFB-loop phase margin, lowest | >= 45 deg | 85.9 / 74.1 / 87.4 deg | CI | met on the schematic; extracted: pending |
+| noise: input-referred, .noise estimate at 85 C, the stage cells with their switches | <= 350 uV | 243 / 236 / 256 uV | CI | met (an estimate) |
+| settling: stage-1 residue at end of amplify, ss_cold, -20 and 85 C | <= 0.25 LSB | 0.0103 LSB at -20 C, 0.0041 LSB at 85 C | CI | met on the schematic; extracted: pending |
+| startup: output CM error of each stage type 10 cycles from power-up, outputs from 0 V and VDD | <= 20 mV | 11.8 / 9.2 / 15.2 mV | CI | met |
+| sine_fit: 64-sample coherent sine against its fit, CLK edges of 0.94 / 0.99 / 0.92 ns at the pin | <= 2 LSB | 0.69 / 0.76 / 0.58 LSB | CI | met |
+| enob, tt | >= 8.5 bits | 9.75 bits (ss_cold 9.54, ff_hot 9.97) | CI | met |
+| power at tt, converting the sine | <= 4 mW | 1.99 mW | CI | met |
+| transition_dnl: test-mode DNL at the stage-1 transitions | <= 0.5 LSB | 0.25 / 0.375 / 0.25 LSB (on the 1/8 LSB grid) | CI | met on the schematic; fails with the extraction, at ss_cold (4.5 LSB, steps in a scratch copy with the extracted stage 1) and at ff_hot (no run of ours yet; signoff/pending, stage1-in-adc) |
 | dnl_max, missing_codes, model_match, sndr (model) | | the model is not built yet | model | pending |
 | logic bench, reset test, flow | | not built yet | logic, flow | pending |
 
-The sine record at ss_cold is now cut into three runs instead of four, and its largest fit
-error moved from 0.74 LSB (CI of b07ef0c) to 0.89 LSB, at record sample 45, the second of the
-third run.
+The sine and steps testbenches drive CLK from the board's two inverters through 1.55 kohm into
+200 fF at the pin, so its 10-90 % edges are just under the 1 ns that the board may give (the
+rise and fall above are the slowest that the runs printed; falls 0.82 / 0.80 / 0.85 ns). On
+the top before its logic bridges lost their unknown band, such edges could clock adc_logic
+twice (notes/logic-bridge-band.md).
 
 The project's own rows (goals, held at every corner where they run):
 
 | row | goal | figure (tt / ss_cold / ff_hot) | run | status |
 |---|---|---|---|---|
 | overrange_wrap: overrange codes on the wrong side of mid-scale (converted in the sine's runs) | 0 | 0 / 0 / 0 (every code at its rail) | CI | met |
-| output_cm: output CM of every stage type where the early amplify phase falls (the next stage's sample) | <= 20 mV | 9.9 / 6.9 / 13.4 mV | sim (loops) | met; was 115 / 12 / 216 mV before the CMFB stopped sensing on the early phase |
-| tail_current (loop run), from a copy of the tail device | >= 120 uA | 164 / 162 / 166 uA | sim (loops) | met |
-| offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws | <= 10 mV | DH 7.17 / 7.87 / 9.24, DL 7.69 / 7.99 / 9.89 mV | sim (mismatch) | met |
-| flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws; flash_worst | within +/-30 mV | extremes T0 -24.7 (ss_cold), T1 14.7 (ff_hot), T2 28.0 mV (ss_cold); worst draw 25.3 mV (tt) | CI of 414bff9 | met; the mismatch testbench on the buffered latch met them too (sim) |
-| comparator_start, comparator_decision: start state and decision for 1 mV (architecture section 1 and 5) | 1, <= 2 ns | 1 / 1 / 1; 0.72 / 1.34 / 0.50 ns | sim (comparator) | met |
-| comparator_history: stage-1 threshold after an "above" minus after a "below", through 200 ohm | <= 0.5 mV | 0.09 / 0.05 / 0.14 mV | sim (history) | met |
-| flash_common_mode: flash threshold error at VCM +/- 20 mV, no mismatch | <= 30 mV | 24.0 / 46.7 / 11.0 mV | sim (comparator) | pending at ss_cold (notes/flash-common-mode.md) |
-| flash_worst_cm: worst of 30 draws at VCM +/- 20 mV | <= 30 mV | 32.6 / 60.4 / 22.1 mV | sim (mismatch) | pending at tt and ss_cold |
-| logic_clock_edges, logic_valid_rise: the top's bridges and adc_logic alone on 1 ns CLK edges with 2 ps steps, against instant edges (16 CLK rises after the reset) | 0 slips; VALID at the 7th rise | 0 / 0 / 0; 7 / 7 / 7 | sim (bridge) | met; with the bridges' old 20 mV unknown band, 16 slips and VALID at the 4th rise (notes/logic-bridge-band.md) |
+| output_cm: output CM of every stage type where the early amplify phase falls (the next stage's sample) | <= 20 mV | 9.9 / 6.9 / 13.4 mV | CI | met |
+| tail_current (loop run), from a copy of the tail device | >= 120 uA | 164 / 162 / 166 uA | CI | met |
+| offset_dh, offset_dl: stage-1 comparator threshold sigma, 30 draws | <= 10 mV | DH 7.17 / 7.87 / 9.24, DL 7.69 / 7.99 / 9.89 mV | CI | met |
+| flash_t0 to flash_t2: mean +/- 3 sigma of the flash thresholds, 30 draws; flash_worst | within +/-30 mV | extremes T0 -24.5 (ss_cold), T1 12.5 (ff_hot), T2 -25.2 mV (tt); worst draw 20.4 / 23.1 / 18.6 mV | CI | met |
+| comparator_start, comparator_decision: start state and decision for 1 mV (architecture section 1 and 5) | 1, <= 2 ns | 1 / 1 / 1; 0.72 / 1.34 / 0.50 ns | CI | met |
+| comparator_history: stage-1 threshold after an "above" minus after a "below", through 200 ohm | <= 0.5 mV | 0.09 / 0.05 / 0.14 mV | CI | met |
+| flash_common_mode: flash threshold error at VCM +/- 20 mV, no mismatch | <= 30 mV | 24.0 / 46.8 / 11.0 mV | CI | pending at ss_cold (notes/flash-common-mode.md) |
+| flash_worst_cm: worst of 30 draws at VCM +/- 20 mV | <= 30 mV | 32.6 / 60.4 / 22.1 mV | CI | pending at tt and ss_cold |
+| logic_clock_edges, logic_valid_rise: the top's bridges and adc_logic alone on 1 ns CLK edges with 2 ps steps, against instant edges (16 CLK rises after the reset) | 0 slips; VALID at the 7th rise | 0 / 0 / 0; 7 / 7 / 7 | CI | met; with the bridges' old 20 mV unknown band, 16 slips and VALID at the 4th rise at tt (sim, notes/logic-bridge-band.md) |
 | clock_nonoverlap, clock_early_fall, clock_strobe_delay, clock_strobe_to_phase | >= 2.5, 1, 0.5, 3 ns | lowest 3.32, 1.41, 0.67, 4.08 ns (all at ff_hot) | CI | met |
 | ota_gain_s1_015, ota_gain_s1_035, ota_gain_s2_015, ota_gain_lsb_015 | >= 72, 61, 66, 60 dB | lowest 74.2 (ff_hot), 68.2 (ss_cold), 74.2, 74.2 dB (ff_hot) | CI | met |
 | edge_dnl: normal-mode staircase DNL about stage 1's trip in the converter (design review DR-3) | <= 0.5 LSB | 0.125 / 0.375 / 0.25 LSB | `make edges` on the work tree of e19a50f (doc/edges.md) | met; not run in CI |
@@ -90,10 +88,10 @@ Stage 1's layout, from `signoff run signoff/stage1.toml` in the same CI run (com
 | item | figure (tt / ss_cold / ff_hot) | limit | status |
 |---|---|---|---|
 | drc (KLayout deck and Magic), lvs | 0 errors; match | zero errors, a match | met |
-| comparator_threshold: larger systematic error of DH and DL | 14.0 / 10.0 / 7.9 mV (sim, on the board) | <= 30 mV | met |
+| comparator_threshold: larger systematic error of DH and DL | 14.0 / 10.0 / 7.9 mV (on the board) | <= 30 mV | met |
 | summing_charge: digit-dependent charge onto the summing nodes, P minus N (design review DR-12) | 0 / 0 / 0 aC | <= 50 aC | met |
-| residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.271 / 0.303 / 0.307 mV (sim, on the board; 0.259 / 0.242 / 0.284 mV with the earlier ideal testbench, CI of 414bff9) | <= 0.3 mV | pending at ss_cold and ff_hot (notes/layout-benches-board.md) |
-| area | 367,587 um2 (1,589 x 231 um) | | |
+| residue_gain: error of the d = 0 residue step for a 0.2 V input step | 0.271 / 0.303 / 0.307 mV (on the board) | <= 0.3 mV | pending at ss_cold and ff_hot (notes/layout-benches-board.md) |
+| area | 380,947 um2 (1,632 x 233 um) | | |
 
 The threshold ramp now covers 30 mV about the schematic's threshold, and a threshold of the
 extraction is read to one 1 mV step (notes/layout-threshold-window.md). The wiring on each
@@ -118,8 +116,8 @@ Block figures (tt / ss_cold / ff_hot):
 |---|---|---|---|---|
 | ota (stage 1) | DC gain at +/-0.15 V per side | 74.9 / 75.0 / 74.2 dB | >= 72 dB | CI |
 | ota (stage 1) | DC gain at +/-0.35 V per side | 71.5 / 68.2 / 72.1 dB | >= 61 dB | CI |
-| comparator | threshold error at +/-VR/4 | -7.9 / 7.9 / 1.9 mV (CI prints the magnitude) | redundancy +/-150 mV | sim, CI |
-| comparator | decision for 1 mV | 0.69 / 1.30 / 0.45 ns | <= 2 ns | CI |
+| comparator | threshold error at +/-VR/4, magnitude | 7.9 / 7.9 / 1.4 mV | redundancy +/-150 mV | CI |
+| comparator | decision for 1 mV | 0.72 / 1.34 / 0.50 ns | <= 2 ns | CI |
 | stage | overlap of conflicting switch controls at a late digit (DR-14) | 0 / 0 / 0 ns | 0 | sim |
 | clkgen | non-overlap / PxE to Px / PxE to Sx / Sx to Py, ss_cold | 5.9, 2.5, 1.25, 7.2 ns | 2.5, 1, 0.5, 3 ns | CI |
 | switches | stage-1 sampling path (both TGs and the summing switch on Ca + Cb), Ron*C | 0.22 / 0.27 / 0.23 ns | <= 0.3 ns | sim |
@@ -191,36 +189,32 @@ warm-up conversions and then its part of the record, with `reltol = 2e-3`
 so the overrange inputs need no warm-up of their own, and one steps run holds both test-mode
 transitions at every corner. The normal-mode staircases run only in `make edges`.
 
-The review repairs made the block testbenches heavier, because they now carry the stage cells,
-the clock generator and the next stage: in their single runs (sim, on a shared machine) loops
-took about 13, startup 6, noise 3, settle 10.5, comparator 5 and history 1 ngspice minutes a
-corner, and stage 1's threshold and residue on the extraction 5 and 5.5, with the mismatch
-testbench at about 2.7 times its earlier time. The table below is still that of the CI run of
-414bff9, before them.
-
-CPU time of every ngspice run of the CI run named above, as `make test` printed it, in
-core-minutes:
+CPU time of every ngspice run of the CI run of b0db59d named above, as `make test` printed it,
+in core-minutes (the bridge's runs, which that report listed under their corner's name, are
+summed here as one row):
 
 | testbench | tt | ss_cold | ff_hot | all | runs a corner |
 |---|---|---|---|---|---|
-| sine (with the overrange levels) | 46.6 | 63.6 | 39.0 | 149.3 | 2 (3 at ss_cold) |
-| steps (test mode, both transitions) | 18.9 | 24.3 | 16.7 | 59.9 | 1 |
-| loops | 11.9 | 11.8 | 11.5 | 35.1 | 1 |
-| settle (-20 and 85 C) | | 24.2 | | 24.2 | 2 |
-| mismatch (30 draws) | 2.6 | 2.7 | 2.6 | 7.9 | 30 |
-| residue (stage 1, extracted) | 1.9 | 1.8 | 1.4 | 5.1 | 1 |
-| threshold (stage 1, extracted) | 1.6 | 1.5 | 1.5 | 4.6 | 1 |
-| comparator | 1.3 | 1.3 | 1.3 | 3.8 | 1 |
-| ota_gain | 1.8 | 0.2 | 1.5 | 3.5 | 1 |
-| startup (with the planted fault's runs) | 0.3 | 0.3 | 0.4 | 1.0 | 2 |
-| noise | 0.2 | 0.1 | 0.2 | 0.5 | 1 |
-| clkgen | 0.1 | 0.1 | 0.1 | 0.3 | 1 |
-| total | | | | 295.3 | 129 runs |
+| sine (with the overrange levels) | 27.4 | 37.2 | 24.0 | 88.6 | 2 (3 at ss_cold) |
+| steps (test mode, both transitions) | 12.3 | 14.0 | 10.9 | 37.2 | 1 |
+| loops | 7.3 | 10.3 | 7.6 | 25.2 | 1 |
+| startup (with the planted fault's runs) | 6.0 | 7.0 | 5.2 | 18.1 | 2 |
+| mismatch (30 draws) | 5.8 | 6.0 | 5.2 | 17.0 | 30 |
+| settle (-20 and 85 C) | | 11.1 | | 11.1 | 2 |
+| residue (stage 1, extracted) | 2.3 | 3.1 | 2.7 | 8.2 | 1 |
+| threshold (stage 1, extracted) | 2.8 | 2.6 | 2.4 | 7.7 | 1 |
+| comparator | 2.1 | 1.6 | 1.9 | 5.6 | 1 |
+| noise | 1.5 | 1.4 | 1.7 | 4.6 | 1 |
+| ota_gain | 0.9 | 0.1 | 1.0 | 2.0 | 1 |
+| history | 0.4 | 0.4 | 0.4 | 1.1 | 1 |
+| clkgen | 0.1 | 0.1 | 0.1 | 0.2 | 1 |
+| bridge (1 ns and instant CLK edges) | 0.1 | 0.1 | 0.1 | 0.3 | 2 |
+| total | | | | 227.0 | 138 runs |
 
-CI took 2,413 s (40 minutes) on 8 cores, against the budget of 50 minutes and 360 core-minutes
-(the specification aims at 30 minutes). The three longest runs were steps at ss_cold (24.3
-minutes), and the sine's two runs at tt (23.9 and 22.7 minutes). Stage 1's extraction will add
-about 28 % to each whole-ADC run (overrange at tt, 791 s against 1,016 s side by side,
-notes/layout-stage1.md), about 60 core-minutes on today's runs. No simulator setting or cell
-change that raises the whole ADC's rate was made in this landing; the clock generator's edges,
-which set most of the rejected time points (notes/sim-clkgen.md), remain the next lever.
+CI took about 1,930 s (32 minutes) on 8 cores, against the budget of 50 minutes and 360
+core-minutes (the specification aims at 30 minutes). The three longest runs were steps at
+ss_cold (14.0 minutes) and the sine's two runs at tt (14.0 and 13.4 minutes). Each whole-ADC run
+took 51 to 55 % of the CPU time that the rates above predict (sine at tt: 13.4 and 14.0 minutes
+against 25.0 and 25.9), so those runs are cut shorter than they need be; the rates were not
+changed in this landing. Stage 1's extraction will add about 28 % to each
+whole-ADC run (overrange at tt, 791 s against 1,016 s side by side, notes/layout-stage1.md).

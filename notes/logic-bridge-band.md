@@ -17,11 +17,14 @@ advanced twice on one CLK rise. On a 1 ns edge the band lasts about 12 ps, which
 time steps near an edge hit at some edges of a long run.
 
 **Fix.** in_low = in_high = VDD/2, for CLK and every line that a flop samples; the 10 ps delays
-stay. The bridge testbench then gives VALID at the 7th rise and no slip at tt, ss_cold and
-ff_hot (signoff sim), and the planted fault signoff/faults/bridge_band.patch, which puts the band
-back, fails it. The whole-ADC testbenches now drive the CLK pin through a series resistor into 200 fF of
-routing after the two inverters. With 1.6 kohm the sine's runs printed rises of 0.96 / 1.00 /
-0.93 ns at the pin (tt / ss_cold / ff_hot; fit 0.56 / 0.77 / 0.58 LSB, ENOB 9.81 / 9.49 / 9.97,
-signoff sim), 2 ps over the requirement at ss_cold; 1.55 kohm gives 0.90 / 0.97 / 0.87 ns rising
-and 0.79 / 0.80 / 0.79 ns falling on clkgen alone (a scratch deck at 5 ps steps), and each
-whole-ADC run prints the edges it made at the pin.
+stay. The bridge testbench then gives VALID at the 7th rise and no slip at tt, ss_cold and ff_hot
+(signoff sim, and CI of b0db59d). The planted fault signoff/faults/bridge_band.patch puts the band
+back; its catch is tests/test_bridge.py, the same testbench at tt, because signoff does not judge a
+stretch row alone (a first CI run that named the row ended "the check judged nothing"). The
+whole-ADC testbenches now drive the CLK pin through a series resistor into 200 fF of routing after
+the two inverters. With 1.6 kohm the sine's runs printed rises of 0.96 / 1.00 / 0.93 ns at the pin
+(tt / ss_cold / ff_hot; fit 0.56 / 0.77 / 0.58 LSB, ENOB 9.81 / 9.49 / 9.97, signoff sim), 2 ps
+over the requirement at ss_cold; 1.55 kohm gives 0.90 / 0.97 / 0.87 ns rising and 0.79 / 0.80 /
+0.79 ns falling on clkgen alone (a scratch deck at 5 ps steps), and each whole-ADC run prints the
+edges it made at the pin: slowest rise 0.94 / 0.99 / 0.92 ns, fall 0.82 / 0.80 / 0.85 ns in the CI
+of b0db59d, where the sine fit within 0.69 / 0.76 / 0.58 LSB.
