@@ -96,3 +96,21 @@ def test_a_running_slot_names_the_ngspice_process_not_the_waiting_wrapper(tmp_pa
     # the memory still to come is judged from this process's resident size
     assert int(pid) != wrapper.pid
     assert (float(gigabytes), name) == (pool.RUN_GB, ["bench", "tt", "one"])
+
+
+def test_a_copy_of_the_pool_passes_over_the_projects_entry_to_the_real_ngspice(tmp_path, fake_ngspice):
+    """A planted fault's copy calls its own entry while the project's comes first on PATH: the run
+    must wait in the pool once and reach the real ngspice, not pass through both entries."""
+    copy = tmp_path / "copy" / "tools"
+    (copy / "bin").mkdir(parents=True)
+    for name in ("pool.py", "bin/ngspice"):
+        (copy / name).write_text((ROOT / "tools" / name).read_text())
+    (copy / "bin" / "ngspice").chmod(0o755)
+    order, ledger = tmp_path / "order.txt", tmp_path / "ledger.tsv"
+    environment = os.environ | {"PATH": fake_ngspice, "MEGARON_POOL": str(tmp_path / "pool"), "ORDER": str(order),
+                                "MEGARON_LEDGER": str(ledger), "MARK": "copy", "MEGARON_RUN": "bench tt copy,1"}
+    done = subprocess.run([str(copy / "bin" / "ngspice"), "-b", "deck.sp"], env=environment,
+                          capture_output=True, text=True, timeout=30)
+    assert done.returncode == 3, done.stdout + done.stderr
+    assert order.read_text().split() == ["copy"]
+    assert [line.split("\t")[0] for line in ledger.read_text().splitlines()] == ["bench tt copy"]

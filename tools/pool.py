@@ -159,13 +159,14 @@ class Pool:
 
 
 def real_ngspice():
-    """The first ngspice on PATH that is not this pool's own entry."""
-    own = Path(__file__).resolve().parent / "bin"
+    """The first ngspice on PATH that is no pool's entry: neither this one nor that of another
+    copy of the project (a planted fault's copy runs with the project's own entry on PATH)."""
     for folder in os.environ.get("PATH", "").split(os.pathsep):
         candidate = Path(folder or ".") / "ngspice"
-        if candidate.resolve().parent != own and os.access(candidate, os.X_OK) and candidate.is_file():
+        pool_entry = (candidate.resolve().parent.parent / "pool.py").is_file()
+        if not pool_entry and os.access(candidate, os.X_OK) and candidate.is_file():
             return str(candidate)
-    raise SystemExit("pool: no ngspice on PATH besides the pool's own")
+    raise SystemExit("pool: no ngspice on PATH besides the pools' own")
 
 
 def run_ngspice(arguments):

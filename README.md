@@ -33,12 +33,13 @@ testbenches build exactly that board.
 ## Results
 
 Status of the locked rows of the specification. "CI" figures come from `.ci/run` on a clean
-clone of commit b0db59d with an empty HOME and only the distribution's python3 on PATH: about
-1,930 s (32 minutes) on 8 cores and 227 core-minutes of ngspice. Every row and goal ended as
-below, SIGNOFF OPEN for signoff/stage1.toml (residue_gain, on the pending list), but the
-whole-ADC configuration ended SIGNOFF FAIL on one item of its planted-fault check: the bridge
-fault named a stretch row, which signoff does not judge alone. The next commit catches that
-fault with the bridge's own test (tests/test_bridge.py); the figures do not depend on it. Every
+clone of commit a03b382 with an empty HOME and only the distribution's python3 on PATH: 2,356 s
+(39 minutes) on 8 cores and 279 core-minutes of ngspice, ending SIGNOFF OPEN for the whole-ADC
+configuration (everything that failed is on the pending list) and SIGNOFF OPEN for
+signoff/stage1.toml (residue_gain, on the pending list). An earlier run on a clean clone of
+b0db59d gave every figure below the same, in about 1,930 s and 227 core-minutes, but failed its
+planted-fault check on the bridge fault, which named a stretch row that signoff does not judge
+alone; a03b382 catches that fault with the bridge's own test (tests/test_bridge.py). Every
 figure of the whole ADC and of the block testbenches is from the schematic. The specification
 binds transition_dnl, settling, pm_amplify and pm_cmfb on the extracted stage 1, which is drawn
 and signed off on its own but is not yet in the whole ADC, so settling, pm_amplify and pm_cmfb
@@ -189,32 +190,33 @@ warm-up conversions and then its part of the record, with `reltol = 2e-3`
 so the overrange inputs need no warm-up of their own, and one steps run holds both test-mode
 transitions at every corner. The normal-mode staircases run only in `make edges`.
 
-CPU time of every ngspice run of the CI run of b0db59d named above, as `make test` printed it,
-in core-minutes (the bridge's runs, which that report listed under their corner's name, are
-summed here as one row):
+CPU time of every ngspice run of the CI run of a03b382 named above, as `make test` printed it,
+in core-minutes (the bridge's runs include those of its planted fault's test, which that report
+also listed a second time under the test's folder; tools/pool.py now counts such a run once):
 
 | testbench | tt | ss_cold | ff_hot | all | runs a corner |
 |---|---|---|---|---|---|
-| sine (with the overrange levels) | 27.4 | 37.2 | 24.0 | 88.6 | 2 (3 at ss_cold) |
-| steps (test mode, both transitions) | 12.3 | 14.0 | 10.9 | 37.2 | 1 |
-| loops | 7.3 | 10.3 | 7.6 | 25.2 | 1 |
-| startup (with the planted fault's runs) | 6.0 | 7.0 | 5.2 | 18.1 | 2 |
-| mismatch (30 draws) | 5.8 | 6.0 | 5.2 | 17.0 | 30 |
-| settle (-20 and 85 C) | | 11.1 | | 11.1 | 2 |
-| residue (stage 1, extracted) | 2.3 | 3.1 | 2.7 | 8.2 | 1 |
-| threshold (stage 1, extracted) | 2.8 | 2.6 | 2.4 | 7.7 | 1 |
-| comparator | 2.1 | 1.6 | 1.9 | 5.6 | 1 |
-| noise | 1.5 | 1.4 | 1.7 | 4.6 | 1 |
-| ota_gain | 0.9 | 0.1 | 1.0 | 2.0 | 1 |
-| history | 0.4 | 0.4 | 0.4 | 1.1 | 1 |
+| sine (with the overrange levels) | 33.2 | 47.3 | 30.2 | 110.7 | 2 (3 at ss_cold) |
+| steps (test mode, both transitions) | 15.3 | 16.5 | 13.9 | 45.7 | 1 |
+| loops | 8.6 | 12.9 | 11.0 | 32.5 | 1 |
+| startup (with the planted fault's runs) | 6.9 | 8.1 | 6.5 | 21.5 | 2 |
+| mismatch (30 draws) | 6.7 | 6.7 | 6.0 | 19.4 | 30 |
+| settle (-20 and 85 C) | | 12.7 | | 12.7 | 2 |
+| residue (stage 1, extracted) | 3.4 | 3.6 | 3.1 | 10.1 | 1 |
+| threshold (stage 1, extracted) | 3.1 | 3.4 | 2.7 | 9.2 | 1 |
+| comparator | 2.2 | 1.7 | 2.3 | 6.3 | 1 |
+| noise | 1.7 | 1.8 | 2.1 | 5.5 | 1 |
+| ota_gain | 1.1 | 0.1 | 1.2 | 2.5 | 1 |
+| history | 0.5 | 0.4 | 0.4 | 1.3 | 1 |
+| bridge (1 ns and instant CLK edges; at tt also the test of its planted fault, on a clean and a patched copy) | 0.6 | 0.2 | 0.2 | 1.0 | 2 (6 at tt) |
 | clkgen | 0.1 | 0.1 | 0.1 | 0.2 | 1 |
-| bridge (1 ns and instant CLK edges) | 0.1 | 0.1 | 0.1 | 0.3 | 2 |
-| total | | | | 227.0 | 138 runs |
+| total, the double-counted 0.4 of the fault's runs left out | | | | 278.6 | 142 runs |
 
-CI took about 1,930 s (32 minutes) on 8 cores, against the budget of 50 minutes and 360
-core-minutes (the specification aims at 30 minutes). The three longest runs were steps at
-ss_cold (14.0 minutes) and the sine's two runs at tt (14.0 and 13.4 minutes). Each whole-ADC run
-took 51 to 55 % of the CPU time that the rates above predict (sine at tt: 13.4 and 14.0 minutes
-against 25.0 and 25.9), so those runs are cut shorter than they need be; the rates were not
-changed in this landing. Stage 1's extraction will add about 28 % to each
+CI took 2,356 s (39 minutes) on 8 cores, against the budget of 50 minutes and 360 core-minutes
+(the specification aims at 30 minutes). The three longest runs were the sine's two runs at tt
+(17.1 and 16.1 minutes) and steps at ss_cold (16.5 minutes). The same runs took 18 % less CPU
+time in the run of b0db59d (227 core-minutes), so a run's CPU time on this machine varies by that
+much. Each whole-ADC run took 62 to 69 % of the CPU time that the rates above predict (sine at
+tt: 16.1 and 17.1 minutes against 25.0 and 25.9), so those runs are cut shorter than they need
+be; the rates were not changed in this landing. Stage 1's extraction will add about 28 % to each
 whole-ADC run (overrange at tt, 791 s against 1,016 s side by side, notes/layout-stage1.md).
