@@ -120,8 +120,7 @@ def board():
     """The board around the IP at the driver requirements of doc/design.md: references and bias
     with their output impedance and decoupling, the clock from a CMOS buffer of kit devices on a
     supply of its own (outside the IP's power) with 1 ns edges at the pin, and the input's source
-    resistance. The input
-    sources drive vinp_src and vinn_src."""
+    resistance. The input sources drive vinp_src and vinn_src."""
     lines = [f"* references: {REFERENCE_OHMS:g} ohm each, {DECOUPLING * 1e9:g} nF at the pin, charged from t = 0"]
     for name, level in (("vrefp", "{vrefp}"), ("vrefn", "{vrefn}"), ("vcm", "{vcm}")):
         lines += [f"v_{name} {name}_src 0 {level}", f"r_{name} {name}_src {name} {REFERENCE_OHMS:g}",
