@@ -73,28 +73,29 @@ def run(name, edge):
     folder = adc.folder() / name
     folder.mkdir(exist_ok=True)
     (folder / f"{name}.sp").write_text(deck(edge))
+    log = folder / f"{name}.log"
     environment = os.environ | {"MEGARON_RUN": f"bridge {adc.env('CORNER')}_{name},0.1"}
-    with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.run([str(adc.POOL), "-b", f"{name}.sp"], cwd=folder, stdout=log,
+    with open(log, "w") as stream:
+        code = subprocess.run([str(adc.POOL), "-b", f"{name}.sp"], cwd=folder, stdout=stream,
                               stderr=subprocess.STDOUT, env=environment).returncode
-    text = (folder / f"{name}.log").read_text(errors="replace")
+    text = log.read_text(errors="replace")
     if code or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small", text, re.M):
-        raise MeasureError(f"ngspice failed on {name} (exit code {code}); see {folder / name}.log")
+        raise MeasureError(f"ngspice failed on {name} (exit code {code}); see {log}")
     values = {key.lower(): float(value) for key, value in
               re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
     vdd, rows = adc.corner_vdd(), []
     for rise in range(1, RISES + 1):             # rise k is at (k - 1/2) T, read T/4 after it
         row = []
-        for name in OUTPUTS:
-            volt = values.get(f"{name}_{rise}")
+        for output in OUTPUTS:
+            volt = values.get(f"{output}_{rise}")
             if volt is None:
-                raise MeasureError(f"{name} at rise {rise} is missing from {folder / name}.log")
+                raise MeasureError(f"{output} at rise {rise} is missing from {log}")
             if 0.1 * vdd < volt < 0.9 * vdd:
-                raise MeasureError(f"{name} is at {volt:.3g} V after rise {rise}, between the levels")
+                raise MeasureError(f"{output} is at {volt:.3g} V after rise {rise}, between the levels")
             row.append(int(volt > vdd / 2))
         rows.append(row)
     if "near_count" not in values:
-        raise MeasureError(f"near_count is missing from {folder / name}.log")
+        raise MeasureError(f"near_count is missing from {log}")
     return rows, round(values["near_count"])
 
 
