@@ -41,7 +41,8 @@ b0db59d gave every figure below the same, in about 1,930 s and 227 core-minutes,
 planted-fault check on the bridge fault, which named a stretch row that signoff does not judge
 alone; a03b382 catches that fault with the bridge's own test (tests/test_bridge.py). A later run
 on a clean clone of 3d44438, where the pool counts a planted fault's run once, gave the same
-verdicts and figures in 2,243 s and 265 core-minutes (142 runs). Every
+verdicts and figures in 2,243 s and 265 core-minutes (142 runs), and so did a run of 3660b51
+(a log path in the bridge testbench's error messages) in 2,347 s and 278 core-minutes. Every
 figure of the whole ADC and of the block testbenches is from the schematic. The specification
 binds transition_dnl, settling, pm_amplify and pm_cmfb on the extracted stage 1, which is drawn
 and signed off on its own but is not yet in the whole ADC, so settling, pm_amplify and pm_cmfb

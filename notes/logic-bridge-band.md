@@ -28,3 +28,7 @@ over the requirement at ss_cold; 1.55 kohm gives 0.90 / 0.97 / 0.87 ns rising an
 0.79 ns falling on clkgen alone (a scratch deck at 5 ps steps), and each whole-ADC run prints the
 edges it made at the pin: slowest rise 0.94 / 0.99 / 0.92 ns, fall 0.82 / 0.80 / 0.85 ns in the CI
 of b0db59d, where the sine fit within 0.69 / 0.76 / 0.58 LSB.
+
+**On the way.** The first sine runs with the clock measures failed at their end: the measures
+came after `linearize`, whose new plot holds only the code vectors, so v(clk) was missing. They
+now follow `run` directly.
